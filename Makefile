@@ -7,9 +7,8 @@ CELLS := bootstrap mdac_array ota comparator dac_driver ladder clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CONVERSION := build/signoff/joivane.sim.conversion
 
-.PHONY: all build netlists rtl check test spectrum clean
+.PHONY: all build netlists rtl check test spectrum crossed trtol clean
 all: spectrum
 
 build: netlists rtl
@@ -35,9 +34,10 @@ build/rtl/joivane_logic_cells.spice: build/rtl/joivane_logic.json joivane/logic_
 	python3 -m joivane.logic_netlist $< $(KIT_CELLS) $@
 
 # RUNS
+# A 32-sample tone at tt, about half the CI record, so that a first build ends with a plot in a quarter of an hour
 spectrum: build
-	signoff sim signoff/joivane.toml conversion --corner tt
-	python3 -m joivane.plot spectrum $(CONVERSION) doc/spectrum_tt.png
+	scripts/tone.sh sweeps/typical.toml tone_short tt
+	python3 -m joivane.plot spectrum build/signoff/typical.sim.tone_short build/spectrum_tt.png
 
 check: build
 	python3 -m pytest -q tests
@@ -45,6 +45,21 @@ check: build
 
 test:
 	bash .ci/run
+
+# CROSSED CORNERS
+# One ngspice process at a time, each bench at each corner, outside CI. Every run's output is kept in build/crossed.
+CROSSED_BENCHES := bootstrap ota clockgen dac_driver comparator_speed comparator ladder loop settling
+CROSSED_CORNERS := ff_hot_low_vdd ss_cold_rc_low ff_cold_rc_high
+
+crossed: build
+	@mkdir -p build/crossed
+	@status=0; for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim sweeps/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.txt 2>&1 || status=1; \
+	  cat build/crossed/$$bench.$$corner.txt; done; done; exit $$status
+
+# The codes of the first periods of the tone with trtol 1 and with xtrtol = 7, at tt
+trtol: build
+	signoff sim sweeps/typical.toml trtol --corner tt
 
 clean:
 	rm -rf build

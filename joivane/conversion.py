@@ -1,7 +1,11 @@
-"""Whole-converter conversion bench: a coherent held tone through the transistors and the RTL."""
+"""Whole-converter conversion benches: a coherent held tone, or the edge-code centres, through the transistors and the RTL."""
 
+import argparse
+import json
 import math
 import os
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -15,11 +19,15 @@ PERIOD = 64e-9
 SAMPLES = 64
 TONE_BIN = 11
 SETTLING_PERIODS = 4
+EDGE_SETTLING_PERIODS = 2
+TAIL_PERIODS = 2       # the last code is read 1.5 periods after its CLK fall
 EDGE_CODES = list(range(8)) + list(range(120, 128))
+TRTOL_PERIODS = 8
 AMPLITUDE_DBFS = -1.0
 STEP_DELAY = 4e-9      # input steps this long after CLK rise
 EDGE = 1e-9
 SAMPLE_PHASE = 0.5     # CLK falls half a period after its rise
+FULL_SCALE = 0.5       # differential peak, V
 CODE_DELAY = 1.5       # periods from a sample's CLK fall to the middle of its code's validity
 SEED = 1
 SAMPLING_CAP = 200e-15   # four 50 fF units per side
@@ -98,16 +106,20 @@ def input_noise_v(density, gbw_hz):
     return math.sqrt(sampled + amplify)
 
 
-def held_inputs(noise_v):
-    """Differential held input of every period: settling, the coherent record, then the edge-code centres."""
-    full_scale = 0.5
-    amplitude = full_scale * 10 ** (AMPLITUDE_DBFS / 20)
-    index = np.arange(-SETTLING_PERIODS, SAMPLES)
-    tone = amplitude * np.sin(2 * np.pi * TONE_BIN * index / SAMPLES + 0.3)
+def held_inputs(noise_v, samples=SAMPLES, tone_bin=TONE_BIN):
+    """Differential held input of every period: settling, then the coherent record."""
+    amplitude = FULL_SCALE * 10 ** (AMPLITUDE_DBFS / 20)
+    index = np.arange(-SETTLING_PERIODS, samples)
+    tone = amplitude * np.sin(2 * np.pi * tone_bin * index / samples + 0.3)
     noise = np.random.default_rng(SEED).normal(0.0, noise_v, tone.size) if noise_v > 0 else np.zeros(tone.size)
-    lsb = 2 * full_scale / 128
+    return tone + noise
+
+
+def edge_inputs():
+    """Differential held input of every period: mid-scale, then the centres of the edge codes."""
+    lsb = 2 * FULL_SCALE / 128
     centres = [(code - 63.5) * lsb for code in EDGE_CODES]
-    return np.concatenate([tone + noise, centres])
+    return np.concatenate([np.zeros(EDGE_SETTLING_PERIODS), centres])
 
 
 def pwl(values, vcm, sign):
@@ -118,12 +130,15 @@ def pwl(values, vcm, sign):
     return " ".join(f"{time:.4e} {level:.6f}" for time, level in points)
 
 
-def deck(values, c, vvp):
-    periods = len(values) + 3
-    stop = periods * PERIOD
-    first = SETTLING_PERIODS * PERIOD
-    last = (SETTLING_PERIODS + SAMPLES) * PERIOD
+def deck(values, c, vvp, record=None, xtrtol=True):
+    """The whole converter on the held values. record, a (first, last) period pair, adds the power over it.
+
+    With the logic in d_cosim ngspice lowers trtol to 1, which doubles the timepoints; xtrtol keeps 7, which
+    the trtol comparison (mode trtol) shows leaves the codes as they are."""
+    stop = (len(values) + TAIL_PERIODS) * PERIOD
     codes = " ".join(f"v(code{bit})" for bit in range(7))
+    options = "klu method=gear xtrtol=7" if xtrtol else "klu method=gear"
+    power = power_lines(*record) if record else ""
     logic = " ".join(LOGIC_NODES)
     return f"""Joivane conversion
 .include {c['header']}
@@ -132,7 +147,7 @@ def deck(values, c, vvp):
 .include {ROOT}/spice/flash.spice
 .include {ROOT}/spice/joivane.spice
 .model joivane_logic_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]
-.option klu method=gear
+.option {options}
 
 * SUPPLIES AND REFERENCES
 vvdda vdda 0 {{vdd}}
@@ -155,7 +170,7 @@ vrst src_rst 0 pwl(0 0 {PERIOD:.4e} 0 {PERIOD + 1e-9:.4e} {{vdd}})
 rrst src_rst rst_n 50
 
 * HELD INPUT
-* The tone is sampled exactly and held, as the micro-beamformer's sample-and-hold gives it; its noise is a seeded draw
+* The input is sampled exactly and held, as the micro-beamformer's sample-and-hold gives it; its noise is a seeded draw
 vsrc_inp src_inp 0 pwl({pwl(values, c['vcm'], 1)})
 vsrc_inn src_inn 0 pwl({pwl(values, c['vcm'], -1)})
 rinp src_inp vinp 100
@@ -175,11 +190,20 @@ ccode6 code6 0 10f
 .control
 set num_threads=1
 set wr_singlescale
+* The progress lines are read from ngspice's reference values, which the sign-off .spiceinit turns off
+unset norefvalue
 run
 wrdata codes.txt {codes}
 wrdata logic.txt {logic}
 
-* POWER OVER THE RECORD
+rusage tranpoints traniter
+{power}.endc
+.end
+"""
+
+
+def power_lines(first, last):
+    return f"""* POWER OVER THE RECORD
 * Measured here rather than by .meas cards, which in batch mode make ngspice run the transient a second time
 let p_vdda = -v(vdda) * i(vvdda)
 let p_vrefp = -v(vrefp) * i(vsrc_vrefp)
@@ -187,14 +211,12 @@ let p_vrefn = -v(vrefn) * i(vsrc_vrefn)
 let p_vcm = -v(vcm) * i(vsrc_vcm)
 let p_ibias = v(ibias) * 10u
 let vref = v(vrefp) - v(vrefn)
-meas tran power_vdda avg p_vdda from={first:.4e} to={last:.4e}
-meas tran power_vrefp avg p_vrefp from={first:.4e} to={last:.4e}
-meas tran power_vrefn avg p_vrefn from={first:.4e} to={last:.4e}
-meas tran power_vcm avg p_vcm from={first:.4e} to={last:.4e}
-meas tran power_ibias avg p_ibias from={first:.4e} to={last:.4e}
-meas tran vref_chip avg vref from={first:.4e} to={last:.4e}
-.endc
-.end
+meas tran power_vdda avg p_vdda from={first * PERIOD:.4e} to={last * PERIOD:.4e}
+meas tran power_vrefp avg p_vrefp from={first * PERIOD:.4e} to={last * PERIOD:.4e}
+meas tran power_vrefn avg p_vrefn from={first * PERIOD:.4e} to={last * PERIOD:.4e}
+meas tran power_vcm avg p_vcm from={first * PERIOD:.4e} to={last * PERIOD:.4e}
+meas tran power_ibias avg p_ibias from={first * PERIOD:.4e} to={last * PERIOD:.4e}
+meas tran vref_chip avg vref from={first * PERIOD:.4e} to={last * PERIOD:.4e}
 """
 
 
@@ -225,9 +247,9 @@ def edges(time, level, vdd, start, stop):
     return " ".join(f"{when:.5e} {value:.4f}" for when, value in points)
 
 
-def logic_power_deck(c, logic, start):
-    """The synthesised logic on kit cells, replaying the bits that the converter gave over LOGIC_PERIODS periods."""
-    stop = start + LOGIC_PERIODS * PERIOD
+def logic_power_deck(c, logic, start, periods=LOGIC_PERIODS):
+    """The synthesised logic on kit cells, replaying the bits that the converter gave over some periods."""
+    stop = start + periods * PERIOD
     time = logic[:, 0]
     sources = [f"v{name} {name} 0 pwl({edges(time, logic[:, 1 + index], c['vdd'], start, stop)})"
                for index, name in enumerate(LOGIC_INPUTS)]
@@ -247,43 +269,133 @@ def logic_power_deck(c, logic, start):
         f"meas tran power_logic avg p_logic from={PERIOD:.4e} to={stop - start:.4e}", ".endc", ".end", ""])
 
 
-def main():
-    c = corner()
+class Progress:
+    """One line on stderr each time the transient passes the end of a clock period."""
+
+    def __init__(self, label, periods):
+        self.label, self.periods, self.done = label, periods, 0
+
+    def __call__(self, time):
+        reached = min(int(time / PERIOD + 1e-6), self.periods)
+        if reached > self.done:
+            self.done = reached
+            print(f"{self.label}: period {reached} of {self.periods}", file=sys.stderr, flush=True)
+
+
+def link_logic(c):
     vvp = c["folder"] / "joivane_logic.vvp"
     built = ROOT / "build/rtl/joivane_logic.vvp"
     if not built.exists():
         raise SystemExit(f"conversion: {built} is missing; run make first")
     vvp.unlink(missing_ok=True)
     vvp.symlink_to(built)
+    return vvp.name
 
+
+def input_noise(c):
     noise = ngspice.measures(ngspice.run(noise_deck(c), c["folder"], "noise"))
-    noise_v = input_noise_v(noise["ota_input_density"], noise["ota_unity"])
-    values = held_inputs(noise_v)
-    text = ngspice.run(deck(values, c, vvp.name), c["folder"], "conversion")
-    found = ngspice.measures(text)
-    data = ngspice.read_columns(c["folder"] / "codes.txt", 7)
+    for name in ("ota_input_density", "ota_unity"):
+        if name not in noise:
+            raise RecordError(f"the OTA noise run printed no {name}")
+    return input_noise_v(noise["ota_input_density"], noise["ota_unity"])
 
+
+def convert(c, vvp, values, name, record=None, xtrtol=True):
+    """Simulate the held values and return the code of each, what ngspice measured, and its CPU seconds."""
+    periods = len(values) + TAIL_PERIODS
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = ngspice.run(deck(values, c, vvp, record, xtrtol), c["folder"], name, Progress(name, periods))
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    data = ngspice.read_columns(c["folder"] / "codes.txt", 7)
     codes = codes_at(data, sample_times(len(values)), c["vdd"])
-    record = codes[SETTLING_PERIODS:SETTLING_PERIODS + SAMPLES]
-    edge = codes[SETTLING_PERIODS + SAMPLES:]
-    misses = [(want, got) for want, got in zip(EDGE_CODES, edge) if want != got]
+    (c["folder"] / f"{name}_codes.csv").write_text("\n".join(map(str, codes)) + "\n")
+    return codes, ngspice.measures(text) | transient_counts(text), seconds
+
+
+def transient_counts(text):
+    counts = {}
+    for key, label in (("timepoints", "Transient timepoints"), ("iterations", "Transient iterations")):
+        found = re.search(rf"{label}\s*=\s*(\d+)", text)
+        if not found:
+            raise RecordError(f"ngspice printed no '{label}'")
+        counts[key] = int(found[1])
+    return counts
+
+
+def tone(c, samples, tone_bin):
+    vvp = link_logic(c)
+    noise_v = input_noise(c)
+    values = held_inputs(noise_v, samples, tone_bin)
+    codes, found, _ = convert(c, vvp, values, "conversion", record=(SETTLING_PERIODS, SETTLING_PERIODS + samples))
     (c["folder"] / "codes.csv").write_text("\n".join(map(str, codes)) + "\n")
+    (c["folder"] / "record.json").write_text(json.dumps({"settling": SETTLING_PERIODS, "samples": samples, "bin": tone_bin,
+                                                         "corner": c["name"]}) + "\n")
 
     logic = ngspice.read_columns(c["folder"] / "logic.txt", len(LOGIC_NODES))
-    logic_text = ngspice.run(logic_power_deck(c, logic, (SETTLING_PERIODS + 8) * PERIOD), c["folder"], "logic_power")
+    start = (SETTLING_PERIODS + min(8, samples // 4)) * PERIOD
+    logic_text = ngspice.run(logic_power_deck(c, logic, start, min(LOGIC_PERIODS, samples // 2)), c["folder"], "logic_power")
     logic_power = ngspice.measures(logic_text)["power_logic"]
 
     analog = sum(found[name] for name in ("power_vdda", "power_vrefp", "power_vrefn", "power_vcm", "power_ibias"))
     power = analog + logic_power
-    print(f"sndr_db = {sndr_db(record, TONE_BIN):.4f}")
+    record = codes[SETTLING_PERIODS:SETTLING_PERIODS + samples]
+    print(f"sndr_db = {sndr_db(record, tone_bin):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"power_logic_mw = {logic_power * 1e3:.4f}")
     print(f"vref_mv = {found['vref_chip'] * 1e3:.3f}")
+    print(f"input_noise_mv = {noise_v * 1e3:.4f}")
+    print(f"note: {samples} samples at bin {tone_bin}, {len(values) + TAIL_PERIODS} periods, {found['timepoints']} timepoints")
+    print("note: transistor noise is not simulated in transient; the input carries a seeded draw sized from .noise")
+
+
+def edge(c):
+    vvp = link_logic(c)
+    values = edge_inputs()
+    codes, found, _ = convert(c, vvp, values, "edge")
+    misses = [(want, got) for want, got in zip(EDGE_CODES, codes[EDGE_SETTLING_PERIODS:]) if want != got]
     print(f"edge_code_errors = {len(misses)}")
     for want, got in misses:
         print(f"note: held input at the centre of code {want} gave code {got}")
-    print(f"input_noise_mv = {noise_v * 1e3:.4f}")
-    print("note: transistor noise is not simulated in transient; the input carries a seeded draw sized from .noise")
+    print(f"note: {len(values) + TAIL_PERIODS} periods, {found['timepoints']} timepoints")
+
+
+def trtol(c, periods):
+    """The first periods of the tone with the trtol that XSPICE forces (1) and with xtrtol = 7."""
+    vvp = link_logic(c)
+    values = held_inputs(input_noise(c))[:periods]
+    runs = {}
+    for name, xtrtol in (("trtol1", False), ("xtrtol7", True)):
+        runs[name] = convert(c, vvp, values, name, xtrtol=xtrtol)
+    for name, said in (("trtol1", "Reducing trtol to 1"), ("xtrtol7", "Override trtol to 7")):
+        if said not in (c["folder"] / f"{name}.log").read_text():
+            raise RecordError(f"the {name} run does not say '{said}'; ngspice did not set trtol as intended")
+    differences = int(np.count_nonzero(runs["trtol1"][0] != runs["xtrtol7"][0]))
+    for name, (codes, found, seconds) in runs.items():
+        print(f"note: {name}: {seconds:.1f} s CPU, {found['timepoints']} timepoints, {found['iterations']} iterations, "
+              f"codes {' '.join(map(str, codes))}")
+    print(f"trtol_code_differences = {differences}")
+    print(f"cpu_ratio = {runs['xtrtol7'][2] / runs['trtol1'][2]:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m joivane.conversion")
+    parser.add_argument("mode", choices=["tone", "edge", "trtol"])
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="tone: coherent record length")
+    parser.add_argument("--bin", type=int, default=TONE_BIN, help="tone: FFT bin of the tone")
+    parser.add_argument("--periods", type=int, default=TRTOL_PERIODS, help="trtol: periods compared")
+    arguments = parser.parse_args(argv)
+    if arguments.samples < 8 or math.gcd(arguments.samples, arguments.bin) != 1 or not 0 < arguments.bin < arguments.samples // 2:
+        parser.error("--samples must be at least 8 and --bin a bin below Nyquist coprime with it")
+    if arguments.periods < 1:
+        parser.error("--periods must be at least 1")
+
+    c = corner()
+    if arguments.mode == "tone":
+        tone(c, arguments.samples, arguments.bin)
+    elif arguments.mode == "edge":
+        edge(c)
+    else:
+        trtol(c, arguments.periods)
 
 
 if __name__ == "__main__":

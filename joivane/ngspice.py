@@ -7,27 +7,46 @@ from pathlib import Path
 
 ERROR = re.compile(r"(?im)^(error|.*\berror:|.*simulation(s)? aborted|.*timestep too small|.*singular matrix|.*no such vector)")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PROGRESS = re.compile(rf"Reference value\s*:\s*({NUMBER})")
 
 
 class SimulationError(RuntimeError):
     """ngspice failed or printed an error."""
 
 
-def run(deck_text, folder, name):
-    """Run one deck in batch with one thread and return what ngspice printed."""
+def run(deck_text, folder, name, progress=None):
+    """Run one deck in batch with one thread and return what ngspice printed.
+
+    progress, if given, is called with each simulated time that ngspice reports while it runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or ERROR.search(text):
+    with subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, env=os.environ | {"OMP_NUM_THREADS": "1"}) as child:
+        text = "".join(_follow(child.stdout, progress))
+    if child.returncode != 0 or ERROR.search(text):
+        log.write_text(text)
         found = ERROR.search(text)
-        raise SimulationError(f"{deck}: ngspice exit {done.returncode}" + (f", '{found[0].strip()}'" if found else "") + f"; see {log}")
+        raise SimulationError(f"{deck}: ngspice exit {child.returncode}" + (f", '{found[0].strip()}'" if found else "") + f"; see {log}")
+    log.write_text(text)
     return text
+
+
+def _follow(stream, progress):
+    """Pass ngspice's output through, reporting the 'Reference value' times that it rewrites in place with CR."""
+    pending = ""
+    for chunk in iter(lambda: stream.read(256), ""):
+        yield chunk
+        if progress is None:
+            continue
+        pending += chunk
+        *done, pending = re.split(r"[\r\n]", pending)
+        for line in done:
+            found = PROGRESS.match(line.strip())
+            if found:
+                progress(float(found[1]))
 
 
 def measures(text):

@@ -1,12 +1,28 @@
 """Plots for the datasheet, from the runs that made their figures."""
 
+import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from joivane.conversion import SAMPLES, SETTLING_PERIODS, TONE_BIN
 from joivane.measure import sndr_db
+
+
+def tone_record(run_folder):
+    """The coherent record of a tone run, its FFT bin and corner, from the codes.csv and record.json that it wrote."""
+    found = sorted(Path(run_folder).rglob("codes.csv"))
+    if len(found) != 1:
+        raise SystemExit(f"plot: expected one codes.csv under {run_folder}, found {len(found)}")
+    described = found[0].with_name("record.json")
+    if not described.exists():
+        raise SystemExit(f"plot: {described} is missing, so the record in {found[0]} cannot be placed")
+    record = json.loads(described.read_text())
+    codes = np.loadtxt(found[0], ndmin=1)
+    first, samples = int(record["settling"]), int(record["samples"])
+    if codes.size < first + samples:
+        raise SystemExit(f"plot: {found[0]} holds {codes.size} codes, fewer than {first} settling and {samples} samples")
+    return codes[first:first + samples], int(record["bin"]), record["corner"], found[0]
 
 
 def spectrum(run_folder, out):
@@ -14,24 +30,22 @@ def spectrum(run_folder, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    found = sorted(Path(run_folder).rglob("codes.csv"))
-    if len(found) != 1:
-        raise SystemExit(f"plot: expected one codes.csv under {run_folder}, found {len(found)}")
-    codes = np.loadtxt(found[0])[SETTLING_PERIODS:SETTLING_PERIODS + SAMPLES]
+    codes, tone_bin, corner, source = tone_record(run_folder)
+    samples = codes.size
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    power_db = 10 * np.log10(np.maximum(power, 1e-12) / power[TONE_BIN])
-    frequency = np.arange(power.size) * 15.625 / SAMPLES
+    power_db = 10 * np.log10(np.maximum(power, 1e-12) / power[tone_bin])
+    frequency = np.arange(power.size) * 15.625 / samples
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.stem(frequency[1:], power_db[1:], basefmt=" ", bottom=-80)
     axis.set_xlabel("Frequency (MHz)")
     axis.set_ylabel("Power (dBc)")
     axis.set_ylim(-80, 5)
-    axis.set_title(f"64-sample conversion, transistors, tt: SNDR {sndr_db(codes, TONE_BIN):.1f} dB", fontsize=10)
+    axis.set_title(f"{samples}-sample conversion, transistors, {corner}: SNDR {sndr_db(codes, tone_bin):.1f} dB", fontsize=10)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
-    print(f"plot: wrote {out} from {found[0]}")
+    print(f"plot: wrote {out} from {source}")
 
 
 if __name__ == "__main__":

@@ -68,7 +68,66 @@ def test_sampled_noise_is_kt_over_c_of_both_sides(monkeypatch):
 
 def test_held_tone_is_one_db_below_full_scale():
     values = conversion.held_inputs(0.0)
-    tone = values[:conversion.SETTLING_PERIODS + conversion.SAMPLES]
-    assert np.abs(tone).max() == pytest.approx(0.5 * 10 ** (-1 / 20), rel=0.01)
-    centres = values[conversion.SETTLING_PERIODS + conversion.SAMPLES:]
-    assert centres[0] == pytest.approx(-63.5 / 128) and centres[-1] == pytest.approx(63.5 / 128)
+    assert values.size == conversion.SETTLING_PERIODS + conversion.SAMPLES
+    assert np.abs(values).max() == pytest.approx(0.5 * 10 ** (-1 / 20), rel=0.01)
+
+
+def test_short_tone_is_coherent():
+    values = conversion.held_inputs(0.0, samples=32, tone_bin=5)
+    record = values[conversion.SETTLING_PERIODS:]
+    power = np.abs(np.fft.rfft(record)) ** 2
+    assert record.size == 32 and np.argmax(power) == 5
+    assert power[5] / power.sum() == pytest.approx(1.0, abs=1e-9)
+
+
+def test_edge_inputs_sit_at_the_code_centres():
+    values = conversion.edge_inputs()
+    settling = conversion.EDGE_SETTLING_PERIODS
+    assert values.size == settling + 16 and not values[:settling].any()
+    # code 0 is centred 63.5 LSB below mid-scale, with 1/128 V per LSB of the 1 V differential range
+    assert values[settling] == pytest.approx(-63.5 / 128)
+    assert values[settling + 7] == pytest.approx(-56.5 / 128)
+    assert values[settling + 8] == pytest.approx(56.5 / 128)
+    assert values[-1] == pytest.approx(63.5 / 128)
+
+
+def test_deck_sets_xtrtol_only_when_asked():
+    c = {"header": "h.spice", "netlist": "n.spice", "vcm": 0.9}
+    values = conversion.edge_inputs()
+    assert ".option klu method=gear xtrtol=7\n" in conversion.deck(values, c, "logic.vvp")
+    assert "xtrtol" not in conversion.deck(values, c, "logic.vvp", xtrtol=False)
+    stop = (values.size + conversion.TAIL_PERIODS) * PERIOD
+    assert f".tran 0.5n {stop:.4e} 0 2n" in conversion.deck(values, c, "logic.vvp")
+
+
+def test_power_is_averaged_over_the_record_only():
+    text = conversion.power_lines(4, 68)
+    assert f"from={4 * PERIOD:.4e} to={68 * PERIOD:.4e}" in text
+    assert "power_vdda" in text and "vref_chip" in text
+
+
+def test_progress_reports_each_period_once(capsys):
+    progress = conversion.Progress("edge", 5)
+    for time in (10e-9, 63e-9, 64.5e-9, 65e-9, 200e-9, 1e-6):
+        progress(time)
+    assert capsys.readouterr().err.split("\n")[:-1] == ["edge: period 1 of 5", "edge: period 3 of 5", "edge: period 5 of 5"]
+
+
+def test_transient_counts_are_read_and_required():
+    text = "Transient timepoints = 3034\n\nTransient iterations = 13310\n"
+    assert conversion.transient_counts(text) == {"timepoints": 3034, "iterations": 13310}
+    with pytest.raises(RecordError):
+        conversion.transient_counts("Transient timepoints = 3034\n")
+
+
+@pytest.mark.parametrize("arguments", [["tone", "--samples", "32", "--bin", "4"], ["tone", "--bin", "40"],
+                                       ["tone", "--samples", "4", "--bin", "1"], ["noise"], ["trtol", "--periods", "0"]])
+def test_bad_arguments_are_refused(arguments):
+    with pytest.raises(SystemExit):
+        conversion.main(arguments)
+
+
+def test_running_outside_signoff_stops(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit, match="is not set"):
+        conversion.main(["edge"])

@@ -1,0 +1,36 @@
+import json
+
+import numpy as np
+import pytest
+
+from joivane import plot
+
+
+def write_run(folder, codes, record):
+    run = folder / "spec/tone/tt"
+    run.mkdir(parents=True)
+    (run / "codes.csv").write_text("\n".join(map(str, codes)) + "\n")
+    if record is not None:
+        (run / "record.json").write_text(json.dumps(record))
+
+
+def test_record_skips_the_settling_codes(tmp_path):
+    codes = [0, 1, 2, 3] + list(range(100, 132))
+    write_run(tmp_path, codes, {"settling": 4, "samples": 32, "bin": 5, "corner": "tt"})
+    record, tone_bin, corner, _ = plot.tone_record(tmp_path)
+    assert list(record) == list(range(100, 132)) and tone_bin == 5 and corner == "tt"
+
+
+def test_short_or_undescribed_records_fail(tmp_path):
+    write_run(tmp_path / "short", [1, 2, 3], {"settling": 4, "samples": 32, "bin": 5, "corner": "tt"})
+    with pytest.raises(SystemExit):
+        plot.tone_record(tmp_path / "short")
+    write_run(tmp_path / "bare", list(range(36)), None)
+    with pytest.raises(SystemExit):
+        plot.tone_record(tmp_path / "bare")
+
+
+def test_garbled_codes_fail(tmp_path):
+    write_run(tmp_path, ["12", "x7"], {"settling": 0, "samples": 2, "bin": 1, "corner": "tt"})
+    with pytest.raises(ValueError):
+        plot.tone_record(tmp_path)
