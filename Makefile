@@ -36,7 +36,7 @@ build/rtl/joivane_logic_cells.spice: build/rtl/joivane_logic.json joivane/logic_
 # RUNS
 # A 32-sample tone at tt, about half the CI record, so that a first build ends with a plot in a quarter of an hour
 spectrum: build
-	scripts/tone.sh sweeps/typical.toml tone_short tt
+	scripts/progress.sh sweeps/typical.toml tone_short tt
 	python3 -m joivane.plot spectrum build/signoff/typical.sim.tone_short build/spectrum_tt.png
 
 check: build
@@ -59,7 +59,7 @@ crossed: build
 
 # The codes of the first periods of the tone with trtol 1 and with xtrtol = 7, at tt
 trtol: build
-	signoff sim sweeps/typical.toml trtol --corner tt
+	scripts/progress.sh sweeps/typical.toml trtol tt
 
 clean:
 	rm -rf build

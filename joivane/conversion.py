@@ -190,8 +190,6 @@ ccode6 code6 0 10f
 .control
 set num_threads=1
 set wr_singlescale
-* The progress lines are read from ngspice's reference values, which the sign-off .spiceinit turns off
-unset norefvalue
 run
 wrdata codes.txt {codes}
 wrdata logic.txt {logic}

@@ -23,8 +23,11 @@ def run(deck_text, folder, name, progress=None):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    if progress:
+        environment = _showing_progress(environment, folder)
     with subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, env=os.environ | {"OMP_NUM_THREADS": "1"}) as child:
+                          text=True, env=environment) as child:
         text = "".join(_follow(child.stdout, progress))
     if child.returncode != 0 or ERROR.search(text):
         log.write_text(text)
@@ -32,6 +35,18 @@ def run(deck_text, folder, name, progress=None):
         raise SimulationError(f"{deck}: ngspice exit {child.returncode}" + (f", '{found[0].strip()}'" if found else "") + f"; see {log}")
     log.write_text(text)
     return text
+
+
+def _showing_progress(environment, folder):
+    """The same start-up file minus 'set norefvalue', which would hide the simulated time that progress reads."""
+    source = Path(environment.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not source.is_file():
+        return environment
+    kept = [line for line in source.read_text().splitlines() if line.split() != ["set", "norefvalue"]]
+    target = Path(folder) / "spiceinit"
+    target.mkdir(parents=True, exist_ok=True)
+    (target / ".spiceinit").write_text("\n".join(kept) + "\n")
+    return environment | {"SPICE_USERINIT_DIR": str(target)}
 
 
 def _follow(stream, progress):

@@ -34,3 +34,17 @@ def test_measures_read_name_equals_number():
 def test_a_failing_deck_raises(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("broken\nv1 a 0 1\nr1 a 0\n.tran 1n 10n\n.end\n", tmp_path, "broken")
+
+
+def test_progress_start_up_file_drops_only_norefvalue(tmp_path):
+    signoff_init = tmp_path / "spice"
+    signoff_init.mkdir()
+    (signoff_init / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset ngbehavior=hsa\n")
+    environment = ngspice._showing_progress({"SPICE_USERINIT_DIR": str(signoff_init)}, tmp_path / "run")
+    written = (tmp_path / "run/spiceinit/.spiceinit").read_text()
+    assert environment["SPICE_USERINIT_DIR"] == str(tmp_path / "run/spiceinit")
+    assert written == "set num_threads=1\nset ngbehavior=hsa\n"
+
+
+def test_progress_without_a_start_up_file_keeps_the_environment(tmp_path):
+    assert ngspice._showing_progress({"PATH": "/bin"}, tmp_path) == {"PATH": "/bin"}

@@ -44,6 +44,8 @@ All figures come from one whole `bash .ci/run` (which runs `signoff run signoff/
 | Input noise added to the transistor run, from .noise (mV rms) | | 0.25 | 0.27 | 0.24 | 0.24 | |
 | Model SNDR, model agreement, logic bench, reset test, flow | | not built yet | | | | |
 
+The edge-code row now has its own bench (edge), which converts the 16 held centres after two mid-scale periods. Its first run, `signoff sim signoff/joivane.toml edge --corner tt` on the schematic, read the same 14 wrong codes at tt as the whole run above, in which the centres still followed the tone.
+
 The start-up residue settles at -99.5 mV against an ideal -100 mV at every corner. An earlier whole `signoff run signoff/joivane.toml` of this tree with a 16 ns setup gave 0.41, 1.35, 7.14 and 0.29 mV for the input-timing row (schematic), which is why the setup time is 20 ns.
 
 The conversion's SNDR misses its limit because the flash comparators kick the residue lines as they fire, and the kick cancellers added to the comparator overcompensate, so the flash reads the residue about 1.5 times too large while the residue itself has settled (see `doc/notes/comparator-kick-cancellers.md`). Transistor noise is not simulated in transient; the conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
@@ -69,8 +71,10 @@ The input must be held from 20 ns before the falling edge of clk (setup) until 3
 
 The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 with d_cosim and Icarus Verilog support, xschem, Icarus Verilog, Yosys with read_slang, and the SKY130 kit (sky130A) under `$PDK_ROOT`. Python 3 needs numpy, matplotlib and pytest, which `.ci/run` installs.
 
-- `make` builds every netlist and the logic, converts a tone at the typical corner and plots its spectrum to `doc/spectrum_tt.png`.
+- `make` builds every netlist and the logic, converts a 32-sample tone at the typical corner (bin 5, 2.441 MHz) and plots its spectrum to `build/spectrum_tt.png`, whatever its SNDR. It prints a line for every simulated clock period and takes about a quarter of an hour on one core. The 64-sample record of the specification runs in CI only.
 - `make test` runs CI (`.ci/run`), whose test command is `make check`: pytest on the measurement code, then `signoff run signoff/joivane.toml` whole, at tt, ss_hot, ss_cold and ff_cold.
+- `make crossed` runs the block benches at three crossed corners outside CI (`doc/notes/crossed-corners.md`).
+- `make trtol` repeats the trtol comparison of the conversion deck at tt (`doc/notes/cpu-time.md`).
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -84,5 +88,6 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | benches/ | ngspice decks of the sign-off benches |
 | joivane/ | Python measurements (SNDR, DNL, residue), the conversion bench and the logic netlist writer |
 | signoff/ | the sign-off configuration, the equal copy of the locked limits, and the pending list |
-| tests/ | pytest on the measurements |
+| sweeps/ | configurations of design runs outside CI: crossed corners, and the short tone and trtol comparison at tt |
+| tests/ | pytest on the measurements, and the planted faults under tests/faults |
 | doc/ | design review, failure notes and plots |
