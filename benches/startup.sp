@@ -20,7 +20,8 @@ vsrc_inn src_inn 0 pwl(0 0 1u {vcm-0.05})
 * The CMFB node starts at the upper rail, the worst stored charge for its sink devices.
 .ic v(xadc.xstage1.cmfb)={vdd}
 
-.tran 0.5n 2.6u 0 2n
+* The run ends 20 cycles after the ramp, enough to place a start-up of up to 16 cycles and to average its final residue over 3
+.tran 0.5n 2.3u 0 2n
 .control
 set num_threads=1
 set wr_singlescale

@@ -42,5 +42,5 @@ Figures in bold miss their bar. The comparator offset is the bench's systematic 
 
 - The bootstrap stress at ff_cold_rc_high is the same excess as at the locked ff_cold (1.9886 V), because both sit at 1.98 V and 0 C. The res and cap corner does not move it. It stays on the pending list under bootstrap_device_stress.
 - The comparator misses 1 ns at ss_cold_rc_low by 1.5 ps, the same margin as at the locked ss_cold. Low res and cap do not help the latch, whose load is mostly gate capacitance.
-- `signoff sim` printed clock_decision_window as missed at ff_cold_rc_high (1.40 ns), although the row is restricted to ss_cold_rc_low in sweeps/crossed.toml. The row holds the slow corners only, because the stage-1 decision and decode take less time where the gates are fast. The fast crossings have decide_ns of 1.40 and 2.35 ns, so the margin at the fast corner needs the decision itself to finish within 1.40 ns there, which the comparator's 0.56 ns at the same corner does.
+- `signoff sim` printed clock_decision_window as missed at ff_cold_rc_high (1.40 ns), although the row in sweeps/crossed.toml names only ss_cold_rc_low, in the same way as the locked row names only the slow corners. The 1.5 ns bar covers the stage-1 decision and decode at the slow corners. At ff_cold_rc_high the comparator decides in 0.56 ns, so we do not count 1.40 ns as a miss, but the decode time at that corner was not simulated on its own.
 - The bootstrap on-resistance is highest at ff_hot_low_vdd (130.5 ohm), close to the 132 ohm of ss_hot, because the boost follows the 1.62 V supply. It still meets 150 ohm.
