@@ -16,6 +16,57 @@ A 2 ns maximum step does not move the residue. The whole settling deck at tt gav
 
 With these changes the settling deck (16 periods) took 3 min 18 s at tt under `signoff sim signoff/joivane.toml settling --corner tt`, about 12 s a period.
 
-The conversion deck itself, with the correction logic through d_cosim, was timed over its first 8 periods at tt (a copy of the deck that `python3 -m joivane.conversion` writes, with `.tran 0.5n 512n 0 2n`, run by hand in build/dev/lead/conv8 while a whole `signoff run` kept the other seven cores busy). It took 5 min 12 s of CPU, about 39 s a period, so the 87 periods of the bench take close to an hour per corner on a loaded machine. The bench allows 75 minutes.
+The conversion deck itself, with the correction logic through d_cosim, was first timed over its first 8 periods at tt (a copy of the deck that `python3 -m joivane.conversion` wrote, with `.tran 0.5n 512n 0 2n`, run by hand while a whole `signoff run` kept the other seven cores busy). It took 5 min 12 s of CPU, about 39 s a period, so the 87 periods of the bench then took close to an hour per corner on a loaded machine. The whole `bash .ci/run` on a clean clone of that tree took 3670 s of wall time on 8 cores and about 290 minutes of CPU, most of it in the four conversion runs.
 
-The whole `bash .ci/run` on a clean clone of the first-cut tree, with an empty HOME, took 3670 s of wall time on 8 cores (spec check 3654 s), ending SIGNOFF OPEN with every open row in signoff/pending. The four conversion runs set that time. On a 2-core machine the same run would take roughly three times as long, beyond CI's two hours, so the conversion bench must get cheaper before that.
+## trtol with the logic in d_cosim
+
+ngspice lowers trtol from 7 to 1 when a deck holds XSPICE devices, which the conversion and edge decks do for the correction logic. `.options xtrtol=7` keeps 7. The conversion module compares both on the first 8 samples of the tone (10 periods with the two that read the last code), and `make trtol` repeats the comparison, which runs `signoff sim sweeps/typical.toml trtol --corner tt`. Its first run on the schematic of this tree gave:
+
+| Run, 10 periods at tt | Log says | CPU (s) | Timepoints | Iterations | Codes of samples 0 to 7 |
+|---|---|---|---|---|---|
+| trtol 1 | Reducing trtol to 1 for xspice 'A' devices | 263.0 | 7077 | 25495 | 31 53 7 21 81 122 100 40 |
+| xtrtol = 7 | Override trtol to 7 for xspice 'A' devices | 147.3 | 3034 | 13310 | 31 53 7 21 81 122 100 40 |
+
+The codes are the same, so the conversion and edge decks now set xtrtol = 7. The command fails if either log lacks its line. The comparison will be repeated when the flash netlist changes.
+
+Two other settings were compared in the same way and rejected, both on the schematic at tt in a scratch copy of this tree:
+
+- Trapezoidal integration in place of gear, with xtrtol = 7, took 0.77 times the CPU over the same 10 periods, but sample 5 read 121 instead of 122.
+- reltol = 2e-3 in the conversion deck cut the timepoints of the 70-period tone from 21248 to 14581, but the SNDR moved from 26.36 to 27.33 dB. The same setting moved the memory figure from 0.0093 to 0.0097 mV and the settling figure from 0.7254 to 0.7155 mV, which is small, but we kept reltol = 1e-3 in every deck.
+
+## Edge codes in their own bench
+
+The held centres of codes 0 to 7 and 120 to 127 used to follow the tone in the conversion deck. They now run in the edge bench (`python3 -m joivane.conversion edge`), which holds mid-scale for 2 periods and then the 16 centres, 20 periods in all. The conversion deck keeps 4 settling periods and the 64 samples and now ends 2 periods after the last sample, 70 periods in all instead of 87. The edge bench read 14 wrong codes at tt, ss_hot and ff_cold (`signoff sim signoff/joivane.toml edge --corner CORNER`, schematic), the same count as the whole run before the split, with codes 1 to 6 reading 0 and 121 to 126 reading 127.
+
+## Start-up deck
+
+The start-up deck ran 25 cycles after the end of its 1 us ramp. It now ends after 20, which still places a start-up of up to the 16-cycle limit and averages the final residue over the last 3. At tt both lengths gave cycles = 0 and a final residue of -99.535 mV (`signoff sim signoff/joivane.toml startup --corner tt`, schematic), and the CPU fell from 8.5 to 7.0 minutes.
+
+## CPU per bench and corner
+
+Each bench was timed with `/usr/bin/time` around `signoff sim signoff/joivane.toml BENCH --corner CORNER` on this tree (schematic), counting user and system CPU of signoff and its ngspice children. Two other sessions shared the 8 cores, so the figures carry the slowdown of a loaded machine. The comparator row was timed as one nominal run (`--samples 0`) and multiplied by its 30 samples.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| conversion (70 periods, xtrtol = 7) | 21.1 | 19.9 | (21.1) | (21.1) |
+| edge (20 periods, xtrtol = 7) | 4.9 | 4.6 | (4.9) | 4.7 |
+| memory (2 x 12 periods) | 5.9 | (5.9) | (5.9) | (5.9) |
+| settling (16 periods) | 4.1 | (4.1) | (4.1) | (4.1) |
+| startup (36 periods) | 7.0 | (7.0) | (7.0) | (7.0) |
+| timing (10 periods) | 2.7 | (2.7) | (2.7) | (2.7) |
+| loop | 0.9 | (0.9) | (0.9) | (0.9) |
+| ota, bootstrap, clockgen, dac_driver, comparator_cap, comparator_speed | 0.8 | (0.8) | (0.8) | (0.8) |
+| comparator, 30 samples, tt only | 7.2 | | | |
+| Sum | 54.6 | 45.9 | 47.4 | 47.2 |
+
+Figures are CPU minutes. Those in parentheses were not measured and take the tt figure, since the measured ss_hot and ff_cold runs lie within 6 % of it. The whole run comes to about 195 CPU minutes, against about 290 before. Before the split a conversion run took close to an hour, and the 75-minute allowance of the bench now holds with a margin of more than three times.
+
+The SNDR of the 70-period conversion with xtrtol = 7 is 26.36 dB at tt and 28.40 dB at ss_hot, against 26.46 and 28.58 dB in the whole run before, and the power 0.931 and 0.819 mW against 0.932 and 0.819 mW (schematic).
+
+## Open
+
+The whole run is still about 15 minutes above the 180 CPU minutes that CI aims at, and the flash input stages (31 of about 15 devices each) will add to the conversion, edge and residue decks, which all carry the flash. The residue decks (memory, settling, startup and timing, 90 periods a corner) now cost about as much as the conversion itself. We see these ways to close the gap, each of which needs its own recorded comparison:
+
+- a shorter constant train in the memory deck, whose 12 mid-scale periods only serve as the reference of the alternating train
+- fewer settling periods ahead of the judged samples in the settling, timing and conversion decks
+- the residue decks at reltol = 2e-3, which moved their figures by 0.01 mV at tt, once the other corners show the same
