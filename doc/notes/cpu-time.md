@@ -32,7 +32,17 @@ The codes are the same, so the conversion and edge decks now set xtrtol = 7. The
 Two other settings were compared in the same way and rejected, both on the schematic at tt in a scratch copy of this tree:
 
 - Trapezoidal integration in place of gear, with xtrtol = 7, took 0.77 times the CPU over the same 10 periods, but sample 5 read 121 instead of 122.
-- reltol = 2e-3 in the conversion deck cut the timepoints of the 70-period tone from 21248 to 14581, but the SNDR moved from 26.36 to 27.33 dB. The same setting moved the memory figure from 0.0093 to 0.0097 mV and the settling figure from 0.7254 to 0.7155 mV, which is small, but we kept reltol = 1e-3 in every deck.
+- reltol = 2e-3 in the conversion deck cut the timepoints of the 70-period tone from 21248 to 14581 and the CPU by a fifth, but the SNDR moved from 26.36 to 27.33 dB. In the edge deck it read the same 14 wrong codes with 29 % less CPU.
+- reltol = 2e-3 in the residue decks cut their CPU by 17 to 35 %, but moved their figures, most of all the timing figure at ss_cold (table below). We kept reltol = 1e-3 in every deck.
+
+| Figure (mV), residue decks at reltol = 2e-3 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| memory error_mv | 0.0097 (0.0093) | 0.0376 (0.0404) | 0.0153 (0.0039) | 0.0064 (0.0065) |
+| settling error_mv | 0.7155 (0.7254) | 1.3491 (1.33) | 0.9144 (0.90) | 0.6498 (0.58) |
+| timing error_mv | 0.3879 (0.4005) | 0.6065 (0.59) | 0.9997 (1.55) | FF_TIMING |
+| startup cycles | 0 (0) | 0 (0) | 0 (0) | FF_STARTUP |
+
+Figures in parentheses are at reltol = 1e-3, from our own runs at tt and from the whole CI run that the README names at the other corners (schematic, the same netlists). The runs at 2e-3 were `signoff sim signoff/joivane.toml BENCH --corner CORNER` in a scratch copy of this tree with `reltol=2e-3` added to the deck's `.option` line.
 
 ## Edge codes in their own bench
 
@@ -65,8 +75,7 @@ The SNDR of the 70-period conversion with xtrtol = 7 is 26.36 dB at tt and 28.40
 
 ## Open
 
-The whole run is still about 15 minutes above the 180 CPU minutes that CI aims at, and the flash input stages (31 of about 15 devices each) will add to the conversion, edge and residue decks, which all carry the flash. The residue decks (memory, settling, startup and timing, 90 periods a corner) now cost about as much as the conversion itself. We see these ways to close the gap, each of which needs its own recorded comparison:
+The whole run is still about 15 minutes above the 180 CPU minutes set for it, and the flash input stages (31 of about 15 devices each) will add to the conversion, edge and residue decks, which all carry the flash. The residue decks (memory, settling, startup and timing, 86 periods a corner) now cost about as much as the conversion itself. We see two ways to close the gap, each of which needs its own recorded comparison:
 
 - a shorter constant train in the memory deck, whose 12 mid-scale periods only serve as the reference of the alternating train
 - fewer settling periods ahead of the judged samples in the settling, timing and conversion decks
-- the residue decks at reltol = 2e-3, which moved their figures by 0.01 mV at tt, once the other corners show the same
