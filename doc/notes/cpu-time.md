@@ -39,8 +39,8 @@ Two other settings were compared in the same way and rejected, both on the schem
 |---|---|---|---|---|
 | memory error_mv | 0.0097 (0.0093) | 0.0376 (0.0404) | 0.0153 (0.0039) | 0.0064 (0.0065) |
 | settling error_mv | 0.7155 (0.7254) | 1.3491 (1.33) | 0.9144 (0.90) | 0.6498 (0.58) |
-| timing error_mv | 0.3879 (0.4005) | 0.6065 (0.59) | 0.9997 (1.55) | FF_TIMING |
-| startup cycles | 0 (0) | 0 (0) | 0 (0) | FF_STARTUP |
+| timing error_mv | 0.3879 (0.4005) | 0.6065 (0.59) | 0.9997 (1.55) | 0.3404 (0.29) |
+| startup cycles | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
 
 Figures in parentheses are at reltol = 1e-3, from our own runs at tt and from the whole CI run that the README names at the other corners (schematic, the same netlists). The runs at 2e-3 were `signoff sim signoff/joivane.toml BENCH --corner CORNER` in a scratch copy of this tree with `reltol=2e-3` added to the deck's `.option` line.
 
