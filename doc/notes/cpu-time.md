@@ -29,11 +29,11 @@ ngspice lowers trtol from 7 to 1 when a deck holds XSPICE devices, which the con
 
 The codes are the same, so the conversion and edge decks now set xtrtol = 7. The command fails if either log lacks its line. The comparison will be repeated when the flash netlist changes.
 
-Two other settings were compared in the same way and rejected, both on the schematic at tt in a scratch copy of this tree:
+Other settings were compared in the same way and rejected, all on the schematic in a scratch copy of this tree:
 
 - Trapezoidal integration in place of gear, with xtrtol = 7, took 0.77 times the CPU over the same 10 periods, but sample 5 read 121 instead of 122.
 - reltol = 2e-3 in the conversion deck cut the timepoints of the 70-period tone from 21248 to 14581 and the CPU by a fifth, but the SNDR moved from 26.36 to 27.33 dB. In the edge deck it read the same 14 wrong codes with 29 % less CPU.
-- reltol = 2e-3 in the residue decks cut their CPU by 17 to 35 %, but moved their figures, most of all the timing figure at ss_cold (table below). We kept reltol = 1e-3 in every deck.
+- reltol = 2e-3 in the residue decks cut their CPU at tt by 17 to 28 %, but moved their figures, most of all the timing figure at ss_cold (table below). We kept reltol = 1e-3 in every deck.
 
 | Figure (mV), residue decks at reltol = 2e-3 | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
