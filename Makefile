@@ -9,15 +9,32 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONVERSION := build/signoff/joivane.sim.conversion
 
-.PHONY: all build netlists rtl check test spectrum clean
+.PHONY: all build netlists rtl layout plots check test spectrum clean
 all: spectrum
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $< $@
+
+# LAYOUT
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/mdac_core.gds
+
+build/layout/mdac_core.gds: layout/mdac_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > mdac_core.log 2>&1
+	@test -s $@
+
+plots: doc/mdac_core_layout.png
+
+doc/mdac_core_layout.png: build/layout/mdac_core.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 900
 
 # LOGIC
 rtl: build/rtl/joivane_logic.vvp build/rtl/joivane_logic_cells.spice
