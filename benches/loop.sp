@@ -34,16 +34,9 @@ vclk clks 0 0
 rclk clks clk 50
 
 * MDAC CORE
-xarray bp1p bp2p bp3p bp4p bp1n bp2n bp3n bp4n sump sumn outp outn cmfb ibias
+xcore bp1p bp2p bp3p bp4p bp1n bp2n bp3n bp4n sump sumn outp outn otap otan cmfb ibias
 + sel_low sel_low sel_low sel_low sel_low sel_low sel_high sel_high sel_high
-+ phi1 phi1b phi1e phi1eb phi2 phi2b vrefp vrefn vcm vdd vss mdac_array
-xota sumn sump otap otan cmfb ibias vdd vss ota
-
-* WIRE LOADS
-cw_sump sump 0 5f
-cw_sumn sumn 0 5f
-cw_outp outp 0 20f
-cw_outn outn 0 20f
++ phi1 phi1b phi1e phi1eb phi2 phi2b vrefp vrefn vcm vdd vss mdac_core
 
 * DC PATHS
 * The summing nodes and cmfb see only capacitors and off switches in amplify, so these set DC only.

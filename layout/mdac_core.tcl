@@ -25,22 +25,22 @@ array set ota {
   H {pfet_01v8 4 2 vbnc vbpc vdd}
 }
 
-# Common-centroid rows: input pair P/Q, folding sources A/a, cascodes O/o and K/k, sinks S/s and C/c
+# Common-centroid rows, bottom up: sinks S/s and C/c, folding sources A/a, cascodes O/o and K/k, input
+# pair P/Q. The input pair row sits next to the switches and the array to keep the summing nodes short.
 set ota_rows {
   1SscCTTTTsCTTTTBTTTTScTTTTcCsS2
-  XKkPQQPPQQPPQQPkKKkY
   AaaAAaaAAaaAAaaAAaaAAaaAAaaA
   GEOooOOooOOooOFH
+  kKkXPQQPPQQPPQQPYKkK
 }
 
-# Switches of mdac_array, side by side for both halves
+# Switches of mdac_array: top-plate switches first and output switches last, so the summing nodes
+# and the outputs stay apart
 set switch_n {}
 set switch_p {}
 foreach side {p n} {
-  lappend switch_n [list nfet_01v8_lvt 1 0.15 sum$side phi1e vcm] [list nfet_01v8_lvt 2 0.15 out$side phi1 vcm] \
-    [list nfet_01v8_lvt 2 0.15 bp4$side phi2 out$side]
-  lappend switch_p [list pfet_01v8_lvt 2 0.35 sum$side phi1eb vcm] [list pfet_01v8_lvt 4 0.35 out$side phi1b vcm] \
-    [list pfet_01v8_lvt 4 0.35 bp4$side phi2b out$side]
+  lappend switch_n [list nfet_01v8_lvt 1 0.15 sum$side phi1e vcm]
+  lappend switch_p [list pfet_01v8_lvt 2 0.35 sum$side phi1eb vcm]
 }
 foreach bit {0 1 2} plate {bp1 bp2 bp3} {
   foreach {switch ref_p ref_n} {up vrefp vrefn down vrefn vrefp mid vcm vcm} {
@@ -54,6 +54,10 @@ foreach bit {0 1 2} plate {bp1 bp2 bp3} {
 }
 lappend switch_n {nfet_01v8_lvt 1 0.15 cmfb phi1 ibias}
 lappend switch_p {pfet_01v8_lvt 2 0.35 cmfb phi1b ibias}
+foreach side {p n} {
+  lappend switch_n [list nfet_01v8_lvt 2 0.15 out$side phi1 vcm] [list nfet_01v8_lvt 2 0.15 bp4$side phi2 out$side]
+  lappend switch_p [list pfet_01v8_lvt 4 0.35 out$side phi1b vcm] [list pfet_01v8_lvt 4 0.35 bp4$side phi2b out$side]
+}
 
 # Capacitor units: top plate, bottom plate
 array set unit {
@@ -69,6 +73,12 @@ set unit_rows {
   DabfABD
   DDDDDDD
 }
+
+# Nets of the loop get a free track either side. Summing nodes take the lowest tracks of a channel and
+# the nearest spines, outputs the highest tracks and the farthest spines, because any coupling between
+# the two adds to or takes from the feedback cap.
+set loop_nets {sump sumn otap otan outp outn cmfb}
+set far_nets {cmfb otan otap outn outp}
 
 set ports {bp1p bp2p bp3p bp4p bp1n bp2n bp3n bp4n sump sumn outp outn otap otan cmfb ibias
   up0 up1 up2 down0 down1 down2 mid0 mid1 mid2 phi1 phi1b phi1e phi1eb phi2 phi2b vrefp vrefn vcm vdd vss}
@@ -98,16 +108,55 @@ proc pad {layer x y half} {
 # (capacitors) and drop onto their track by a via.
 set channels {}
 
+proc net_order {nets} {
+  global far_nets
+  set near [lsearch -all -inline -regexp $nets {^sum[pn]$}]
+  set middle {}
+  set last {}
+  foreach net [lsort -unique $nets] {
+    if {$net in $far_nets} {
+      lappend last $net
+    } elseif {$net ni $near} {
+      lappend middle $net
+    }
+  }
+  return [concat [lsort -unique $near] $middle $last]
+}
+
 proc open_channel {name nets base {margin 0.6}} {
-  global channels track chan_pins track_pitch
+  global channels track chan_pins track_pitch loop_nets shields
   lappend channels $name
   set chan_pins($name) {}
-  set y [expr {$base + $margin}]
-  foreach net [lsort -unique $nets] {
-    set track($name,$net) $y
-    set y [expr {$y + $track_pitch}]
+  set shields($name) {}
+
+  # Grounded shields on both sides of each summing node
+  set order {}
+  foreach net [net_order $nets] {
+    if {$net in {sumn sump}} {
+      if {![llength $order]} {
+        lappend order shield
+      }
+      lappend order $net shield
+    } else {
+      lappend order $net
+    }
   }
-  return [expr {$y - $track_pitch + $margin}]
+
+  set y [expr {$base + $margin}]
+  set previous ""
+  foreach item $order {
+    if {$previous ne ""} {
+      set wide [expr {$item in $loop_nets || $previous in $loop_nets || $item eq "shield" || $previous eq "shield"}]
+      set y [expr {$y + $track_pitch * (1 + $wide)}]
+    }
+    if {$item eq "shield"} {
+      lappend shields($name) $y
+    } else {
+      set track($name,$item) $y
+    }
+    set previous $item
+  }
+  return [expr {$y + $margin}]
 }
 
 proc pin {channel net x from layer} {
@@ -279,16 +328,19 @@ foreach channel $channels {
     lappend seen($net) $channel
   }
 }
-set spined {}
-foreach net [lsort [array names seen]] {
+set spined {sump sumn vss}
+foreach net [net_order [array names seen]] {
+  if {$net in $spined} {
+    continue
+  }
   if {[llength [lsort -unique $seen($net)]] > 1 || $net in $ports} {
     lappend spined $net
   }
 }
-set index 0
+set x -2.0
 foreach net $spined {
-  set spine($net) [expr {-2.0 - $index * 0.9}]
-  incr index
+  set spine($net) $x
+  set x [expr {$x - ($net in $loop_nets ? 2.4 : 0.9)}]
 }
 
 foreach channel $channels {
@@ -305,7 +357,13 @@ foreach channel $channels {
       pad via2 $low $y 0.2
       lappend spine_y($net) $y
     }
-    rect metal2 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+  }
+  set end [tcl::mathfunc::max {*}[lmap item $chan_pins($channel) {lindex $item 1}]]
+  foreach y $shields($channel) {
+    pad via2 $spine(vss) $y 0.2
+    lappend spine_y(vss) $y
+    rect metal2 [expr {$spine(vss) - 0.15}] [expr {$y - 0.15}] [expr {$end + 0.15}] [expr {$y + 0.15}]
   }
   array unset xs
 }
@@ -314,7 +372,7 @@ foreach channel $channels {
 foreach net $spined {
   set low [tcl::mathfunc::min {*}$spine_y($net)]
   set high [expr {max([tcl::mathfunc::max {*}$spine_y($net)], $low + 2.0)}]
-  rect metal3 [expr {$spine($net) - 0.2}] [expr {$low - 0.2}] [expr {$spine($net) + 0.2}] [expr {$high + 0.2}]
+  rect metal3 [expr {$spine($net) - 0.15}] [expr {$low - 0.2}] [expr {$spine($net) + 0.15}] [expr {$high + 0.2}]
 }
 set index 0
 foreach net $ports {

@@ -7,11 +7,10 @@ xbootp vinp bp1p bp2p bp3p bp4p phi1 phi1b vdd vss bootstrap
 xbootn vinn bp1n bp2n bp3n bp4n phi1 phi1b vdd vss bootstrap
 
 * MDAC
-* sump feeds the inverting input, so the flip-around cap from sump to outp closes negative feedback
-xarray bp1p bp2p bp3p bp4p bp1n bp2n bp3n bp4n sump sumn outp outn cmfb ibias
+* The drawn core holds mdac_array and the ota; its OTA outputs and array outputs are joined here.
+xcore bp1p bp2p bp3p bp4p bp1n bp2n bp3n bp4n sump sumn outp outn outp outn cmfb ibias
 + up0 up1 up2 down0 down1 down2 mid0 mid1 mid2 phi1 phi1b phi1e phi1eb phi2 phi2b
-+ vrefp vrefn vcm vdd vss mdac_array
-xota sumn sump outp outn cmfb ibias vdd vss ota
++ vrefp vrefn vcm vdd vss mdac_core
 
 * SUB-ADC
 xcmp0 vinp vinn tap6 tap26 cmp1 t0 tb0 vdd vss comparator
@@ -23,12 +22,7 @@ xcmp5 vinp vinn tap26 tap6 cmp1 t5 tb5 vdd vss comparator
 xdac t0 t1 t2 t3 t4 t5 phi2 up0 up1 up2 down0 down1 down2 mid0 mid1 mid2 vdd vss dac_driver
 
 * WIRE LOADS
-* Estimates until the core is drawn; the summing-node wires are kept short, since they lower beta.
-cw_sump sump vss 3f
-cw_sumn sumn vss 3f
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_cmfb cmfb vss 3f
+* Estimates for the wires outside the drawn core
 cw_bp1p bp1p vss 2f
 cw_bp2p bp2p vss 2f
 cw_bp3p bp3p vss 2f

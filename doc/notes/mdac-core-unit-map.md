@@ -22,7 +22,7 @@ Every capacitor is a cap_mim_m3_1 of 4.85 um by 4.85 um (50 fF) except the CMFB 
 | CCMP, CCMN | cmfb | outp, outn | CMFB sense caps |
 | D | vss | vss | dummies |
 
-Each side's five units (four signal units and one CMFB unit) take one column each of the five inner columns, so both sides have their centroid on the array's vertical centre line, and the two feedback units sit in the middle column, one in each row. The two sides differ by one row in height, which a vertical gradient turns into a common-mode error and not a differential one.
+Each side's five units (four signal units and one CMFB unit) take one column each of the five inner columns, so both sides have their centroid on the array's vertical centre line, and the two feedback units sit in the middle column, one in each row. In height the two sides' centroids lie a fifth of a row pitch apart.
 
 The summing nodes are the top plates, so the bottom plates carry the switched references and the parasitic capacitance of the plates to the substrate lands on the driven side. Rows 1 and 3 are mirrored left to right, which lets the pins of the row below and the row above share one routing channel without crossing.
 
@@ -32,13 +32,13 @@ The CMFB reference cap CREF (10 um by 10 um, cmref to vss) sits to the right of 
 
 The transistors stand in six rows under the array, each device with nf = 1 as in the schematics, with its gate contact at the bottom. Every row has a gate channel below and a source-drain channel above, and nets that leave a channel run on vertical metal3 spines to the left of the rows, where the ports are labelled.
 
-| Row | Devices | Pattern |
+| Row, bottom up | Devices | Pattern |
 |---|---|---|
 | 1 | ota current sinks, tail and bias (nfet_01v8) | `1SscCTTTTsCTTTTBTTTTScTTTTcCsS2` |
-| 2 | ota nmos cascodes and input pair | `XKkPQQPPQQPPQQPkKKkY` |
-| 3 | ota folding sources (pfet_01v8) | `AaaA` seven times |
-| 4 | ota pmos cascodes and bias | `GEOooOOooOOooOFH` |
+| 2 | ota folding sources (pfet_01v8) | `AaaA` seven times |
+| 3 | ota pmos cascodes and bias | `GEOooOOooOOooOFH` |
+| 4 | ota nmos cascodes and input pair | `XKkPQQPPQQPPQQPkKKkY` |
 | 5 | mdac_array nmos switches and inverters | one bit after another, both sides of a switch side by side |
 | 6 | mdac_array pmos switches and inverters | as row 5 |
 
-The letters are those of the table at the top of the script. The input pair (P for M1, Q for M2) and the folding sources (A, a) are common-centroid in one dimension, and the pmos cascodes (O, o) share the pair's pattern. The nmos cascodes (K, k) have three units a side, which one row can't centre exactly, so they are interleaved around the input pair with their centroids 0.33 of a pitch apart. Substrate and well taps are placed at the start of each row and at least every 10 um along it.
+The letters are those of the table at the top of the script. The input pair (P for M1, Q for M2) and the folding sources (A, a) are common-centroid in one dimension, and the pmos cascodes (O, o) share the pair's pattern. The nmos cascodes (K, k) have three units a side, which one row can't centre exactly, so they are interleaved around the input pair with their centroids about a third of a device pitch apart. The input pair row sits next to the switch rows and the array, so the summing-node spines stay short. Substrate and well taps are placed at the start of each row and then about every 10 um along it.
