@@ -58,7 +58,7 @@ spectrum: build
 
 check: build
 	python3 -m pytest -q tests
-	signoff run signoff/joivane.toml
+	signoff run signoff/mdac_core.toml; core=$$?; signoff run signoff/joivane.toml && exit $$core
 
 test:
 	bash .ci/run

@@ -74,9 +74,10 @@ set unit_rows {
   DDDDDDD
 }
 
-# Nets of the loop get a free track either side. Summing nodes take the lowest tracks of a channel and
-# the nearest spines, outputs the highest tracks and the farthest spines, because any coupling between
-# the two adds to or takes from the feedback cap.
+# Nets of the loop get a free track either side. Summing nodes take the lowest tracks of a channel,
+# between grounded shields, and the spines nearest the rows; outputs and cmfb take the highest tracks
+# and spines on the far side of the rows. Any coupling from a summing node to an output adds to or
+# takes from the feedback cap.
 set loop_nets {sump sumn otap otan outp outn cmfb}
 set far_nets {cmfb otan otap outn outp}
 
@@ -321,7 +322,7 @@ pin units0 ibias [expr {$cx - 3.325}] $cy metal4
 pin units1 vss [expr {$cx + 5.67}] $cy metal4
 
 # SPINES
-# Every port and every net seen in more than one channel gets a vertical metal3 spine left of the rows.
+# Every port and every net seen in more than one channel gets a vertical metal3 spine beside the rows.
 foreach channel $channels {
   foreach item $chan_pins($channel) {
     lassign $item net x
@@ -337,10 +338,22 @@ foreach net [net_order [array names seen]] {
     lappend spined $net
   }
 }
-set x -2.0
+# Output and cmfb spines stand right of the rows, where the output switches end their rows.
+set left -2.0
+set right 0
+foreach channel $channels {
+  foreach item $chan_pins($channel) {
+    set right [expr {max($right, [lindex $item 1] + 3.0)}]
+  }
+}
 foreach net $spined {
-  set spine($net) $x
-  set x [expr {$x - ($net in $loop_nets ? 2.4 : 0.9)}]
+  if {$net in $far_nets} {
+    set spine($net) $right
+    set right [expr {$right + 2.4}]
+  } else {
+    set spine($net) $left
+    set left [expr {$left - ($net in $loop_nets ? 2.4 : 0.9)}]
+  }
 }
 
 foreach channel $channels {
@@ -353,8 +366,9 @@ foreach channel $channels {
     set low [tcl::mathfunc::min {*}$xs($net)]
     set high [tcl::mathfunc::max {*}$xs($net)]
     if {[info exists spine($net)]} {
-      set low $spine($net)
-      pad via2 $low $y 0.2
+      set low [expr {min($low, $spine($net))}]
+      set high [expr {max($high, $spine($net))}]
+      pad via2 $spine($net) $y 0.2
       lappend spine_y($net) $y
     }
     rect metal2 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
@@ -377,7 +391,7 @@ foreach net $spined {
 set index 0
 foreach net $ports {
   set high [expr {max([tcl::mathfunc::max {*}$spine_y($net)], [tcl::mathfunc::min {*}$spine_y($net)] + 2.0)}]
-  box [on_grid [expr {$spine($net) - 0.2}]]um [on_grid [expr {$high - 0.6}]]um [on_grid [expr {$spine($net) + 0.2}]]um [on_grid [expr {$high}]]um
+  box [on_grid [expr {$spine($net) - 0.15}]]um [on_grid [expr {$high - 0.6}]]um [on_grid [expr {$spine($net) + 0.15}]]um [on_grid $high]um
   label $net c metal3
   port make $index
   incr index

@@ -22,7 +22,7 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads), simulated in ngspice 45. No block is drawn yet, so no figure is from an extracted layout, and the Python model is not built yet. Rows not met are listed in `signoff/pending`.
+Every figure below is from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads), simulated in ngspice 45. The table predates the drawn MDAC core, so none of its figures is from an extracted layout (see Layout below), and the Python model is not built yet. Rows not met are listed in `signoff/pending`.
 
 All figures come from one whole `bash .ci/run` (which runs `signoff run signoff/joivane.toml`) on a clean clone of this tree, at the corners named.
 
@@ -50,6 +50,19 @@ The conversion's SNDR misses its limit because the flash comparators kick the re
 
 Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 132 ohm, the clock generator gaps of at least 0.56 ns and a phi2 of at least 31.8 ns, and the DAC decode no error. The comparator decides in 1.0015 ns at ss_cold for 1 mV (1 ns target), has 22.3 fF of input capacitance (20 fF target), and one bootstrap device sees 1.9886 V at ff_cold (1.98 V target).
 
+## Layout
+
+The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic, and `make layout` writes build/layout/mdac_core.gds. The unit map of the capacitor array is in `doc/notes/mdac-core-unit-map.md`, and a plot in `doc/mdac_core_layout.png` (`make plots`). signoff/joivane.toml simulates stage1 with the capacitance-only extraction of this cell, and signoff/mdac_core.toml signs the cell off alone: KLayout's deck and Magic's rules find no DRC error, and LVS matches 174 devices and 36 ports against spice/mdac_core.spice with both leaves.
+
+| Figure, extracted core | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Core alone, differential phase margin, 0.45 pF flash input load per side (deg) | 60 min | 83.5 | 81.5 | 79.0 | 84.4 |
+| Residue error 28 ns into amplify (mV) | 8 max | 2.91 | 3.36 | | |
+| Inter-sample memory (mV) | 4 max | 0.0105 | | | |
+| Differential and common-mode loop phase margin, stage1 with flash (deg) | 60 and 45 min | 85.3 and 93.2 | | | |
+
+The core figures are from `signoff run signoff/mdac_core.toml`, the others from `signoff sim signoff/joivane.toml BENCH --corner CORNER` on this layout, one bench and corner at a time; empty cells were not run. The extraction adds 1.96 pF of wiring in all, about 56 fF on each summing node and 43 fF on each OTA output. The core's own loop crosses over at 40.2 MHz at tt against 60.0 MHz on the schematic, and the settling error at tt is 2.91 mV against 0.73 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`).
+
 ## Interface
 
 | Port | Direction | Description |
@@ -69,8 +82,8 @@ The input must be held from 20 ns before the falling edge of clk (setup) until 3
 
 The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 with d_cosim and Icarus Verilog support, xschem, Icarus Verilog, Yosys with read_slang, and the SKY130 kit (sky130A) under `$PDK_ROOT`. Python 3 needs numpy, matplotlib and pytest, which `.ci/run` installs.
 
-- `make` builds every netlist and the logic, converts a tone at the typical corner and plots its spectrum to `doc/spectrum_tt.png`.
-- `make test` runs CI (`.ci/run`), whose test command is `make check`: pytest on the measurement code, then `signoff run signoff/joivane.toml` whole, at tt, ss_hot, ss_cold and ff_cold.
+- `make layout` draws the MDAC core in Magic; `make` builds it with every netlist and the logic, converts a tone at the typical corner and plots its spectrum to `doc/spectrum_tt.png`.
+- `make test` runs CI (`.ci/run`), whose test command is `make check`: pytest on the measurement code, `signoff run signoff/mdac_core.toml`, then `signoff run signoff/joivane.toml` whole, at tt, ss_hot, ss_cold and ff_cold.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -79,7 +92,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: bootstrap, mdac_array, ota, comparator, dac_driver, ladder, clockgen |
-| spice/ | stage1, flash and the top level joivane, with its analog core joivane_core |
+| spice/ | stage1, flash and the top level joivane, with its analog core joivane_core, and the LVS netlist of mdac_core |
+| layout/ | the Magic script of the MDAC core |
 | rtl/ | joivane_logic.sv, the redundancy correction and alignment |
 | benches/ | ngspice decks of the sign-off benches |
 | joivane/ | Python measurements (SNDR, DNL, residue), the conversion bench and the logic netlist writer |

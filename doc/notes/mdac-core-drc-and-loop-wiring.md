@@ -1,0 +1,25 @@
+# MDAC core: DRC rules met and summing-node wiring
+
+The first layout of mdac_core matched its schematic in LVS at once but failed DRC on three rules. Its first extraction then put far more wiring on the loop nets than the schematic's estimates, and stage1 missed the settling limit on it.
+
+## DRC
+
+- capm.11 and capm.2b_a. Unrelated metal3 must stay 1.34 um from a MIM top plate (capm) and 1.2 um from a metal3 bottom plate. The via stacks in the routing channels between the unit rows sat 0.35 um from the plates. The channels of the array now start and end 1.6 um from the plates.
+- met3.6 (m3.6 in KLayout). Metal3 needs 0.24 um² of area, and a via2 on a via3 of 0.4 um leaves only 0.16 um². Every stack now carries a 0.5 um metal3 square.
+- LU.2 and LU.3. Every diffusion must lie within 15 um of a tap of the other kind. One tap at the start of each 70 um row was not enough, so a tap is placed about every 10 um.
+
+## Loop-net wiring
+
+Any capacitance from a summing node to a net that moves between sampling and amplify acts as a feedback or sampling cap that holds no signal charge. Against the 50 fF feedback unit, 0.5 fF of it is a gain error of about 1 %, or 5 mV at the edge of the residue range. Couplings that are the same on both sides cancel in the differential residue, so the layout aims at small and balanced ones.
+
+| Step | Change | Summing node, total (fF) | Largest coupling from a summing node to a moving net other than its own units (fF) | core_loop crossover at tt (MHz) | settling at tt (mV) |
+|---|---|---|---|---|---|
+| 1 | tracks and spines in the order of net names | 100 | 6.5, sump to up0b, and 34 between the summing nodes | 30.6 | not run |
+| 2 | loop nets on the nearest spines, a free track either side | 58 | 3.5, sumn to outp | 40.9 | 13.8 |
+| 3 | summing nodes on the lowest tracks and outputs on the highest, output switches at the far end of the switch rows, input pair apart from the nmos cascodes | 52 | 4.2, sump to bp1n | 38.6 | not run |
+| 4 | vss shield tracks on both sides of each summing node, vss spine next to the summing-node spines | 56 | 0.47, sumn to outp and to outn alike | 38.6 | 3.17 |
+| 5 | output and cmfb spines moved to the right of the rows, where the output switches end | 56 | 0.42, sumn to bp4p | 40.2 | 2.91 (3.36 at ss_hot) |
+
+The schematic gives 60.0 MHz and 0.73 mV. With the couplings balanced, we expect most of the remaining gap to come from speed, which we have not separated by a run. Each summing node still carries about 56 fF, half of it to vss (shields, spine and the tracks in five channels), and each OTA output 43 fF, so the loop crosses over about a third lower than on the schematic.
+
+Runs: `signoff run signoff/mdac_core.toml --only drc,lvs,pex,spec`, `signoff sim signoff/mdac_core.toml core_loop --corner tt` (with `--schematic` for the schematic figure) and `signoff sim signoff/joivane.toml settling --corner tt`. The coupling figures are sums of the coupling capacitors between two nets in the extracted netlist (build/signoff/mdac_core/netlists/mdac_core.spice).
