@@ -39,9 +39,9 @@ xcore bp1p bp2p bp3p bp4p bp1n bp2n bp3n bp4n sump sumn outp outn otap otan cmfb
 * Each of the 31 flash branches puts Cs (about 40 fF) in series with a preamplifier input of about 22 fF on
 * each residue line, 0.44 pF in all, rounded up with the residue wire. Replace with a measured value once
 * flash_input is drawn.
-.param cflash = 0.45p
-cflash_p outp 0 {cflash}
-cflash_n outn 0 {cflash}
+.param flash_input_load = 0.45p
+cflash_p outp 0 {flash_input_load}
+cflash_n outn 0 {flash_input_load}
 
 * DC PATHS
 * The summing nodes and cmfb see only capacitors and off switches in amplify, so these set DC only.

@@ -30,7 +30,7 @@ The CMFB reference cap CREF (10 um by 10 um, cmref to vss) sits to the right of 
 
 ## Transistors
 
-The transistors stand in six rows under the array, each device with nf = 1 as in the schematics, with its gate contact at the bottom. Every row has a gate channel below and a source-drain channel above, and nets that leave a channel run on vertical metal3 spines to the left of the rows, where the ports are labelled.
+The transistors stand in six rows under the array, each device with nf = 1 as in the schematics, with its gate contact at the bottom. Every row has a gate channel of metal2 tracks below and a source-drain channel above. Nets that leave a channel run on vertical metal3 spines beside the rows, where the ports are labelled: the outputs (outp, outn, otap, otan) and cmfb on the right, every other net on the left, with the summing nodes nearest the rows and vss next to them. In every channel the summing-node tracks lie between grounded shield tracks (see `mdac-core-drc-and-loop-wiring.md`).
 
 | Row, bottom up | Devices | Pattern |
 |---|---|---|
