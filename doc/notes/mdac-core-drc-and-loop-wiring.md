@@ -18,8 +18,11 @@ Any capacitance from a summing node to a net that moves between sampling and amp
 | 2 | loop nets on the nearest spines, a free track either side | 58 | 3.5, sumn to outp | 40.9 | 13.8 |
 | 3 | summing nodes on the lowest tracks and outputs on the highest, output switches at the far end of the switch rows, input pair apart from the nmos cascodes | 52 | 4.2, sump to bp1n | 38.6 | not run |
 | 4 | vss shield tracks on both sides of each summing node, vss spine next to the summing-node spines | 56 | 0.47, sumn to outp and to outn alike | 38.6 | 3.17 |
-| 5 | output and cmfb spines moved to the right of the rows, where the output switches end | 56 | 0.42, sumn to bp4p | 40.2 | 2.91 (3.36 at ss_hot) |
+| 5 | output and cmfb spines moved to the right of the rows, where the output switches end | 56 | 0.42, sumn to bp4p | 40.2 | 2.91 (3.36, 3.23 and 3.43 at ss_hot, ss_cold and ff_cold) |
+| 6 | unit pitch widened from 8.0 by 6.5 um to 10.5 by 8.0 um, then undone | 57 | 0.29, sumn to bp4p | 40.2 | 3.47 (4.20 at ff_cold) |
 
-The schematic gives 60.0 MHz and 0.73 mV. With the couplings balanced, we expect most of the remaining gap to come from speed, which we have not separated by a run. Each summing node still carries about 56 fF, half of it to vss (shields, spine and the tracks in five channels), and each OTA output 43 fF, so the loop crosses over about a third lower than on the schematic.
+The schematic of the same tree (no wire loads left on the core's nets) gives 60.0 MHz and 0.71 mV at tt, with every residue short of its ideal value by 0.15 % and no offset. On the layout of step 5 the residues at tt fall short by about 0.47 % and carry an offset of about +0.6 mV, so the worst case is Vin = -496 mV, whose residue lies 2.91 mV inside its ideal -485.5 mV. Each summing node still carries about 56 fF, half of it to vss (shields, spine and the tracks in five channels), and each OTA output 43 fF, so the loop crosses over a third lower than on the schematic. We take the larger shortfall to come mostly from the slower loop, and the offset from small unbalanced couplings of the summing nodes to clock and DAC control lines (0.01 fF against a 1.8 V edge is 0.3 mV at the residue), but we have not separated them by a run.
 
-Runs: `signoff run signoff/mdac_core.toml --only drc,lvs,pex,spec`, `signoff sim signoff/mdac_core.toml core_loop --corner tt` (with `--schematic` for the schematic figure) and `signoff sim signoff/joivane.toml settling --corner tt`. The coupling figures are sums of the coupling capacitors between two nets in the extracted netlist (build/signoff/mdac_core/netlists/mdac_core.spice).
+In step 6 each top plate had faced its neighbour's bottom-plate strip 1.7 um away, which put sumn against bp4p and the outputs. Widening the pitch cut those couplings but raised the settling error, because the cross couplings had been adding gain that covered part of the shortfall. We went back to the pitch of step 5, which is what `layout/mdac_core.tcl` draws.
+
+Runs: `signoff run signoff/mdac_core.toml --only drc,lvs,pex,spec`, `signoff sim signoff/mdac_core.toml core_loop --corner tt` (with `--schematic` for the schematic figure) and `signoff sim signoff/joivane.toml settling --corner CORNER` (with `--schematic` for the schematic residues). The coupling figures are sums of the coupling capacitors between two nets in the extracted netlist (build/signoff/mdac_core/netlists/mdac_core.spice).
