@@ -79,7 +79,7 @@ set unit_rows {
 # and spines on the far side of the rows. Any coupling from a summing node to an output adds to or
 # takes from the feedback cap.
 set loop_nets {sump sumn otap otan outp outn cmfb}
-set far_nets {cmfb otan otap outn outp}
+set far_nets {otan outn cmfb outp otap}  ;# in track order, cmfb between the outputs
 
 set ports {bp1p bp2p bp3p bp4p bp1n bp2n bp3n bp4n sump sumn outp outn otap otan cmfb ibias
   up0 up1 up2 down0 down1 down2 mid0 mid1 mid2 phi1 phi1b phi1e phi1eb phi2 phi2b vrefp vrefn vcm vdd vss}
@@ -113,14 +113,12 @@ proc net_order {nets} {
   global far_nets
   set near [lsearch -all -inline -regexp $nets {^sum[pn]$}]
   set middle {}
-  set last {}
   foreach net [lsort -unique $nets] {
-    if {$net in $far_nets} {
-      lappend last $net
-    } elseif {$net ni $near} {
+    if {$net ni $far_nets && $net ni $near} {
       lappend middle $net
     }
   }
+  set last [lmap net $far_nets {expr {$net in $nets ? $net : [continue]}}]
   return [concat [lsort -unique $near] $middle $last]
 }
 
