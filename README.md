@@ -56,13 +56,13 @@ The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/md
 
 | Figure, extracted core | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Core alone, differential phase margin, 0.45 pF flash input load per side (deg) | 60 min | 83.5 | 81.5 | 79.0 | 84.4 |
-| Residue error 28 ns into amplify (mV) | 8 max | 2.91 | 3.36 | 3.23 | 3.43 |
-| Inter-sample memory (mV) | 4 max | 0.0105 | 0.0778 | | |
-| Differential and common-mode loop phase margin, stage1 with flash (deg) | 60 and 45 min | 85.3 and 93.2 | 83.6 and 93.3 | 81.7 and 93.5 | 86.0 and 93.2 |
+| Core alone, differential phase margin, 0.45 pF flash input load per side (deg) | 60 min | 83.4 | 81.4 | 78.8 | 84.4 |
+| Residue error 28 ns into amplify (mV) | 8 max | 2.89 | 3.37 | 3.22 | 3.40 |
+| Inter-sample memory (mV) | 4 max | 0.0105 | 0.0827 | 0.905 | 0.0156 |
+| Differential and common-mode loop phase margin, stage1 with flash (deg) | 60 and 45 min | 85.2 and 93.0 | 83.5 and 93.1 | 81.7 and 93.3 | 86.0 and 93.1 |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | 0 | | | |
 
-The core figures are from `signoff run signoff/mdac_core.toml`, the others from `signoff sim signoff/joivane.toml BENCH --corner CORNER` on this layout, one bench and corner at a time; empty cells were not run. The extraction adds 1.96 pF of wiring in all, about 56 fF on each summing node and 43 fF on each OTA output. The core's own loop crosses over at 40.2 MHz at tt against 60.0 MHz on the schematic, and the settling error at tt is 2.91 mV against 0.71 mV on the schematic of the same tree (`doc/notes/mdac-core-drc-and-loop-wiring.md`).
+The core figures are from `signoff run signoff/mdac_core.toml`, the others from `signoff sim signoff/joivane.toml BENCH --corner CORNER` on this layout, one bench and corner at a time; empty cells were not run. The memory at ss_cold is 0.018 mV on the schematic of the same tree, and its path in the layout is not found yet. The extraction adds 1.96 pF of wiring in all, about 56 fF on each summing node and 43 fF on each OTA output. The core's own loop crosses over at 40.7 MHz at tt against 60.0 MHz on the schematic, and the settling error at tt is 2.89 mV against 0.71 mV on the schematic of the same tree (`doc/notes/mdac-core-drc-and-loop-wiring.md`).
 
 ## Interface
 
