@@ -8,15 +8,32 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build netlists rtl check test spectrum crossed trtol clean
+.PHONY: all build netlists rtl layout plots check test spectrum crossed trtol clean
 all: spectrum
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $< $@
+
+# LAYOUT
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/mdac_core.gds
+
+build/layout/mdac_core.gds: layout/mdac_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > mdac_core.log 2>&1
+	@test -s $@
+
+plots: doc/mdac_core_layout.png
+
+doc/mdac_core_layout.png: build/layout/mdac_core.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 900
 
 # LOGIC
 rtl: build/rtl/joivane_logic.vvp build/rtl/joivane_logic_cells.spice
@@ -41,7 +58,7 @@ spectrum: build
 
 check: build
 	python3 -m pytest -q tests
-	signoff run signoff/joivane.toml
+	signoff run signoff/mdac_core.toml; core=$$?; signoff run signoff/joivane.toml && exit $$core
 
 test:
 	bash .ci/run
