@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-CELLS := bootstrap mdac_array ota comparator dac_driver ladder clockgen
+CELLS := bootstrap mdac_array ota comparator flash_input dac_driver ladder clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -321,52 +321,3 @@ C {devices/lab_pin.sym} 1030 150 0 0 {name=l107 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1070 180 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1070 150 0 1 {name=l109 sig_type=std_logic lab=vss}
 T {NOR SR latch: small gates keep the load on latp/latn low and equal} 1250 130 0 0 0.2 0.2 {}
-T {kick cancellers: one device per input, as large as its input device, with drain and source on clk. Its channel is formed while clk is low and released as the input device turns on, so the gate charge drawn from the residue and the taps at the clock edge nearly cancels} 0 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MDINP
-L=0.95
-W=2.4
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -1030 0 1 {name=l110 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} -20 -1000 0 0 {name=l111 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 -970 0 1 {name=l112 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 20 -1000 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 -1000 0 0 {name=MDREFN
-L=0.95
-W=2.4
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 170 -1030 0 1 {name=l114 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 130 -1000 0 0 {name=l115 sig_type=std_logic lab=refn}
-C {devices/lab_pin.sym} 170 -970 0 1 {name=l116 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 170 -1000 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -1000 0 0 {name=MDINN
-L=0.95
-W=2.4
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -1030 0 1 {name=l118 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 280 -1000 0 0 {name=l119 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 320 -970 0 1 {name=l120 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 320 -1000 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -1000 0 0 {name=MDREFP
-L=0.95
-W=2.4
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 470 -1030 0 1 {name=l122 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 430 -1000 0 0 {name=l123 sig_type=std_logic lab=refp}
-C {devices/lab_pin.sym} 470 -970 0 1 {name=l124 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 470 -1000 0 1 {name=l125 sig_type=std_logic lab=vss}
