@@ -26,11 +26,12 @@ vck clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n 31.5n 64n)
 rck clk_src clk 50
 xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b cmp1 cmp2 vdd vss clockgen
 cw_cmp2 cmp2 vss 0.4p
-cw_phi1 phi1 vss 0.3p
-cw_phi1b phi1b vss 0.3p
-cw_phi2 phi2 vss 0.3p
-cw_phi2b phi2b vss 0.3p
-cw_phi1e phi1e vss 0.1p
+cw_phi1 phi1 vss 0.4p
+cw_phi1b phi1b vss 0.45p
+cw_phi2 phi2 vss 0.4p
+cw_phi2b phi2b vss 0.45p
+cw_phi1e phi1e vss 0.2p
+cw_phi1eb phi1eb vss 0.1p
 cw_cmp1 cmp1 vss 0.1p
 
 * RESIDUE
@@ -52,9 +53,9 @@ vlowlevel lowlevel 0 {lowlevel}
 vhighlevel highlevel 0 {highlevel}
 
 * DEVICES UNDER TEST, FLASH COMPARATORS 1 AND 31
-xinlow lowp lown tap1 tap31 prelp preln phi1 phi1b phi1e phi2 phi2b vcm ibias vdd vss flash_input
+xinlow lowp lown tap1 tap31 prelp preln phi1 phi1b phi1e phi1eb phi2 phi2b vcm ibias vdd vss flash_input
 xcmplow prelp preln preln prelp cmp2 outlp outln vdd vss comparator
-xinhigh highp highn tap31 tap1 prehp prehn phi1 phi1b phi1e phi2 phi2b vcm ibias vdd vss flash_input
+xinhigh highp highn tap31 tap1 prehp prehn phi1 phi1b phi1e phi1eb phi2 phi2b vcm ibias vdd vss flash_input
 xcmphigh prehp prehn prehn prehp cmp2 outhp outhn vdd vss comparator
 xllp outlp vdd vss logic_load
 xlln outln vdd vss logic_load

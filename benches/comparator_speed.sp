@@ -1,43 +1,75 @@
-comparator decision time for 1 mV overdrive
+decision time for 1 mV overdrive, flash slice and stage-1 comparators
 
-.param thre = {-15/16*(vrefp - vrefn)}
-.param offe = 0 firste = 0
-.param offm = 0 firstm = 0
+.param flashthr = {-15/16*(vrefp - vrefn)}
+.param outerthr = {-5/8*(vrefp - vrefn)}
+.param innerthr = {-1/8*(vrefp - vrefn)}
+.param flashfirst = 0 flashoffs = 0
+.param outerfirst = 0 outeroffs = 0
+.param innerfirst = 0 inneroffs = 0
 .option klu
 
-* SUPPLY AND REFERENCES
+* SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrp vrefp_src 0 {vrefp}
 vrn vrefn_src 0 {vrefn}
+vcms vcm_src 0 {vcm}
 rrp vrefp_src vrefp 10
 rrn vrefn_src vrefn 10
+rcm vcm_src vcm 10
+iib 0 ibias 10u
+rib ibias 0 10meg
+xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xlad vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vss ladder
 
-* CLOCK
+* CLOCKS
 vck clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n 31.5n 64n)
 rck clk_src clk 50
+xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b cmp1 cmp2 vdd vss clockgen
+cw_cmp2 cmp2 vss 0.4p
+cw_cmp1 cmp1 vss 0.1p
+cw_phi1 phi1 vss 0.4p
+cw_phi1b phi1b vss 0.45p
+cw_phi2 phi2 vss 0.4p
+cw_phi2b phi2b vss 0.45p
+cw_phi1e phi1e vss 0.2p
+cw_phi1eb phi1eb vss 0.1p
 
-* EDGE TAP, WIRED AS FLASH COMPARATOR 1
-* The first decision at 2 ns sets the SR latch, the input moves during reset, the second at 66 ns is timed.
-vep inep_src 0 pwl(0 {vcm + (thre + firste)/2} 40n {vcm + (thre + firste)/2} 41n {vcm + (thre + offe)/2})
-ven inen_src 0 pwl(0 {vcm - (thre + firste)/2} 40n {vcm - (thre + firste)/2} 41n {vcm - (thre + offe)/2})
-rep inep_src inep 100
-ren inen_src inen 100
-xedge inep inen tap1 tap31 clk outep outen vdd vss comparator
-xlep outep vdd vss logic_load
-xlen outen vdd vss logic_load
+* FLASH SLICE, WIRED AS FLASH COMPARATOR 1
+* The residue sits at vcm in track and steps 1.5 ns into each amplify phase, from the OTA's closed-loop
+* output (2 kOhm, 0.5 pF). The decisions at 66 ns and 130 ns are the prepared and the timed one.
+vrp_res resp_src 0 pwl(0 {vcm} 37n {vcm} 38n {vcm + (flashthr + flashfirst)/2} 68n {vcm + (flashthr + flashfirst)/2}
++ 69n {vcm} 101n {vcm} 102n {vcm + (flashthr + flashoffs)/2})
+vrn_res resn_src 0 pwl(0 {vcm} 37n {vcm} 38n {vcm - (flashthr + flashfirst)/2} 68n {vcm - (flashthr + flashfirst)/2}
++ 69n {vcm} 101n {vcm} 102n {vcm - (flashthr + flashoffs)/2})
+rrp_res resp_src resp 2k
+rrn_res resn_src resn 2k
+cw_resp resp vss 0.5p
+cw_resn resn vss 0.5p
+xin resp resn tap1 tap31 prep pren phi1 phi1b phi1e phi1eb phi2 phi2b vcm ibias vdd vss flash_input
+xflash prep pren pren prep cmp2 outfp outfn vdd vss comparator
 
-* MID-SCALE, WIRED AS FLASH COMPARATOR 16
-vmp inmp_src 0 pwl(0 {vcm + firstm/2} 40n {vcm + firstm/2} 41n {vcm + offm/2})
-vmn inmn_src 0 pwl(0 {vcm - firstm/2} 40n {vcm - firstm/2} 41n {vcm - offm/2})
-rmp inmp_src inmp 100
-rmn inmn_src inmn 100
-xmid inmp inmn tap16 tap16 clk outmp outmn vdd vss comparator
-xlmp outmp vdd vss logic_load
-xlmn outmn vdd vss logic_load
+* STAGE-1 COMPARATORS, WIRED AS T0 AND T2
+* The held input is prepared for the decision at 35 ns and moves to its timed level for the one at 99 ns.
+vop outerp_src 0 pwl(0 {vcm + (outerthr + outerfirst)/2} 40n {vcm + (outerthr + outerfirst)/2} 41n {vcm + (outerthr + outeroffs)/2})
+von outern_src 0 pwl(0 {vcm - (outerthr + outerfirst)/2} 40n {vcm - (outerthr + outerfirst)/2} 41n {vcm - (outerthr + outeroffs)/2})
+vip innerp_src 0 pwl(0 {vcm + (innerthr + innerfirst)/2} 40n {vcm + (innerthr + innerfirst)/2} 41n {vcm + (innerthr + inneroffs)/2})
+vin innern_src 0 pwl(0 {vcm - (innerthr + innerfirst)/2} 40n {vcm - (innerthr + innerfirst)/2} 41n {vcm - (innerthr + inneroffs)/2})
+rop outerp_src outerp 100
+ron outern_src outern 100
+rip innerp_src innerp 100
+rin innern_src innern 100
+xouter outerp outern tap6 tap26 cmp1 outop outon vdd vss comparator
+xinner innerp innern tap14 tap18 cmp1 outip outin vdd vss comparator
+
+xlfp outfp vdd vss logic_load
+xlfn outfn vdd vss logic_load
+xlop outop vdd vss logic_load
+xlon outon vdd vss logic_load
+xlip outip vdd vss logic_load
+xlin outin vdd vss logic_load
 
 * One minimum inverter of the standard-cell library, with 5 fF of routing
 .subckt logic_load in vdd vss
@@ -47,83 +79,110 @@ cw in vss 5f
 .ends logic_load
 
 .control
-save v(clk) v(outep) v(outen) v(outmp) v(outmn) v(tap1) v(tap16) v(tap31) v(inep) v(inen) v(inmp) v(inmn) v(vdd)
+save v(cmp1) v(cmp2) v(outfp) v(outfn) v(outop) v(outon) v(outip) v(outin) v(vdd)
 
 * TRIP POINTS
-* Bisect both comparators at once in the cycled state, so the 1 mV is taken from where each really trips.
-set elo = -0.064
-set ehi = 0.064
-set mlo = -0.064
-set mhi = 0.064
-repeat 10
-  let emiddle = ($elo + $ehi) / 2
-  let mmiddle = ($mlo + $mhi) / 2
-  set emiddle = "$&emiddle"
-  set mmiddle = "$&mmiddle"
-  alterparam offe = $emiddle
-  alterparam firste = $emiddle
-  alterparam offm = $mmiddle
-  alterparam firstm = $mmiddle
+* Bisect all three at once: the flash slice on its decision at 66 ns, the stage-1 comparators on theirs at 35 ns.
+set flo = -0.064
+set fhi = 0.064
+set olo = -0.064
+set ohi = 0.064
+set ilo = -0.064
+set ihi = 0.064
+repeat 11
+  let fmid = ($flo + $fhi) / 2
+  let omid = ($olo + $ohi) / 2
+  let imid = ($ilo + $ihi) / 2
+  set fmid = "$&fmid"
+  set omid = "$&omid"
+  set imid = "$&imid"
+  alterparam flashfirst = $fmid
+  alterparam outerfirst = $omid
+  alterparam innerfirst = $imid
   reset
-  tran 20p 69n
-  let edecision = v(outep)[length(v(outep)) - 1] - v(outen)[length(v(outen)) - 1]
-  let mdecision = v(outmp)[length(v(outmp)) - 1] - v(outmn)[length(v(outmn)) - 1]
-  if edecision gt 0
-    set ehi = $emiddle
+  tran 20p 70n
+  let fdecision = v(outfp)[length(v(outfp)) - 1] - v(outfn)[length(v(outfn)) - 1]
+  meas tran odecision find par('v(outop) - v(outon)') at=38n
+  meas tran idecision find par('v(outip) - v(outin)') at=38n
+  if fdecision gt 0
+    set fhi = $fmid
   else
-    set elo = $emiddle
+    set flo = $fmid
   end
-  if mdecision gt 0
-    set mhi = $mmiddle
+  if odecision gt 0
+    set ohi = $omid
   else
-    set mlo = $mmiddle
+    set olo = $omid
+  end
+  if idecision gt 0
+    set ihi = $imid
+  else
+    set ilo = $imid
   end
 end
-let etrip = ($elo + $ehi) / 2
-let mtrip = ($mlo + $mhi) / 2
-set etrip = "$&etrip"
-set mtrip = "$&mtrip"
-
-* DECISIONS AT 1 MV
-let eod = $etrip + 0.001
-let epre = $etrip - 0.02
-let mod = $mtrip + 0.001
-let mpre = $mtrip - 0.02
-set eod = "$&eod"
-set epre = "$&epre"
-set mod = "$&mod"
-set mpre = "$&mpre"
-alterparam offe = $eod
-alterparam firste = $epre
-alterparam offm = $mod
-alterparam firstm = $mpre
-reset
-tran 10p 70n
+let ftrip = ($flo + $fhi) / 2
+let otrip = ($olo + $ohi) / 2
+let itrip = ($ilo + $ihi) / 2
 let half = v(vdd)[0] / 2
 set half = "$&half"
-meas tran edge_up trig v(clk) val=$half rise=2 targ v(outep) val=$half rise=1 td=64n
-meas tran mid_up trig v(clk) val=$half rise=2 targ v(outmp) val=$half rise=1 td=64n
-let up = (edge_up gt mid_up) * edge_up + (edge_up le mid_up) * mid_up
-set up = "$&up"
 
-let eod = $etrip - 0.001
-let epre = $etrip + 0.02
-let mod = $mtrip - 0.001
-let mpre = $mtrip + 0.02
-set eod = "$&eod"
-set epre = "$&epre"
-set mod = "$&mod"
-set mpre = "$&mpre"
-alterparam offe = $eod
-alterparam firste = $epre
-alterparam offm = $mod
-alterparam firstm = $mpre
+* DECISIONS AT 1 MV, RISING OUTPUT
+let fprep = ftrip - 0.02
+let fodd = ftrip + 0.001
+let oprep = otrip - 0.02
+let oodd = otrip + 0.001
+let iprep = itrip - 0.02
+let iodd = itrip + 0.001
+set fprep = "$&fprep"
+set fodd = "$&fodd"
+set oprep = "$&oprep"
+set oodd = "$&oodd"
+set iprep = "$&iprep"
+set iodd = "$&iodd"
+alterparam flashfirst = $fprep
+alterparam flashoffs = $fodd
+alterparam outerfirst = $oprep
+alterparam outeroffs = $oodd
+alterparam innerfirst = $iprep
+alterparam inneroffs = $iodd
 reset
-tran 10p 70n
-meas tran edge_down trig v(clk) val=$half rise=2 targ v(outen) val=$half rise=1 td=64n
-meas tran mid_down trig v(clk) val=$half rise=2 targ v(outmn) val=$half rise=1 td=64n
-let down = (edge_down gt mid_down) * edge_down + (edge_down le mid_down) * mid_down
-let worst = 1e9 * ((down gt $up) * down + (down le $up) * $up)
+tran 10p 133n
+meas tran flash_up trig v(cmp2) val=$half rise=3 targ v(outfp) val=$half rise=1 td=128n
+meas tran outer_up trig v(cmp1) val=$half rise=2 targ v(outop) val=$half rise=1 td=64n
+meas tran inner_up trig v(cmp1) val=$half rise=2 targ v(outip) val=$half rise=1 td=64n
+
+* DECISIONS AT 1 MV, FALLING OUTPUT
+let fprep = ftrip + 0.02
+let fodd = ftrip - 0.001
+let oprep = otrip + 0.02
+let oodd = otrip - 0.001
+let iprep = itrip + 0.02
+let iodd = itrip - 0.001
+set fprep = "$&fprep"
+set fodd = "$&fodd"
+set oprep = "$&oprep"
+set oodd = "$&oodd"
+set iprep = "$&iprep"
+set iodd = "$&iodd"
+alterparam flashfirst = $fprep
+alterparam flashoffs = $fodd
+alterparam outerfirst = $oprep
+alterparam outeroffs = $oodd
+alterparam innerfirst = $iprep
+alterparam inneroffs = $iodd
+reset
+tran 10p 133n
+meas tran flash_down trig v(cmp2) val=$half rise=3 targ v(outfn) val=$half rise=1 td=128n
+meas tran outer_down trig v(cmp1) val=$half rise=2 targ v(outon) val=$half rise=1 td=64n
+meas tran inner_down trig v(cmp1) val=$half rise=2 targ v(outin) val=$half rise=1 td=64n
+
+let flash_ns = 1e9 * ((flash_up gt flash_down) * flash_up + (flash_up le flash_down) * flash_down)
+let outer = (outer_up gt outer_down) * outer_up + (outer_up le outer_down) * outer_down
+let inner = (inner_up gt inner_down) * inner_up + (inner_up le inner_down) * inner_down
+let stage1_ns = 1e9 * ((outer gt inner) * outer + (outer le inner) * inner)
+let worst = (flash_ns gt stage1_ns) * flash_ns + (flash_ns le stage1_ns) * stage1_ns
+echo "t_flash_ns = $&flash_ns"
+echo "t_stage1_ns = $&stage1_ns"
 echo "t_decide_ns = $&worst"
 .endc
 

@@ -26,12 +26,14 @@ xlad vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 
 vphi1 phi1_src 0 {track*vdd}
 vphi1b phi1b_src 0 {(1 - track)*vdd}
 vphi1e phi1e_src 0 {track*vdd}
+vphi1eb phi1eb_src 0 {(1 - track)*vdd}
 vphi2 phi2_src 0 {(1 - track)*vdd}
 vphi2b phi2b_src 0 {track*vdd}
 vcmp2 cmp2_src 0 {max(track, decide)*vdd}
 rphi1 phi1_src phi1 50
 rphi1b phi1b_src phi1b 50
 rphi1e phi1e_src phi1e 50
+rphi1eb phi1eb_src phi1eb 50
 rphi2 phi2_src phi2 50
 rphi2b phi2b_src phi2b 50
 rcmp2 cmp2_src cmp2 50
@@ -44,7 +46,7 @@ rresn resn_src resn 100
 
 xflash resp resn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ phi1 phi1b phi1e phi2 phi2b cmp2 vcm ibias
++ phi1 phi1b phi1e phi1eb phi2 phi2b cmp2 vcm ibias
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 + vdd vss flash
 xload d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 vdd vss logic_loads

@@ -79,7 +79,7 @@ xstage1 vinp vinn vrefp vrefn vcm ibias tap6 tap10 tap14 tap18 tap22 tap26
 * BACK-END FLASH
 xflash outp outn
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ phi1 phi1b phi1e phi2 phi2b cmp2 vcm ibias
++ phi1 phi1b phi1e phi1eb phi2 phi2b cmp2 vcm ibias
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 + vdda vssa flash
 

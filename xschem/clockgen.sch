@@ -261,7 +261,7 @@ C {lab_pin.sym} 3700 -230 0 0 {name=l189 sig_type=std_logic lab=cmp1}
 C {lab_pin.sym} 3660 -200 0 0 {name=l190 sig_type=std_logic lab=eval_n}
 C {lab_pin.sym} 3700 -170 0 0 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3700 -200 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {phase gates: phi2 feeds back to the track gate and delayed phi1 to the amplify gate, so the phases cannot overlap at any corner. cmp1 waits for phi1e itself} 3840 -480 0 0 0.2 0.2 {}
+T {phase gates: phi2 feeds back to the track gate and delayed phi1 to the amplify gate, so the phases cannot overlap at any corner. cmp1 waits for phi1e itself} 3840 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3840 -400 0 0 {name=Mtrackgatepa L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3860 -430 0 0 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3820 -400 0 0 {name=l194 sig_type=std_logic lab=clk_n}
@@ -310,7 +310,7 @@ C {lab_pin.sym} 4500 -400 0 0 {name=l228 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4480 -300 0 0 {name=Mevalgatepb L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4500 -330 0 0 {name=l229 sig_type=std_logic lab=evalgate_mid}
 C {lab_pin.sym} 4460 -300 0 0 {name=l230 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} 4500 -270 0 0 {name=l231 sig_type=std_logic lab=eval}
+C {lab_pin.sym} 4500 -270 0 0 {name=l231 sig_type=std_logic lab=evalgate_low}
 C {lab_pin.sym} 4500 -300 0 0 {name=l232 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4480 -200 0 0 {name=Mevalgatena L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4500 -230 0 0 {name=l233 sig_type=std_logic lab=eval}
@@ -363,3 +363,34 @@ C {lab_pin.sym} 2580 170 0 0 {name=l269 sig_type=std_logic lab=clk_late}
 C {lab_pin.sym} 2540 200 0 0 {name=l270 sig_type=std_logic lab=hold3}
 C {lab_pin.sym} 2580 230 0 0 {name=l271 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 200 0 0 {name=l272 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=Mevalgatepc L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 -330 0 0 {name=l273 sig_type=std_logic lab=evalgate_low}
+C {lab_pin.sym} 4780 -300 0 0 {name=l274 sig_type=std_logic lab=reset_wait}
+C {lab_pin.sym} 4820 -270 0 0 {name=l275 sig_type=std_logic lab=eval}
+C {lab_pin.sym} 4820 -300 0 0 {name=l276 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -200 0 0 {name=Mevalgatenc L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 -230 0 0 {name=l277 sig_type=std_logic lab=eval}
+C {lab_pin.sym} 4780 -200 0 0 {name=l278 sig_type=std_logic lab=reset_wait}
+C {lab_pin.sym} 4820 -170 0 0 {name=l279 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 -200 0 0 {name=l280 sig_type=std_logic lab=vss}
+T {stage-1 reset: cmp1 also falls two gates after phi2 rises. The stage-1 comparators then reset early in amplify, so their kick on the taps has most of a period to die out before the flash samples the taps again. Their SR latches hold the bits} 4960 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4960 -300 0 0 {name=Mresetwait1p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 -330 0 0 {name=l281 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4940 -300 0 0 {name=l282 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 4980 -270 0 0 {name=l283 sig_type=std_logic lab=reset_wait_n}
+C {lab_pin.sym} 4980 -300 0 0 {name=l284 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 -200 0 0 {name=Mresetwait1n L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 -230 0 0 {name=l285 sig_type=std_logic lab=reset_wait_n}
+C {lab_pin.sym} 4940 -200 0 0 {name=l286 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 4980 -170 0 0 {name=l287 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 -200 0 0 {name=l288 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5120 -300 0 0 {name=Mresetwait2p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5140 -330 0 0 {name=l289 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5100 -300 0 0 {name=l290 sig_type=std_logic lab=reset_wait_n}
+C {lab_pin.sym} 5140 -270 0 0 {name=l291 sig_type=std_logic lab=reset_wait}
+C {lab_pin.sym} 5140 -300 0 0 {name=l292 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5120 -200 0 0 {name=Mresetwait2n L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5140 -230 0 0 {name=l293 sig_type=std_logic lab=reset_wait}
+C {lab_pin.sym} 5100 -200 0 0 {name=l294 sig_type=std_logic lab=reset_wait_n}
+C {lab_pin.sym} 5140 -170 0 0 {name=l295 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5140 -200 0 0 {name=l296 sig_type=std_logic lab=vss}

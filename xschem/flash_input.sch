@@ -13,20 +13,21 @@ C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=phi1}
 C {devices/ipin.sym} -400 -320 0 0 {name=p8 lab=phi1b}
 C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=phi1e}
-C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=phi2}
-C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=phi2b}
-C {devices/ipin.sym} -400 -160 0 0 {name=p12 lab=vcm}
-C {devices/ipin.sym} -400 -120 0 0 {name=p13 lab=ibias}
-C {devices/iopin.sym} -400 -80 0 0 {name=p14 lab=vdd}
-C {devices/iopin.sym} -400 -40 0 0 {name=p15 lab=vss}
-T {Cs 4.35 x 4.35 um, about 40 fF per side: sets the share of the residue that reaches the preamplifier against its input capacitance, and the load of 31 branches on each residue line} 0 -640 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=phi1eb}
+C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=phi2}
+C {devices/ipin.sym} -400 -160 0 0 {name=p12 lab=phi2b}
+C {devices/ipin.sym} -400 -120 0 0 {name=p13 lab=vcm}
+C {devices/ipin.sym} -400 -80 0 0 {name=p14 lab=ibias}
+C {devices/iopin.sym} -400 -40 0 0 {name=p15 lab=vdd}
+C {devices/iopin.sym} -400 0 0 0 {name=p16 lab=vss}
+T {Cs 4.35 x 4.35 um, about 40 fF per side: large against the preamplifier input so that about half of the residue reaches it, small enough that 31 slices load each residue line with less than 620 fF} 0 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -560 0 0 {name=CSP model=cap_mim_m3_1 W=4.35 L=4.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -590 0 1 {name=l1 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 0 -530 0 1 {name=l2 sig_type=std_logic lab=botp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -560 0 0 {name=CSN model=cap_mim_m3_1 W=4.35 L=4.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -590 0 1 {name=l3 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 150 -530 0 1 {name=l4 sig_type=std_logic lab=botn}
-T {tap switches in phi1, LVT transmission gates because the taps span 0.65 to 1.15 V. Minimum size, since the bottom plate has all of phi1 to settle} 0 -480 0 0 0.2 0.2 {}
+T {tap switches in phi1, LVT transmission gates 1 um wide: the taps span 0.65 to 1.15 V, and a bottom plate must settle from a full-scale residue within phi1 at ss_cold} 0 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MNTAPP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l5 sig_type=std_logic lab=tapa}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=phi1}
@@ -47,7 +48,7 @@ C {devices/lab_pin.sym} 470 -370 0 1 {name=l17 sig_type=std_logic lab=botn}
 C {devices/lab_pin.sym} 430 -400 0 0 {name=l18 sig_type=std_logic lab=phi1b}
 C {devices/lab_pin.sym} 470 -430 0 1 {name=l19 sig_type=std_logic lab=tapb}
 C {devices/lab_pin.sym} 470 -400 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {residue switches in phi2, LVT transmission gates. They stay closed through the decision and open only after it, so their charge never reaches a decision} 0 -320 0 0 0.2 0.2 {}
+T {residue switches in phi2, LVT transmission gates 1 um wide. They stay closed through the decision and open only after phi2 falls, so their charge never reaches a decision} 0 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -240 0 0 {name=MNRESP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l21 sig_type=std_logic lab=resp}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l22 sig_type=std_logic lab=phi2}
@@ -68,7 +69,7 @@ C {devices/lab_pin.sym} 470 -210 0 1 {name=l33 sig_type=std_logic lab=botn}
 C {devices/lab_pin.sym} 430 -240 0 0 {name=l34 sig_type=std_logic lab=phi2b}
 C {devices/lab_pin.sym} 470 -270 0 1 {name=l35 sig_type=std_logic lab=resn}
 C {devices/lab_pin.sym} 470 -240 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {top plates to vcm until phi1e falls, minimum LVT gates. Both sides open at the same level, so their charge is common mode and only its mismatch is an offset} 0 -160 0 0 0.2 0.2 {}
+T {top plates to vcm until phi1e falls, LVT NMOS 2 um wide for about 1.5 ns of settling at ss_cold. No PMOS beside it: a PMOS at vcm turns off late in the phi1e edge and lets the charge of the tap switches onto the top plates, which gave a tap-dependent offset} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=MNTOPP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l37 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l38 sig_type=std_logic lab=phi1e}
@@ -79,37 +80,48 @@ C {devices/lab_pin.sym} 170 -110 0 1 {name=l41 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 130 -80 0 0 {name=l42 sig_type=std_logic lab=phi1e}
 C {devices/lab_pin.sym} 170 -50 0 1 {name=l43 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 170 -80 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {preamplifier pair 4/1 um: offset against input capacitance, which divides the signal on Cs. Separate instances for separate mismatch draws} 0 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MINP L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l45 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l46 sig_type=std_logic lab=topp}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l47 sig_type=std_logic lab=tail}
+T {dummies on phi1eb, 1.2 um, source and drain on the top plate. They take back the charge of the top switches, so the top plates return to vcm in track without a common-mode kick into the ladder. Sized in the tap recovery deck at ss_hot} 0 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 80 0 0 {name=MDTOPP L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l45 sig_type=std_logic lab=topp}
+C {devices/lab_pin.sym} -20 80 0 0 {name=l46 sig_type=std_logic lab=phi1eb}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l47 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 80 0 0 {name=MINN L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 170 50 0 1 {name=l49 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 130 80 0 0 {name=l50 sig_type=std_logic lab=topn}
-C {devices/lab_pin.sym} 170 110 0 1 {name=l51 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 150 80 0 0 {name=MDTOPN L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 170 50 0 1 {name=l49 sig_type=std_logic lab=topn}
+C {devices/lab_pin.sym} 130 80 0 0 {name=l50 sig_type=std_logic lab=phi1eb}
+C {devices/lab_pin.sym} 170 110 0 1 {name=l51 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 170 80 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {tail 3/0.5 um mirrors the OTA's 10 uA diode (2/0.5 um) on ibias, 15 uA} 0 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MTAIL L=0.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 210 0 1 {name=l53 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 240 0 0 {name=l54 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l55 sig_type=std_logic lab=vss}
+T {preamplifier pair 4/1 um nfet_01v8: about 2.7 mV pair sigma against about 30 fF of input capacitance, close to the lowest offset at the residue for 40 fF of Cs. Separate instances for separate mismatch draws} 0 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MINP L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l53 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} -20 240 0 0 {name=l54 sig_type=std_logic lab=topp}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {loads 0.35 x 75 um res_high_po} 0 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RLP W=0.35
+C {sky130_fd_pr/nfet_01v8.sym} 150 240 0 0 {name=MINN L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 170 210 0 1 {name=l57 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 130 240 0 0 {name=l58 sig_type=std_logic lab=topn}
+C {devices/lab_pin.sym} 170 270 0 1 {name=l59 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 170 240 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {tail 3/0.5 um mirrors the OTA's 10 uA ibias diode (2/0.5 um), 12 to 15 uA per slice, about 0.7 mW for 31 slices at tt} 0 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MTAIL L=0.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l61 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l62 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {loads 0.35 x 75 um res_high_po, about 65 kOhm: gain of about 7, and an output common mode near 1.1 V at ss_cold and 1.3 V at tt, where the latch pairs are fast and their offset is divided by the gain} 0 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=RLP W=0.35
 L=75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 370 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 430 0 1 {name=l58 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 400 0 0 {name=RLN W=0.35
+C {devices/lab_pin.sym} 0 530 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 590 0 1 {name=l66 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 560 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 150 560 0 0 {name=RLN W=0.35
 L=75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 150 370 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 150 430 0 1 {name=l61 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 130 400 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 150 530 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 150 590 0 1 {name=l69 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 130 560 0 0 {name=l70 sig_type=std_logic lab=vss}

@@ -7,7 +7,7 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
                  |                                     |
  vinp/vinn --+-- bootstrap x2 --(8 bottom plates)-- mdac_array <--> ota
              |                                       ^      |   (SC CMFB in mdac_array)
-             +-- 6 x comparator --> dac_driver ------+      +-- residue --> 31 x comparator
+             +-- 6 x comparator --> dac_driver ------+      +-- residue --> 31 x (flash_input -> comparator)
                     ^  (taps)                                                 ^  (taps)
                     +---------------------------- ladder ---------------------+
  clk --> clockgen --> phases to every block
@@ -17,6 +17,7 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 - Bottom-plate sampling through bootstrapped switches, 200 fF per side
 - Flip-around MDAC on a folded-cascode OTA with switched-capacitor CMFB, output reset in every track phase
 - One double-tail dynamic comparator cell in both flashes, thresholds from one res_high_po ladder
+- Each flash comparator behind its own input stage: 40 fF sampling capacitors that take the taps in track and the residue in amplify, and a static resistor-loaded preamplifier, so the residue sees a load that does not step when the latches fire
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
 - Untrimmed and uncalibrated
 
@@ -46,7 +47,7 @@ All figures come from one whole `bash .ci/run` (which runs `signoff run signoff/
 
 The start-up residue settles at -99.5 mV against an ideal -100 mV at every corner. An earlier whole `signoff run signoff/joivane.toml` of this tree with a 16 ns setup gave 0.41, 1.35, 7.14 and 0.29 mV for the input-timing row (schematic), which is why the setup time is 20 ns.
 
-The conversion's SNDR misses its limit because the flash comparators kick the residue lines as they fire, and the kick cancellers added to the comparator overcompensate, so the flash reads the residue about 1.5 times too large while the residue itself has settled (see `doc/notes/comparator-kick-cancellers.md`). Transistor noise is not simulated in transient; the conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
+The first cut missed its SNDR because the flash comparators kicked the residue lines as they fired (see `doc/notes/comparator-kick-cancellers.md`). The flash now has its own input stages and the comparator no longer has kick cancellers. The rows that this touches were measured again bench by bench after the change, not in a whole run, and those figures are in `doc/notes/flash-input-stage.md`. Transistor noise is not simulated in transient; the conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 
 Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 132 ohm, the clock generator gaps of at least 0.56 ns and a phi2 of at least 31.8 ns, and the DAC decode no error. The comparator decides in 1.0015 ns at ss_cold for 1 mV (1 ns target), has 22.3 fF of input capacitance (20 fF target), and one bootstrap device sees 1.9886 V at ff_cold (1.98 V target).
 
@@ -78,7 +79,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: bootstrap, mdac_array, ota, comparator, dac_driver, ladder, clockgen |
+| xschem/ | leaf cells: bootstrap, mdac_array, ota, comparator, flash_input, dac_driver, ladder, clockgen |
 | spice/ | stage1, flash and the top level joivane, with its analog core joivane_core |
 | rtl/ | joivane_logic.sv, the redundancy correction and alignment |
 | benches/ | ngspice decks of the sign-off benches |
