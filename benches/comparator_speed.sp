@@ -82,7 +82,8 @@ cw in vss 5f
 save v(cmp1) v(cmp2) v(outfp) v(outfn) v(outop) v(outon) v(outip) v(outin) v(vdd)
 
 * TRIP POINTS
-* Bisect all three at once: the flash slice on its decision at 66 ns, the stage-1 comparators on theirs at 35 ns.
+* Bisect all three at once, each on its second decision: the flash slice at 66 ns and the stage-1
+* comparators at 99 ns, both still held by their SR latches at 101 ns.
 set flo = -0.064
 set fhi = 0.064
 set olo = -0.064
@@ -98,12 +99,14 @@ repeat 11
   set imid = "$&imid"
   alterparam flashfirst = $fmid
   alterparam outerfirst = $omid
+  alterparam outeroffs = $omid
   alterparam innerfirst = $imid
+  alterparam inneroffs = $imid
   reset
-  tran 20p 70n
+  tran 20p 101n
   let fdecision = v(outfp)[length(v(outfp)) - 1] - v(outfn)[length(v(outfn)) - 1]
-  meas tran odecision find par('v(outop) - v(outon)') at=38n
-  meas tran idecision find par('v(outip) - v(outin)') at=38n
+  let odecision = v(outop)[length(v(outop)) - 1] - v(outon)[length(v(outon)) - 1]
+  let idecision = v(outip)[length(v(outip)) - 1] - v(outin)[length(v(outin)) - 1]
   if fdecision gt 0
     set fhi = $fmid
   else
@@ -123,16 +126,19 @@ end
 let ftrip = ($flo + $fhi) / 2
 let otrip = ($olo + $ohi) / 2
 let itrip = ($ilo + $ihi) / 2
+set ftrip = "$&ftrip"
+set otrip = "$&otrip"
+set itrip = "$&itrip"
 let half = v(vdd)[0] / 2
 set half = "$&half"
 
 * DECISIONS AT 1 MV, RISING OUTPUT
-let fprep = ftrip - 0.02
-let fodd = ftrip + 0.001
-let oprep = otrip - 0.02
-let oodd = otrip + 0.001
-let iprep = itrip - 0.02
-let iodd = itrip + 0.001
+let fprep = $ftrip - 0.02
+let fodd = $ftrip + 0.001
+let oprep = $otrip - 0.02
+let oodd = $otrip + 0.001
+let iprep = $itrip - 0.02
+let iodd = $itrip + 0.001
 set fprep = "$&fprep"
 set fodd = "$&fodd"
 set oprep = "$&oprep"
@@ -150,14 +156,17 @@ tran 10p 133n
 meas tran flash_up trig v(cmp2) val=$half rise=3 targ v(outfp) val=$half rise=1 td=128n
 meas tran outer_up trig v(cmp1) val=$half rise=2 targ v(outop) val=$half rise=1 td=64n
 meas tran inner_up trig v(cmp1) val=$half rise=2 targ v(outip) val=$half rise=1 td=64n
+set flash_up = "$&flash_up"
+set outer_up = "$&outer_up"
+set inner_up = "$&inner_up"
 
 * DECISIONS AT 1 MV, FALLING OUTPUT
-let fprep = ftrip + 0.02
-let fodd = ftrip - 0.001
-let oprep = otrip + 0.02
-let oodd = otrip - 0.001
-let iprep = itrip + 0.02
-let iodd = itrip - 0.001
+let fprep = $ftrip + 0.02
+let fodd = $ftrip - 0.001
+let oprep = $otrip + 0.02
+let oodd = $otrip - 0.001
+let iprep = $itrip + 0.02
+let iodd = $itrip - 0.001
 set fprep = "$&fprep"
 set fodd = "$&fodd"
 set oprep = "$&oprep"
@@ -176,9 +185,9 @@ meas tran flash_down trig v(cmp2) val=$half rise=3 targ v(outfn) val=$half rise=
 meas tran outer_down trig v(cmp1) val=$half rise=2 targ v(outon) val=$half rise=1 td=64n
 meas tran inner_down trig v(cmp1) val=$half rise=2 targ v(outin) val=$half rise=1 td=64n
 
-let flash_ns = 1e9 * ((flash_up gt flash_down) * flash_up + (flash_up le flash_down) * flash_down)
-let outer = (outer_up gt outer_down) * outer_up + (outer_up le outer_down) * outer_down
-let inner = (inner_up gt inner_down) * inner_up + (inner_up le inner_down) * inner_down
+let flash_ns = 1e9 * (($flash_up gt flash_down) * $flash_up + ($flash_up le flash_down) * flash_down)
+let outer = ($outer_up gt outer_down) * $outer_up + ($outer_up le outer_down) * outer_down
+let inner = ($inner_up gt inner_down) * $inner_up + ($inner_up le inner_down) * inner_down
 let stage1_ns = 1e9 * ((outer gt inner) * outer + (outer le inner) * inner)
 let worst = (flash_ns gt stage1_ns) * flash_ns + (flash_ns le stage1_ns) * stage1_ns
 echo "t_flash_ns = $&flash_ns"
