@@ -47,7 +47,7 @@ All figures come from one whole `bash .ci/run` (which runs `signoff run signoff/
 
 The start-up residue settles at -99.5 mV against an ideal -100 mV at every corner. An earlier whole `signoff run signoff/joivane.toml` of this tree with a 16 ns setup gave 0.41, 1.35, 7.14 and 0.29 mV for the input-timing row (schematic), which is why the setup time is 20 ns.
 
-The first cut missed its SNDR because the flash comparators kicked the residue lines as they fired (see `doc/notes/comparator-kick-cancellers.md`). The flash now has its own input stages and the comparator no longer has kick cancellers. The rows that this touches were measured again bench by bench after the change, not in a whole run, and those figures are in `doc/notes/flash-input-stage.md`. Transistor noise is not simulated in transient; the conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
+The first cut missed its SNDR because the flash comparators kicked the residue lines as they fired (see `doc/notes/comparator-kick-cancellers.md`). The flash now has its own input stages and the comparator no longer has kick cancellers. The rows that this touches were measured again bench by bench after the change, not in a whole run, and those figures are in `doc/notes/flash-input-stage.md`. Transistor noise is not simulated in transient; the conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion with the flash input stages (42.94 dB, from `signoff sim signoff/joivane.toml conversion --corner tt`) is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 
 Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 132 ohm, the clock generator gaps of at least 0.56 ns and a phi2 of at least 31.8 ns, and the DAC decode no error. The comparator decides in 1.0015 ns at ss_cold for 1 mV (1 ns target), has 22.3 fF of input capacitance (20 fF target), and one bootstrap device sees 1.9886 V at ff_cold (1.98 V target).
 
