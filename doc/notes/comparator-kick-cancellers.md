@@ -29,3 +29,7 @@ The whole `signoff run` with the full-size cancellers gave 26.5 dB SNDR at tt, a
 The canceller size must be set in the converter itself, with the OTA driving the residue, which is the next step. The same run showed a stage-1 comparator deciding wrongly 10 mV below its threshold, which redundancy covers as long as the flash reads the residue correctly.
 
 The same waveform run with the cancellers at 1.6 / 0.95 um (netlist changed by hand in build/dev/lead/flash16, tt) gave a residue 1.16 times its settled value at the decision (0.485 V became 0.562 V) and a common-mode step of +0.17 V, and the flash read the residues of -0.290 V and -0.210 V as 6 and 9 ones, their ideal counts. Between 1.2 um (compression in the 2 kOhm deck) and 1.6 um the null lies near 1.4 um. The cell keeps 2.4 um until a whole conversion has been run with the smaller size, since the offset, speed and input-capacitance rows move with it.
+
+## Removed
+
+The cancellers were taken out of the comparator when each flash comparator got its own input stage (see the flash input stage note). The flash latches now see preamplifier outputs, and the stage-1 comparators decide after phi1e falls, when their kick on the held input no longer matters.
