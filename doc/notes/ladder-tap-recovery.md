@@ -6,8 +6,8 @@ The flash input stage samples every tap on its capacitors until phi1e falls, so 
 |---|---|---|---|
 | tt | 1.08 mV | 6 | `signoff sim signoff/joivane.toml ladder_taps --corner tt,ss_hot,ss_cold,ff_cold -j 1` (stopped after two corners) |
 | ss_hot | 3.27 mV | 4 | same run |
-
-ss_cold and ff_cold were not run.
+| ss_cold | 3.03 mV | 3 | `signoff sim signoff/joivane.toml ladder_taps --corner ss_cold,ff_cold -j 2` |
+| ff_cold | 0.98 mV | 26 | same run |
 
 ## What we found and changed
 
@@ -20,7 +20,7 @@ cmp1 now also falls two gates after phi2 rises, so the stage-1 comparators reset
 
 ## What is left
 
-With the input alternating in every period, the flash's own kick at phi1 rise dominates. A waveform run at tt shows the fixed pattern Cs (1 - a) (vcm - tap) on both capacitors of each tap (+30 mV at tap 4, -38 mV at tap 26) and a common-mode step of about -20 mV on every tap when phi1e falls, because phi1eb leads phi1e and the dummies do not cancel the switch charge at the edge itself. The ladder brings the taps back to within 0.2 to 0.6 mV in the roughly 29 ns of track that remain, and the worst periods reach 1.08 mV at tt and 3.27 mV at ss_hot, where the res_high_po is slower. The next steps are a lower-impedance ladder within the plan's 23 kOhm lower bound, smaller tap decoupling now that the stage-1 reset has moved, or a precharge of the bottom plates to vcm before they meet the taps. The deck was also not run with the dummies removed.
+With the input alternating in every period, the flash's own kick at phi1 rise dominates. A waveform run at tt shows the fixed pattern Cs (1 - a) (vcm - tap) on both capacitors of each tap (+30 mV at tap 4, -38 mV at tap 26) and a common-mode step of about -20 mV on every tap when phi1e falls, because phi1eb leads phi1e and the dummies do not cancel the switch charge at the edge itself. The ladder brings the taps back to within 0.2 to 0.6 mV in the roughly 29 ns of track that remain, and the worst periods reach 1.08 mV at tt and 3.0 to 3.3 mV at the slow corners, where the res_high_po is slower. The next steps are a lower-impedance ladder within the plan's 23 kOhm lower bound, smaller tap decoupling now that the stage-1 reset has moved, or a precharge of the bottom plates to vcm before they meet the taps. The deck was also not run with the dummies removed.
 
 Note that a common error on tap i and tap 32 - i cancels in every flash and stage-1 threshold, and the tt conversion reads all 16 edge codes correctly. The row still judges each tap on its own.
 
