@@ -33,5 +33,7 @@ All figures are from the schematic.
 | decision time for 1 mV, flash slice, ss_cold | 1.110 ns | `signoff sim signoff/joivane.toml comparator_speed --corner ss_cold` |
 | SNDR, power, edge codes at tt | 42.94 dB, 1.709 mW, 0 | `signoff sim signoff/joivane.toml conversion --corner tt` |
 | same, before the dummies and the early stage-1 reset | 42.94 dB, 1.695 mW, 0 | same command, earlier netlist |
+| MDAC rows with the new flash load, tt and ss_cold | memory 0.002 and 0.016 mV, settling 1.61 and 1.57 mV, phase margins 86.6 and 89.9 deg (differential), 89.1 and 92.6 deg (common mode), start-up 0 cycles | `signoff sim signoff/joivane.toml settling memory startup loop --corner tt,ss_cold -j 1` |
+| input setup and hold at tt | 1.03 mV, no late decision | `signoff sim signoff/joivane.toml timing --corner tt` |
 
 The 31 preamplifiers draw about 12.5 uA each, about 0.7 mW at tt, and the total power at tt rose from 0.93 to 1.71 mW. The other corners of the conversion were not run.
