@@ -91,13 +91,13 @@ C {devices/lab_pin.sym} 170 50 0 1 {name=l49 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 130 80 0 0 {name=l50 sig_type=std_logic lab=phi1eb}
 C {devices/lab_pin.sym} 170 110 0 1 {name=l51 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 170 80 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {preamplifier pair 4/1 um nfet_01v8: about 2.7 mV pair sigma against about 30 fF of input capacitance, close to the lowest offset at the residue for 40 fF of Cs. Separate instances for separate mismatch draws} 0 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MINP L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {preamplifier pair 3/1 um nfet_01v8: about 3.1 mV pair sigma, and an input capacitance small enough that 31 branches stay under 620 fF on each residue line at ss_hot (4/1 um gave 660 fF). Separate instances for separate mismatch draws} 0 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MINP L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l53 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l54 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 240 0 0 {name=MINN L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 240 0 0 {name=MINN L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 210 0 1 {name=l57 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 130 240 0 0 {name=l58 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 170 270 0 1 {name=l59 sig_type=std_logic lab=tail}
