@@ -594,4 +594,4 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -2510 0 1 {name=l197 sig_type=std_logic lab=tap31}
 C {devices/lab_pin.sym} 300 -2450 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {tap decoupling: 5 x 5 um, 53 fF. Largest size for which the flash kick recovers within the 32 ns phase (0.2 mV left between taps 8 and 24 at tt, 0.4 mV with 10 x 10 um)} 360 -2520 0 0 0.2 0.2 {}
+T {tap decoupling: 5 x 5 um, 53 fF. Less decoupling leaves a larger tap error before phi1e falls, since the flash kick at phi1 rise grows faster than the ladder speeds up (ss_hot: 2.97 mV at 5 x 5 um, 4.73 mV at 2.5 x 2.5 um, 6.16 mV without). 10 x 10 um reads 2.09 mV at ss_hot but 0.92 mV at tt against 0.76 mV} 360 -2520 0 0 0.2 0.2 {}
