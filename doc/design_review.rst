@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by readers who worked concrete cases through the
-requirements and the plan and had no part in either. A second reading of the plan raised three more cases.
-Each case below held for the plan. We keep it here with its fix and with the test or run that covers it
+requirements and the plan and had no part in either. A second reading of the plan raised three more cases
+(11 to 13), and a reading of the change of the back-end flash raised four (14 to 17). Each case below held for
+the plan. We keep it here with its fix and with the test or run that covers it
 now. "Pending" names a part that is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -49,7 +50,8 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
        and fails unless the output common mode is within 10 mV of vcm and the differential output within 1 mV
        of zero. The plan's 1 TOhm let the junction leakage of the off switches move these nodes by 0.4 V at
        ss_hot, so 10 GOhm is used, with its corners below 1 kHz.
-     - ``loop`` deck operating-point print; the planted loop fault is pending.
+     - ``loop`` deck operating-point print; the planted fault ``flip_around_top_plate`` (flip-around switches
+       on the summing nodes, in the schematic and the drawn core alike), which row ``phase_margin_dm`` catches.
    * - 6
      - A fixed delay that gives the stage-1 comparators a lead scales about 2.5 times from ff to ss, so at
        ss phi2 would end before the residue is judged.
@@ -97,8 +99,10 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - The wiring between the OTA and the capacitor array belongs to neither extracted netlist, so its
        coupling to Cf would escape the settling row.
      - high
-     - The core will be extracted as one cell with the joining wires, with separate pins for the loop probes.
-     - Pending with the drawn core.
+     - The core is drawn and extracted as one cell, mdac_core, with the joining wires and separate pins for
+       the loop probes (``layout/mdac_core.tcl``).
+     - ``signoff/mdac_core.toml`` (DRC, LVS, row ``core_phase_margin_dm``); memory, settling, loop and the
+       conversion run on its extraction in ``signoff/joivane.toml``.
    * - 13
      - The input must stay held after CLK falls until the stage-1 comparators decide, and no hold time was
        given to the user.
@@ -106,3 +110,32 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - The input must be held from 20 ns before CLK fall (setup) to 3 ns after it (hold), as the port table
        states. The setup time covers the recovery of the summing nodes after a full-scale input step.
      - ``timing`` deck at every corner, rows ``input_hold_decisions`` and ``input_setup_residue``.
+   * - 14
+     - With both sampling plates floating while the flash fires, each top plate keeps only about 4 fF of its
+       own and the latch's gate charge still steps by 4.5 to 18 fF per device. At ss_cold the top plate
+       falls from 0.90 V to 0.66 V and the latch slows from 0.24 ns to 4.0 ns.
+     - high
+     - A static preamplifier sits between the sampling capacitors and the latch (cell ``flash_input``), so
+       no gate charge steps on a floating node.
+     - ``comparator`` row on one ``flash_input`` with its latch at taps 1 and 31; ``comparator_speed`` deck.
+   * - 15
+     - A residue switch that opens onto a floating top plate before the decision adds a charge that
+       depends on the residue, so the flash reads the residue 6.4 to 7.3 % large, which alone takes the
+       long-record SNDR to 38.3 to 38.8 dB. A sigma-only row would not show it.
+     - high
+     - No switch opens between the residue and the latch before the decision. The flash fires while its
+       capacitors still track the residue behind the preamplifiers.
+     - ``comparator`` bench prints the mean trip points at taps 1 and 31; ``edge`` bench, row ``edge_codes``;
+       the model's flash gain is pending with the model.
+   * - 16
+     - A flash clock and an early amplify end taken two nanoseconds before CLK rise need a 30 ns delay from
+       CLK fall, which scales by 1.48 at ss_hot and 0.71 at ff_cold.
+     - medium
+     - No such phase. cmp2 rises with CLK and phi2 falls at least 1 ns later.
+     - ``clockgen`` deck, row ``clock_flash_window`` at every corner.
+   * - 17
+     - A latch reset just before phi1e falls returns several fC to each top plate, and the open top switch
+       leaves most of it there, so any difference between the sides becomes threshold error.
+     - medium
+     - The latches sit behind the preamplifiers, and cmp2 falls before phi1e.
+     - ``clockgen`` deck; ``comparator`` row.
