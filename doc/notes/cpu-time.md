@@ -27,7 +27,16 @@ ngspice lowers trtol from 7 to 1 when a deck holds XSPICE devices, which the con
 | trtol 1 | Reducing trtol to 1 for xspice 'A' devices | 263.0 | 7077 | 25495 | 31 53 7 21 81 122 100 40 |
 | xtrtol = 7 | Override trtol to 7 for xspice 'A' devices | 147.3 | 3034 | 13310 | 31 53 7 21 81 122 100 40 |
 
-The codes are the same, so the conversion and edge decks now set xtrtol = 7. The command fails if either log lacks its line. The comparison will be repeated when the flash netlist changes.
+The codes are the same, so the conversion and edge decks now set xtrtol = 7. The command fails if either log lacks its line.
+
+We repeated it with the flash input stages (3/1 um preamplifier pair) and stage1 on the extraction of the drawn core, by `make trtol` on this tree while the clean-clone CI run kept the other cores busy:
+
+| Run, 10 periods at tt, flash input stages and drawn core | CPU (s) | Timepoints | Iterations | Codes of samples 0 to 7 |
+|---|---|---|---|---|
+| trtol 1 | 375.3 | 6998 | 24817 | 11 52 9 23 80 119 99 41 |
+| xtrtol = 7 | 191.2 | 3162 | 13429 | 11 52 9 23 80 119 99 41 |
+
+The codes are again the same, at 0.51 times the CPU.
 
 Other settings were compared in the same way and rejected, all on the schematic in a scratch copy of this tree:
 
