@@ -12,7 +12,7 @@ The corners and benches are in sweeps/crossed.toml, which CI does not run. `make
 
 ## Results
 
-Every figure is from the schematic (xschem netlists of the leaf cells), from one `make crossed` of this tree, that is `signoff sim sweeps/crossed.toml BENCH --corner CORNER` for each bench and corner.
+Every figure is from one `make crossed` of this tree, that is `signoff sim sweeps/crossed.toml BENCH --corner CORNER` for each bench and corner, run while a clean-clone CI run shared the machine. The loop and settling benches hold stage1 on the capacitance-only extraction of the drawn MDAC core, as CI does, and every other block is its schematic.
 
 | Block | Figure | Bar | ff_hot_low_vdd | ss_cold_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|
@@ -20,27 +20,36 @@ Every figure is from the schematic (xschem netlists of the leaf cells), from one
 | bootstrap | stress_max_v (V) | 1.98 max | 1.662 | 1.797 | **1.9885** |
 | ota | a0_db | 60 min | 66.0 | 67.1 | 70.1 |
 | ota | gbw_mhz | 200 min | 302 | 336 | 355 |
-| clockgen | gap_21_ns | 0.3 min | 0.816 | 1.115 | 0.562 |
-| clockgen | gap_12_ns | 0.3 min | 2.30 | 2.79 | 1.40 |
-| clockgen | phi2_width_ns | 28.5 min | 31.96 | 31.83 | 31.92 |
-| clockgen | phi1e_lead_ns | 0.1 min | 0.271 | 0.314 | 0.177 |
-| clockgen | cmp1_lag_ns | 0.1 min | 0.228 | 0.348 | 0.174 |
-| clockgen | decide_ns | 1.5 min at the slow corner | 2.35 | 2.76 | 1.40 |
-| clockgen | flash_window_ns | 1.0 min | 2.51 | 2.90 | 1.50 |
+| clockgen | gap_21_ns | 0.3 min | 0.872 | 1.205 | 0.607 |
+| clockgen | gap_12_ns | 0.3 min | 2.32 | 2.82 | 1.42 |
+| clockgen | phi2_width_ns | 28.5 min | 31.95 | 31.80 | 31.90 |
+| clockgen | phi1e_lead_ns | 0.1 min | 0.232 | 0.267 | 0.144 |
+| clockgen | cmp1_lag_ns | 0.1 min | 0.304 | 0.485 | 0.228 |
+| clockgen | decide_ns | 1.5 min at the slow corner | 2.25 | 2.61 | 1.33 |
+| clockgen | cmp1_width_ns | 1.0 min | 2.98 | 3.57 | 1.81 |
+| clockgen | flash_window_ns | 1.0 min | 2.54 | 2.94 | 1.52 |
 | dac_driver | errors (of 43 conditions) | 0 max | 0 | 0 | 0 |
-| comparator | t_decide_ns, 1 mV | 1 max | 0.715 | **1.0015** | 0.560 |
-| comparator | offset_mv, nominal devices | | 5.08 | 5.88 | 5.24 |
+| comparator | t_decide_ns, 1 mV, flash slice | 1 max | 0.959 | 0.964 | 0.576 |
+| comparator | t_decide_ns, 1 mV, stage-1 wiring | 1 max | 0.714 | **1.006** | 0.564 |
+| flash_input | offset_mv at the residue, nominal devices | | -1.65 | -0.60 | -0.40 |
+| flash_input | gain_error_pct at the residue, nominal devices | | 0.35 | 0.13 | 0.09 |
+| flash_input | load_amplify_ff on each residue line | 620 max | 589.2 | 571.2 | 576.5 |
+| flash_input | load_track_ff | 620 max | 99.1 | 103.7 | 97.4 |
+| flash_input | load_step_ff when cmp2 rises | 20 max | 0.018 | 0.004 | 0.011 |
 | ladder | tap_error_mv | 7.8 max | 0.0 | 0.0 | 0.0 |
 | ladder | ladder_ua | | 18.8 | 23.0 | 17.2 |
-| MDAC loop | pm_dm_deg | 60 min | 86.8 | 86.6 | 86.5 |
-| MDAC loop | pm_cm_deg | 45 min | 89.2 | 89.4 | 89.1 |
-| stage 1 | settling error_mv | 8 max | 1.54 | 1.06 | 0.47 |
+| MDAC loop, extracted core | pm_dm_deg | 60 min | 84.7 | 82.1 | 84.9 |
+| MDAC loop, extracted core | pm_cm_deg | 45 min | 92.4 | 94.4 | 91.6 |
+| stage 1, extracted core | settling error_mv | 8 max | 5.51 | 3.09 | 2.36 |
 
-Figures in bold miss their bar. The comparator offset is the bench's systematic offset with mismatch off (one run, seed 1), not the 30-sample sigma of the locked row. The ladder's tap error is below 1e-9 mV, since its resistors are linear in the model, and its current follows the res corner.
+Figures in bold miss their bar. The comparator bench is the flash slice (flash_input with its comparator on taps 1 and 31), and without mismatch it prints the systematic offset and gain error at the residue, not the 30-sample sigma of the locked row. The ladder's tap error is below 1e-9 mV, since its resistors are linear in the model, and its current follows the res corner.
 
 ## Findings
 
 - The bootstrap stress at ff_cold_rc_high is the same excess as at the locked ff_cold (1.9886 V), because both sit at 1.98 V and 0 C. The res and cap corner does not move it. It stays on the pending list under bootstrap_device_stress.
-- The comparator misses 1 ns at ss_cold_rc_low by 1.5 ps, the same margin as at the locked ss_cold. Low res and cap do not help the latch, whose load is mostly gate capacitance.
-- `signoff sim` printed clock_decision_window as missed at ff_cold_rc_high (1.40 ns), although the row in sweeps/crossed.toml names only ss_cold_rc_low, in the same way as the locked row names only the slow corners. The 1.5 ns bar covers the stage-1 decision and decode at the slow corners. At ff_cold_rc_high the comparator decides in 0.56 ns, so we do not count 1.40 ns as a miss, but the decode time at that corner was not simulated on its own.
-- The bootstrap on-resistance is highest at ff_hot_low_vdd (130.5 ohm), close to the 132 ohm of ss_hot, because the boost follows the 1.62 V supply. It still meets 150 ohm.
+- The bare comparator in stage-1 wiring misses 1 ns at ss_cold_rc_low by 6 ps, about as at the locked ss_cold. Low res and cap do not help the latch, whose load is mostly gate capacitance. The flash slice meets 1 ns here. It stays on the pending list under comparator_decision_time.
+- The stage-1 decision window at ff_cold_rc_high (1.33 ns) is below 1.5 ns, but that bar covers the stage-1 decision and decode at the slow corners only, and the comparator decides in 0.56 ns at this crossing. The decode time at this crossing was not simulated on its own.
+- The settling error on the extracted core is largest at ff_hot_low_vdd (5.51 mV), above the 3.4 mV or less of the locked corners, and still within 8 mV. Heat at the low supply leaves the OTA with its lowest gain and bandwidth of the set (66.0 dB, 302 MHz).
+- Everything else meets its bar at all three crossings.
+
+The first `make crossed`, on the schematic before the flash input stages and the drawn core, gave the same two misses (1.9885 V and 1.0015 ns) and settling errors of 1.54, 1.06 and 0.47 mV.
