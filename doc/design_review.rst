@@ -64,12 +64,12 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - The comparator offset was counted for one input pair, and at the flash edge taps the pairs sit near
        weak inversion, so 1.5 um2 devices miss the 8 mV sigma limit in 12 to 21 % of seeds.
      - high
-     - The row's bench sits on taps 1 and 31, and the OTA drives 0.55 pF. The comparator has a current-limited
-       tail for each input pair, and kick cancellers on its inputs since the flash kick divided the residue.
-       Its input devices are 2.28 um2, below the plan's 3 um2, to stay near the 20 fF input capacitance.
-     - ``comparator`` row (30 samples, 8.30 mV at tt, still open); ``comparator_cap`` deck in both clock
-       states (22.3 fF at ff_cold, still open). Both figures are from the schematic, in the clean-clone
-       ``bash .ci/run`` recorded in ``doc/notes/cpu-time.md``.
+     - The row's bench sits on taps 1 and 31, and the OTA drives 0.55 pF. In the first cut the comparator
+       hung on the residue directly and read 8.30 mV. Each flash comparator now sits behind its own input
+       stage, and the row measures one flash_input with its comparator, referred to the residue.
+     - ``comparator`` row (30 samples, 4.34 mV at tt in the clean-clone CI run recorded in
+       ``doc/notes/cpu-time.md``, schematic); ``flash_load`` rows on the load of the flash on each residue
+       line in both clock states.
    * - 8
      - The SNDR budget left out the flash threshold error, and a 2.5 MHz tone at 15.625 MS/s visits only 25
        phases.
@@ -91,10 +91,10 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - Codes from the outer twelve flash comparators are never read at the transistor level, so a wrong tap
        or a stuck comparator there would pass every row.
      - high
-     - The conversion run adds held inputs at the centres of codes 0 to 7 and 120 to 127 at every corner,
-       outside the SNDR record.
-     - ``conversion`` bench, row ``edge_codes``: 14 of 16 centres still wrong at every corner in the same
-       clean-clone run (schematic), from the flash kick on the residue, and listed as open.
+     - A short bench of its own holds inputs at the centres of codes 0 to 7 and 120 to 127 at every
+       corner, outside the SNDR record.
+     - ``edge`` bench, row ``edge_codes``: 0 of 16 centres wrong at every corner in the same clean-clone CI run (extracted core). The first
+       cut read 14 of 16 centres wrongly at every corner, from the flash kick on the residue.
    * - 12
      - The wiring between the OTA and the capacitor array belongs to neither extracted netlist, so its
        coupling to Cf would escape the settling row.

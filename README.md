@@ -23,49 +23,41 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads), simulated in ngspice 45. The table predates the drawn MDAC core, so none of its figures is from an extracted layout (see Layout below), and the Python model is not built yet. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 81de767, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge and conversion. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The Python model is not built yet. Rows not met are listed in `signoff/pending`.
 
-All figures come from one whole `bash .ci/run` (which runs `signoff run signoff/joivane.toml`) on a clean clone of this tree, at the corners named.
+| Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
+|---|---|---|---|---|---|---|---|
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0132 | 0.0805 | 0.911 | 0.0049 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.85 | 6.03 | 4.76 | 2.77 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.67 | 83.84 | 82.16 | 85.21 | yes |
+| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.11 | 93.37 | 94.44 | 92.06 | yes |
+| Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.45 | 81.35 | 78.83 | 84.36 | yes |
+| Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
+| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 4.34 | | | | yes |
+| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.94 | 42.94 | 42.94 | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.71 | | | | yes |
+| Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.2 | 3.37 | 9.56 | 2.41 | no |
+| Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
+| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.865 | 3.16 | 3.05 | 0.833 | no |
+| Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
+| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.742 | 1.21 | 1.12 | 0.565 | no |
+| Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.8293 | 1.8077 | 1.8315 | 1.9886 | no |
+| Model SNDR, model agreement, logic bench, reset test, flow | | | not built yet | | | | |
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
-|---|---|---|---|---|---|---|
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | 0.0093 | 0.0404 | 0.0039 | 0.0065 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | 0.73 | 1.33 | 0.90 | 0.58 | yes |
-| On-chip Vref during settling (mV) | | 499.6 | 499.7 | 499.7 | 499.5 | |
-| Differential-loop phase margin (deg) | 60 min | 86.6 | 87.1 | 87.1 | 86.7 | yes |
-| Common-mode-loop phase margin (deg) | 45 min | 89.2 | 89.3 | 89.5 | 89.2 | yes |
-| Start-up after a 1 us supply ramp (cycles) | 16 max | 0 | 0 | 0 | 0 | yes |
-| Comparator offset sigma, 30 samples (mV) | 8 max | 8.30 | | | | no |
-| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | 26.46 | 28.58 | 32.42 | 26.50 | no |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt | 0.932 | 0.819 | 0.768 | 1.080 | yes |
-| of which the correction logic on kit cells (mW) | | 0.024 | 0.020 | 0.019 | 0.031 | |
-| Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | 14 | 14 | 14 | 14 | no |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | 0.40 | 0.59 | 1.55 | 0.29 | yes |
-| Stage-1 decisions past the 3 ns hold | 0 max | 0 | 0 | 0 | 0 | yes |
-| Input noise added to the transistor run, from .noise (mV rms) | | 0.25 | 0.27 | 0.24 | 0.24 | |
-| Model SNDR, model agreement, logic bench, reset test, flow | | not built yet | | | | |
+The conversion runs on the RTL of the correction logic through d_cosim, and its power includes the logic on kit cells (0.023 mW at tt). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory at ss_cold (0.91 mV) read 0.018 mV on the schematic core in an earlier `signoff sim` run, and its path in the layout is not found yet. The input-timing row misses at ss_cold on the drawn core, while the schematic met it with 1.55 mV (`doc/notes/input-setup-time.md`).
 
-The edge-code row now has its own bench (edge), which converts the 16 held centres after two mid-scale periods. Its first run, `signoff sim signoff/joivane.toml edge --corner tt` on the schematic, read the same 14 wrong codes at tt as the whole run above, in which the centres still followed the tone.
+Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 132 ohm, the clock generator gaps of at least 0.61 ns, a phi2 of at least 31.8 ns and a flash window of at least 1.52 ns, and the DAC decode no error. The flash load on each residue line changes by 0.012 fF or less when the latches fire.
 
-The start-up residue settles at -99.5 mV against an ideal -100 mV at every corner. An earlier whole `signoff run signoff/joivane.toml` of this tree with a 16 ns setup gave 0.41, 1.35, 7.14 and 0.29 mV for the input-timing row (schematic), which is why the setup time is 20 ns.
+Transistor noise is not simulated in transient. The conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 
-The first cut missed its SNDR because the flash comparators kicked the residue lines as they fired (see `doc/notes/comparator-kick-cancellers.md`). The flash now has its own input stages and the comparator no longer has kick cancellers. The rows that this touches were measured again bench by bench after the change, not in a whole run, and those figures are in `doc/notes/flash-input-stage.md`. Transistor noise is not simulated in transient; the conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion with the flash input stages (42.94 dB, from `signoff sim signoff/joivane.toml conversion --corner tt`) is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
-
-Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 132 ohm, the clock generator gaps of at least 0.56 ns and a phi2 of at least 31.8 ns, and the DAC decode no error. The comparator decides in 1.0015 ns at ss_cold for 1 mV (1 ns target), has 22.3 fF of input capacitance (20 fF target), and one bootstrap device sees 1.9886 V at ff_cold (1.98 V target).
+The first cut missed its SNDR (26.5 dB at tt) and read 14 of the 16 edge codes wrongly, because its flash comparators hung on the residue lines and their gate charge stepped as they fired (`doc/notes/comparator-kick-cancellers.md`). Each flash comparator now sits behind its own input stage (`doc/notes/flash-input-stage.md`), and the comparator has no kick cancellers.
 
 ## Layout
 
-The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic, and `make layout` writes build/layout/mdac_core.gds. The unit map of the capacitor array is in `doc/notes/mdac-core-unit-map.md`, and a plot in `doc/mdac_core_layout.png` (`make plots`). signoff/joivane.toml simulates stage1 with the capacitance-only extraction of this cell, and signoff/mdac_core.toml signs the cell off alone: KLayout's deck and Magic's rules find no DRC error, and LVS matches 174 devices and 36 ports against spice/mdac_core.spice with both leaves.
+The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic, and `make layout` writes build/layout/mdac_core.gds. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies (unit map in `doc/notes/mdac-core-unit-map.md`), the OTA input pair is common-centroid, and the cascodes are matched. The cell has separate OTA-output pins (otap, otan) and array-output pins (outp, outn), so the loop probes sit between them, and stage1 joins them. A plot is in `doc/mdac_core_layout.png` (`make plots`).
 
-| Figure, extracted core | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Core alone, differential phase margin, 0.45 pF flash input load per side (deg) | 60 min | 83.4 | 81.4 | 78.8 | 84.4 |
-| Residue error 28 ns into amplify (mV) | 8 max | 2.89 | 3.37 | 3.22 | 3.40 |
-| Inter-sample memory (mV) | 4 max | 0.0105 | 0.0827 | 0.905 | 0.0156 |
-| Differential and common-mode loop phase margin, stage1 with flash (deg) | 60 and 45 min | 85.2 and 93.0 | 83.5 and 93.1 | 81.7 and 93.3 | 86.0 and 93.1 |
-| Start-up after a 1 us supply ramp (cycles) | 16 max | 0 | | | |
-
-The core figures are from `signoff run signoff/mdac_core.toml`, the others from `signoff sim signoff/joivane.toml BENCH --corner CORNER` on this layout, one bench and corner at a time; empty cells were not run. The memory at ss_cold is 0.018 mV on the schematic of the same tree, and its path in the layout is not found yet. The extraction adds 1.96 pF of wiring in all, about 56 fF on each summing node and 43 fF on each OTA output. The core's own loop crosses over at 40.7 MHz at tt against 60.0 MHz on the schematic, and the settling error at tt is 2.89 mV against 0.71 mV on the schematic of the same tree (`doc/notes/mdac-core-drc-and-loop-wiring.md`).
+In the same CI run, `signoff run signoff/mdac_core.toml` found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1959 fF of wiring on a cell of 34254 um2. Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
 
 ## Interface
 

@@ -88,3 +88,11 @@ The whole run is still about 15 minutes above the 180 CPU minutes set for it, an
 
 - a shorter constant train in the memory deck, whose 12 mid-scale periods only serve as the reference of the alternating train
 - fewer settling periods ahead of the judged samples in the settling, timing and conversion decks
+
+## Clean-clone CI run with the flash input stages and the drawn core
+
+The whole `bash .ci/run` on a clean clone of commit 81de767, with an empty HOME, took 3185 s of wall time on 8 cores and ended SIGNOFF OPEN for joivane (SIGNOFF PASS for mdac_core), with exit 0. `times` at its end gave 333 min 17 s of user and 2 min 16 s of system CPU for its children, so about 335 CPU-minutes in all. A `make crossed` and a `make trtol` ran beside it on the same machine, outside its process tree, so the wall time is that of a loaded machine and the CPU figure is the run's own.
+
+The signoff run did not run the conversions first, so the wall time is close to the sum of the benches over 8 cores rather than the longest single run. Each conversion took about 25 minutes of wall time at one corner in this run (70 periods with xtrtol = 7, and about 4 minutes more for the logic power deck).
+
+The sum is far above the 180 CPU-minutes that a 2-core machine needs to finish within CI's two hours, and it rose from about 195 with the flash input stages (31 of 19 devices each) in every deck that holds the flash and with the new benches (ladder_taps, edge). It stays on the pending list as cpu_budget. The largest items left to cut, each of which needs its own recorded comparison, are the four conversions, the logic power deck (16 periods of kit cells at 0.1 ns steps per corner), the ladder_taps deck (reltol = 1e-4 and a 0.5 ns maximum step over 9 periods), and the constant train of the memory deck.
