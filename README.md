@@ -78,7 +78,7 @@ The input must be held from 20 ns before the falling edge of clk (setup) until 3
 
 The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 with d_cosim and Icarus Verilog support, xschem, Icarus Verilog, Yosys with read_slang, and the SKY130 kit (sky130A) under `$PDK_ROOT`. Python 3 needs numpy, matplotlib and pytest, which `.ci/run` installs.
 
-- `make` builds every netlist, the drawn MDAC core (`make layout`, in Magic) and the logic, converts a 32-sample tone at the typical corner (bin 5, 2.441 MHz) and plots its spectrum to `build/spectrum_tt.png`, whatever its SNDR. It prints a line for every simulated clock period and takes about a quarter of an hour on one core. The 64-sample record of the specification runs in CI only.
+- `make` builds every netlist, the drawn MDAC core (`make layout`, in Magic) and the logic, converts a 32-sample tone at the typical corner (bin 5, 2.441 MHz) and plots its spectrum to `build/spectrum_tt.png`, whatever its SNDR. It prints a line for every simulated clock period. It took 13.6 CPU-minutes on one core before the flash input stages were added, and it was not timed again since. The 64-sample record of the specification runs in CI only.
 - `make test` runs CI (`.ci/run`), whose test command is `make check`: pytest on the measurement code, `signoff run signoff/mdac_core.toml`, then `signoff run signoff/joivane.toml` whole, at tt, ss_hot, ss_cold and ff_cold.
 - `make crossed` runs the block benches at three crossed corners outside CI (`doc/notes/crossed-corners.md`).
 - `make trtol` repeats the trtol comparison of the conversion deck at tt (`doc/notes/cpu-time.md`).
