@@ -138,4 +138,5 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
        leaves most of it there, so any difference between the sides becomes threshold error.
      - medium
      - The latches sit behind the preamplifiers, and cmp2 falls before phi1e.
-     - ``clockgen`` deck; ``comparator`` row.
+     - ``comparator`` row, whose bench runs the clock generator, so the reset lands where it does in the
+       converter. The ``clockgen`` deck does not yet time cmp2's fall against phi1e on its own.
