@@ -35,6 +35,7 @@ BETA = 0.2               # feedback factor of the flip-around unit, Cf over the 
 LOGIC_INPUTS = ["clk", "rst_n"] + [f"stage1_{bit}" for bit in range(6)] + [f"flash_{bit}" for bit in range(31)]
 LOGIC_NODES = ["v(clk)", "v(rst_n)"] + [f"v(xadc.t{bit})" for bit in range(6)] + [f"v(xadc.d{bit + 1})" for bit in range(31)]
 LOGIC_PERIODS = 16
+TOTAL_POWER_CORNER = "tt"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -329,17 +330,21 @@ def tone(c, samples, tone_bin):
     (c["folder"] / "record.json").write_text(json.dumps({"settling": SETTLING_PERIODS, "samples": samples, "bin": tone_bin,
                                                          "corner": c["name"]}) + "\n")
 
-    logic = ngspice.read_columns(c["folder"] / "logic.txt", len(LOGIC_NODES))
-    start = (SETTLING_PERIODS + min(8, samples // 4)) * PERIOD
-    logic_text = ngspice.run(logic_power_deck(c, logic, start, min(LOGIC_PERIODS, samples // 2)), c["folder"], "logic_power")
-    logic_power = ngspice.measures(logic_text)["power_logic"]
-
     analog = sum(found[name] for name in ("power_vdda", "power_vrefp", "power_vrefn", "power_vcm", "power_ibias"))
-    power = analog + logic_power
     record = codes[SETTLING_PERIODS:SETTLING_PERIODS + samples]
     print(f"sndr_db = {sndr_db(record, tone_bin):.4f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"power_logic_mw = {logic_power * 1e3:.4f}")
+    print(f"power_analog_mw = {analog * 1e3:.4f}")
+
+    # Total power is specified at the typical corner only, so the logic power deck runs there alone
+    if c["name"] == TOTAL_POWER_CORNER:
+        logic = ngspice.read_columns(c["folder"] / "logic.txt", len(LOGIC_NODES))
+        start = (SETTLING_PERIODS + min(8, samples // 4)) * PERIOD
+        logic_text = ngspice.run(logic_power_deck(c, logic, start, min(LOGIC_PERIODS, samples // 2)), c["folder"], "logic_power")
+        logic_power = ngspice.measures(logic_text)["power_logic"]
+        print(f"power_mw = {(analog + logic_power) * 1e3:.4f}")
+        print(f"power_logic_mw = {logic_power * 1e3:.4f}")
+    else:
+        print(f"note: the logic power and the total are taken at {TOTAL_POWER_CORNER} only")
     print(f"vref_mv = {found['vref_chip'] * 1e3:.3f}")
     print(f"input_noise_mv = {noise_v * 1e3:.4f}")
     print(f"note: {samples} samples at bin {tone_bin}, {len(values) + TAIL_PERIODS} periods, {found['timepoints']} timepoints")
