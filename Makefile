@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 export TMPDIR := /tmp
 
 CELLS := bootstrap mdac_array ota comparator flash_input dac_driver ladder clockgen
@@ -8,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build netlists rtl layout plots check test spectrum crossed trtol clean
+.PHONY: all build netlists rtl layout plots flow check test spectrum crossed trtol clean
 all: spectrum
 
 build: netlists rtl layout
@@ -49,6 +50,10 @@ build/rtl/joivane_logic.json: rtl/joivane_logic.sv
 
 build/rtl/joivane_logic_cells.spice: build/rtl/joivane_logic.json joivane/logic_netlist.py
 	python3 -m joivane.logic_netlist $< $(KIT_CELLS) $@
+
+# The routed logic in build/flow, as the flow bench runs it
+flow:
+	bash flow/run.sh
 
 # RUNS
 # A 32-sample tone at tt, about half the CI record, so that a first build ends with a plot in a quarter of an hour
