@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readers who worked concrete cases through the
 requirements and the plan and had no part in either. A second reading of the plan raised three more cases
-(11 to 13), and a reading of the change of the back-end flash raised four (14 to 17). Each case below held for
+(11 to 13), and a reading of the change of the back-end flash raised four (14 to 17). Cases 18 to 21 cover the
+correction logic and were worked through when its benches were written. Each case below held for
 the plan. We keep it here with its fix and with the test or run that covers it
 now. "Pending" names a part that is not built yet and stands in ``signoff/pending``.
 
@@ -140,3 +141,36 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - The latches sit behind the preamplifiers, and cmp2 falls before phi1e.
      - ``comparator`` row, whose bench runs the clock generator, so the reset lands where it does in the
        converter. The ``clockgen`` deck does not yet time cmp2's fall against phi1e on its own.
+   * - 18
+     - The stage-1 latches change their bits 0.3 ns after CLK falls, and the flash bits of the same sample
+       arrive half a period later, when cmp2 rises with CLK. A code register that took the stage-1 bits on
+       CLK fall would add the stage-1 count of one sample to the flash count of the next.
+     - high
+     - The stage-1 bits are registered on CLK rise and the code on CLK fall, so both counts of a sample
+       meet in one code, one period after the sample.
+     - ``logic`` bench in Verilator (row ``logic_failures``), which drives the stage-1 bits 0.5 ns after
+       CLK fall and the flash bits 1 ns after CLK rise, with N1 and N2 both stepping at every sample. A
+       scratch copy with the stage-1 register on CLK fall failed 223 of the 224 pairs.
+   * - 19
+     - A ones count whose loop stops one bit short reads wrong only when the top comparator of its flash
+       trips (N2 = 31 or N1 = 6), which a tone below full scale never reaches.
+     - medium
+     - The bench compares every one of the 7 x 32 code pairs with the model's correction.
+     - ``logic`` bench, row ``logic_pairs`` (224); the planted fault ``flash_count_off_by_one``, which row
+       ``logic_failures`` catches with 7 failed pairs.
+   * - 20
+     - rst_n is low from power-up and is released while CLK runs. A register without reset leaves unknown
+       bits on code until a clock edge has passed through both registers.
+     - medium
+     - Both registers have an asynchronous active-low reset. rst_n must be released while CLK is high,
+       1 to 24 ns after it rises, and the flow times that window.
+     - ``reset`` test in Icarus (rows ``reset_unknown_bits`` and ``reset_checked_bits``), which reads the 7
+       code bits twice a period in reset, at the release and after every CLK edge of 8 periods; ``flow``
+       bench, which times the release of rst_n 1 to 24 ns after CLK rise (recovery and removal).
+   * - 21
+     - The conversion bench takes the logic power from the project's Yosys netlist on kit cells (112 cells),
+       while the routed block holds 149 logic cells with its port, clock and hold buffers, and its wiring.
+     - low
+     - None. The logic takes 0.023 mW of the 1.71 mW at tt, against a 4 mW limit, so even twice the logic
+       power would move the total by less than 0.03 mW. The README gives the reason in full.
+     - ``flow`` bench, which prints the cell counts of the routed block; ``conversion`` bench at tt.

@@ -16,8 +16,11 @@ set_input_delay -clock clk -clock_fall -max 4.0 [get_ports {stage1[*]}]
 set_input_delay -clock clk -clock_fall -min 0.3 [get_ports {stage1[*]}]
 set_input_delay -clock clk -max 4.0 [get_ports {flash[*]}]
 set_input_delay -clock clk -min 0.3 [get_ports {flash[*]}]
-set_input_delay -clock clk -max 4.0 [get_ports rst_n]
-set_input_delay -clock clk -min 0.0 [get_ports rst_n]
+
+# rst_n is released while CLK is high, 1 to 24 ns after it rises, and the registers reset asynchronously
+set_input_delay -clock clk -max 24.0 [get_ports rst_n]
+set_input_delay -clock clk -min 1.0 [get_ports rst_n]
+
 set_input_transition 0.5 [all_inputs]
 
 # OUTPUTS
