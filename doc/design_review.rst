@@ -169,7 +169,7 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
        bench, which times the release of rst_n 1 to 24 ns after CLK rise (recovery and removal).
    * - 21
      - The conversion bench takes the logic power from the project's Yosys netlist on kit cells (112 cells),
-       while the routed block holds 149 logic cells with its port, clock and hold buffers, and its wiring.
+       while the routed block holds 147 logic cells with its port and clock buffers, and its wiring.
      - low
      - None. The logic takes 0.023 mW of the 1.71 mW at tt, against a 4 mW limit, so even twice the logic
        power would move the total by less than 0.03 mW. The README gives the reason in full.

@@ -23,7 +23,7 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 81de767, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge and conversion. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The Python model is not built yet. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 81de767, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge and conversion. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The Python model is not built yet. Rows not met are listed in `signoff/pending`. The logic rows are the exception, described below the table.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
@@ -43,7 +43,17 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
 | Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.742 | 1.21 | 1.12 | 0.565 | no |
 | Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.8293 | 1.8077 | 1.8315 | 1.9886 | no |
-| Model SNDR, model agreement, logic bench, reset test, flow | | | not built yet | | | | |
+| Code pairs whose code differs from the model's correction (logic run) | 0 max | RTL in Verilator | 0 | | | | yes |
+| Code pairs checked, 7 x 32 (logic run) | 224 min | RTL in Verilator | 224 | | | | yes |
+| Unknown code bits in and after reset (reset run) | 0 max | RTL in Icarus | 0 | | | | yes |
+| Code bits checked in and after reset (reset run) | 7 min | RTL in Icarus | 7 | | | | yes |
+| Worst setup slack, slow and fast Liberty, 5 % derate (ns, flow run) | 0 min | routed logic | 7.760 | | | | yes |
+| Worst hold slack, slow and fast Liberty, 5 % derate (ns, flow run) | 0 min | routed logic | 0.206 | | | | yes |
+| Routing and antenna violations (flow run) | 0 max | routed logic | 0 | | | | yes |
+| Clock period that the flow times (ns, flow run) | 64 max | routed logic | 64 | | | | yes |
+| Model SNDR, model agreement | | | not built yet | | | | |
+
+The logic rows have no corners and stand in the tt column. They come from `signoff sim signoff/joivane.toml logic --corner tt`, `... reset --corner tt` and `... flow --corner tt` on a clean clone of commit 7abefbf, not from the CI run. The flow's slack covers both of its own Liberty corners (section Correction logic).
 
 The conversion runs on the RTL of the correction logic through d_cosim, and its power includes the logic on kit cells (0.023 mW at tt). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory at ss_cold (0.91 mV) read 0.018 mV on the schematic core in an earlier `signoff sim` run, and its path in the layout is not found yet. The input-timing row misses at ss_cold on the drawn core, while the schematic met it with 1.55 mV (`doc/notes/input-setup-time.md`).
 
@@ -74,12 +84,49 @@ In the same CI run, `signoff run signoff/mdac_core.toml` found no DRC error in K
 
 The input must be held from 20 ns before the falling edge of clk (setup) until 3 ns after it (hold). The top plates open at the falling edge, and the stage-1 comparators read the input pins until they have decided, which the hold time covers at every corner. The code of a sample appears at the next falling edge of clk, one period after the sample is taken. The converter's full scale is the on-chip Vref (vrefp - vrefn at the pins), so the drop of the ladder current across the reference source resistance shows as a gain error of the whole converter and not as distortion.
 
+## Correction logic
+
+The correction logic (`rtl/joivane_logic.sv`) counts the ones of the stage-1 and flash thermometers and registers 16 N1 + N2. Both registers reset asynchronously while rst_n is low.
+
+| Register | Bits | Clock | Holds |
+|---|---|---|---|
+| stage1_held | 6 | CLK rise | the stage-1 bits, which the latches set 0.3 ns after CLK falls |
+| code | 7 | CLK fall | 16 N1 + N2 from stage1_held and the flash bits, which the flash sets after CLK rises |
+
+rst_n must be released while CLK is high, 1 to 24 ns after it rises, which is the window that the flow times.
+
+### Verification
+
+- The logic bench (`python3 -m joivane.logic_bench logic`) builds `benches/logic_tb.sv` with the RTL in Verilator, where any lint warning stops the build, and drives the 224 pairs of stage-1 and flash thermometer codes. Sample i carries N1 = i mod 7 and N2 = i mod 32, so both counts step at every sample. The stage-1 bits change 0.5 ns after CLK falls and the flash bits 1 ns after CLK rises, as the latches do, and each code is read one period after its CLK fall. The command compares every code with `correct` from `joivane/model.py` and prints the failures and the pairs checked.
+- The reset test (`python3 -m joivane.logic_bench reset`) runs `benches/reset_tb.sv` with the RTL in Icarus. rst_n is low from time zero for three periods while CLK runs and the inputs step, and it is released 16 ns after a CLK rise. The 7 code bits are read twice a period in reset, just after the release and after every CLK edge of the next 8 periods (21 reads), and an X or Z at any read counts its bit as unknown.
+- The planted fault `flash_count_off_by_one` (`tests/faults/`) ends the flash ones count at bit 29. With it applied to a clean clone of commit b5f5adc, the logic bench failed 7 pairs (N2 = 31 at every N1). A scratch copy with the stage-1 register on CLK fall failed 223 of the 224 pairs, and it is not kept as a fault.
+
+In the runs of the results table the logic bench took 15 s of CPU (mostly the C++ build of Verilator's model) and the reset test 2 s.
+
+### Flow
+
+`flow/run.sh` (`make flow`) takes the RTL through the stock OpenROAD flow scripts on sky130hd, up to the routed block with its fill cells (`make route` of the flow), in build/flow or in the bench's run folder. Yosys reads the SystemVerilog with its built-in read_slang (SYNTH_HDL_FRONTEND = slang). The flow repairs timing at CORNERS = slow fast, with the ss_100C_1v60 and ff_n40C_1v95 Liberty files of sky130_fd_sc_hd and a hold margin of 0.1 ns. The slow file lies beyond the converter's 1.62 V and 85 C. The kit has no fast file above 1.95 V, 30 mV below the top of the supply range. `flow/constraint.sdc` sets the converter's 64 ns clock, a derate of 0.95 early and 1.05 late, and input delays after the CLK edge that sets each input.
+
+`flow/report.tcl` then reads the routed block with both Liberty files, checks it with the detailed router's DRC check and the antenna check, extracts its wiring with OpenRCX and reports the worst slack at each corner. The DRC check runs before the extraction, because the checker reads false shorts after it (`doc/notes/flow-drc-check-after-extraction.md`). `joivane/flow_report.py` reads the result and prints the figures.
+
+| Slack with the 5 % derate (ns) | slow | fast | Worst path |
+|---|---|---|---|
+| setup | 7.760 | 7.860 | recovery of code[2] from the release of rst_n |
+| hold | 0.206 | 0.598 | removal of stage1_held[4] (slow), hold of the code[0] output (fast) |
+
+The routed block holds 147 logic cells (the 98 cells of the flow's synthesis with its full and half adders, 45 port buffers and 4 clock buffers), 31 tap cells and 244 fill cells, and it has no routing, antenna, slew or capacitance violation. The flow bench took 211 s of CPU and 143 s of wall time with two OpenROAD threads in that run, most of it in pin access and detailed routing, and 183 and 229 s of CPU in two earlier runs that constrained rst_n to 0 to 4 ns after CLK rise.
+
+### Logic power
+
+The conversion bench takes the logic power from `build/rtl/joivane_logic_cells.spice`, which `joivane/logic_netlist.py` writes from the project's own Yosys mapping on the typical Liberty (112 cells), and not from the routed block. The flow runs as its own bench, signoff's benches share no results, and the conversion bench would otherwise have to run the whole flow at each corner. The routed block adds 45 port buffers and the clock tree and has a different adder mapping, and its wiring is not in the power deck. The logic takes 0.023 mW of the 1.71 mW at tt against the 4 mW limit, so even twice the logic power would move the total by less than 0.03 mW.
+
 ## Building and checking
 
-The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 with d_cosim and Icarus Verilog support, xschem, Icarus Verilog, Yosys with read_slang, and the SKY130 kit (sky130A) under `$PDK_ROOT`. Python 3 needs numpy, matplotlib and pytest, which `.ci/run` installs.
+The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 with d_cosim and Icarus Verilog support, xschem, Icarus Verilog, Verilator 5 with a C++ compiler, Yosys with read_slang, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit (sky130A) under `$PDK_ROOT`. Python 3 needs numpy, matplotlib and pytest, which `.ci/run` installs.
 
 - `make` builds every netlist, the drawn MDAC core (`make layout`, in Magic) and the logic, converts a 32-sample tone at the typical corner (bin 5, 2.441 MHz) and plots its spectrum to `build/spectrum_tt.png`, whatever its SNDR. It prints a line for every simulated clock period. It took 13.6 CPU-minutes on one core before the flash input stages were added, and it was not timed again since. The 64-sample record of the specification runs in CI only.
 - `make test` runs CI (`.ci/run`), whose test command is `make check`: pytest on the measurement code, `signoff run signoff/mdac_core.toml`, then `signoff run signoff/joivane.toml` whole, at tt, ss_hot, ss_cold and ff_cold.
+- `make flow` takes the correction logic through the OpenROAD flow into build/flow, as the flow bench does.
 - `make crossed` runs the block benches at three crossed corners outside CI (`doc/notes/crossed-corners.md`).
 - `make trtol` repeats the trtol comparison of the conversion deck at tt (`doc/notes/cpu-time.md`).
 
@@ -93,8 +140,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | spice/ | stage1, flash and the top level joivane, with its analog core joivane_core, and the LVS netlist of mdac_core |
 | layout/ | the Magic script of the MDAC core |
 | rtl/ | joivane_logic.sv, the redundancy correction and alignment |
-| benches/ | ngspice decks of the sign-off benches |
-| joivane/ | Python measurements (SNDR, DNL, residue), the conversion bench and the logic netlist writer |
+| benches/ | ngspice decks of the sign-off benches, and the SystemVerilog testbenches of the logic |
+| joivane/ | Python measurements (SNDR, DNL, residue), the conversion bench, the logic netlist writer, the logic benches and the reader of the flow's report |
+| flow/ | the script, configuration, constraints and timing report of the OpenROAD flow of the correction logic |
 | signoff/ | the sign-off configuration, the equal copy of the locked limits, and the pending list |
 | sweeps/ | configurations of design runs outside CI: crossed corners, and the short tone and trtol comparison at tt |
 | tests/ | pytest on the measurements, and the planted faults under tests/faults |
