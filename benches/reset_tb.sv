@@ -39,7 +39,7 @@ module reset_tb;
   end
 
   // RESET AND CHECKS
-  // rst_n is low from power-up, so the registers leave X only through the reset
+  // rst_n is low from time zero, as from a power-on reset
   initial begin
     rst_n = 1'b0;
     #(PERIOD);

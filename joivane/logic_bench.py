@@ -7,14 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from joivane.model import FLASH_CODES, STAGE1_CODES, correct
+from joivane.model import correct
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/joivane_logic.sv"
 LOGIC_BENCH = ROOT / "benches/logic_tb.sv"
 RESET_BENCH = ROOT / "benches/reset_tb.sv"
-STAGE1_BITS = STAGE1_CODES - 1
-FLASH_BITS = FLASH_CODES - 1
+STAGE1_BITS = 6
+FLASH_BITS = 31
 CODE_BITS = 7
 CODE_LINE = re.compile(r"code (\d+) (\d+)")
 DONE_LINE = re.compile(r"done (\d+)")
@@ -38,7 +38,8 @@ def code_pairs():
     7 and 32 are coprime, so sample i carries (i mod 7, i mod 32) and the 224 samples cover every pair. A
     register on the wrong edge then pairs the stage-1 count of one sample with the flash count of another,
     which differs at every step."""
-    return [(sample % STAGE1_CODES, sample % FLASH_CODES) for sample in range(STAGE1_CODES * FLASH_CODES)]
+    stage1_codes, flash_codes = STAGE1_BITS + 1, FLASH_BITS + 1
+    return [(sample % stage1_codes, sample % flash_codes) for sample in range(stage1_codes * flash_codes)]
 
 
 def stimulus_text(pairs):
