@@ -53,7 +53,7 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Clock period that the flow times (ns, flow run) | 64 max | routed logic | 64 | | | | yes |
 | Model SNDR, model agreement | | | not built yet | | | | |
 
-The logic rows have no corners and stand in the tt column. They come from `signoff sim signoff/joivane.toml logic --corner tt`, `... reset --corner tt` and `... flow --corner tt` on a clean clone of commit 7abefbf, not from the CI run. The flow's slack covers both of its own Liberty corners (section Correction logic).
+The logic rows have no corners and stand in the tt column. They come from `signoff sim signoff/joivane.toml logic --corner tt`, `... reset --corner tt` and `... flow --corner tt` on a clean clone of commit a4a58c8, not from the CI run. The flow's slack covers both of its own Liberty corners (section Correction logic).
 
 The conversion runs on the RTL of the correction logic through d_cosim, and its power includes the logic on kit cells (0.023 mW at tt). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory at ss_cold (0.91 mV) read 0.018 mV on the schematic core in an earlier `signoff sim` run, and its path in the layout is not found yet. The input-timing row misses at ss_cold on the drawn core, while the schematic met it with 1.55 mV (`doc/notes/input-setup-time.md`).
 
@@ -99,9 +99,9 @@ rst_n must be released while CLK is high, 1 to 24 ns after it rises, which is th
 
 - The logic bench (`python3 -m joivane.logic_bench logic`) builds `benches/logic_tb.sv` with the RTL in Verilator, where any lint warning stops the build, and drives the 224 pairs of stage-1 and flash thermometer codes. Sample i carries N1 = i mod 7 and N2 = i mod 32, so both counts step at every sample. The stage-1 bits change 0.5 ns after CLK falls and the flash bits 1 ns after CLK rises, as the latches do, and each code is read one period after its CLK fall. The command compares every code with `correct` from `joivane/model.py` and prints the failures and the pairs checked.
 - The reset test (`python3 -m joivane.logic_bench reset`) runs `benches/reset_tb.sv` with the RTL in Icarus. rst_n is low from time zero for three periods while CLK runs and the inputs step, and it is released 16 ns after a CLK rise. The 7 code bits are read twice a period in reset, just after the release and after every CLK edge of the next 8 periods (21 reads), and an X or Z at any read counts its bit as unknown.
-- The planted fault `flash_count_off_by_one` (`tests/faults/`) ends the flash ones count at bit 29. With it applied to a clean clone of commit b5f5adc, the logic bench failed 7 pairs (N2 = 31 at every N1). A scratch copy with the stage-1 register on CLK fall failed 223 of the 224 pairs, and it is not kept as a fault.
+- The planted fault `flash_count_off_by_one` (`tests/faults/`) ends the flash ones count at bit 29. With it applied to a clean clone of commit a4a58c8, the logic bench failed 7 pairs (N2 = 31 at every N1). A scratch copy with the stage-1 register on CLK fall failed 223 of the 224 pairs, and it is not kept as a fault.
 
-In the runs of the results table the logic bench took 15 s of CPU (mostly the C++ build of Verilator's model) and the reset test 2 s.
+In the runs of the results table the logic bench took 19 s of CPU (mostly the C++ build of Verilator's model), the reset test 2 s and the logic bench under the fault 16 s.
 
 ### Flow
 
@@ -114,7 +114,7 @@ In the runs of the results table the logic bench took 15 s of CPU (mostly the C+
 | setup | 7.760 | 7.860 | recovery of code[2] from the release of rst_n |
 | hold | 0.206 | 0.598 | removal of stage1_held[4] (slow), hold of the code[0] output (fast) |
 
-The routed block holds 147 logic cells (the 98 cells of the flow's synthesis with its full and half adders, 45 port buffers and 4 clock buffers), 31 tap cells and 244 fill cells, and it has no routing, antenna, slew or capacitance violation. The flow bench took 211 s of CPU and 143 s of wall time with two OpenROAD threads in that run, most of it in pin access and detailed routing, and 183 and 229 s of CPU in two earlier runs that constrained rst_n to 0 to 4 ns after CLK rise.
+The routed block holds 147 logic cells (the 98 cells of the flow's synthesis with its full and half adders, 45 port buffers and 4 clock buffers), 31 tap cells and 244 fill cells, and it has no routing, antenna, slew or capacitance violation. The flow bench took 262 s of CPU and 182 s of wall time with two OpenROAD threads in that run, on a machine shared with other runs, most of it in pin access and detailed routing. The same flow took 211 s of CPU and 143 s of wall time on commit 7abefbf, with the same figures.
 
 ### Logic power
 
