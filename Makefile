@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build netlists rtl layout plots check test spectrum crossed trtol clean
+.PHONY: all build netlists rtl layout plots check test spectrum crossed trtol residue_transfer block_power clean
 all: spectrum
 
 build: netlists rtl layout
@@ -77,6 +77,16 @@ crossed: build
 # The codes of the first periods of the tone with trtol 1 and with xtrtol = 7, at tt
 trtol: build
 	scripts/progress.sh sweeps/typical.toml trtol tt
+
+# DATASHEET RUNS
+# Stage-1 residue over 64 held inputs across the range, one a period, at tt; the plot goes to doc/
+residue_transfer: build
+	scripts/progress.sh sweeps/typical.toml residue_transfer tt
+	python3 -m joivane.plot transfer build/signoff/typical.sim.residue_transfer doc/residue_transfer_tt.png
+
+# Power of each block from 16 periods of a tone on the analog core, at tt
+block_power: build
+	scripts/progress.sh sweeps/typical.toml block_power tt
 
 clean:
 	rm -rf build

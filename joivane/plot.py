@@ -48,7 +48,48 @@ def spectrum(run_folder, out):
     print(f"plot: wrote {out} from {source}")
 
 
+def transfer_record(run_folder):
+    """The residue transfer of a run: its rows (vin_mv, d, residue_mv, ideal_mv, error_mv) and its corner."""
+    found = sorted(Path(run_folder).rglob("transfer.csv"))
+    if len(found) != 1:
+        raise SystemExit(f"plot: expected one transfer.csv under {run_folder}, found {len(found)}")
+    described = found[0].with_name("transfer.json")
+    if not described.exists():
+        raise SystemExit(f"plot: {described} is missing, so the corner of {found[0]} is not known")
+    record = json.loads(described.read_text())
+    rows = np.loadtxt(found[0], delimiter=",", skiprows=1, ndmin=2)
+    if rows.shape != (int(record["points"]), 5):
+        raise SystemExit(f"plot: {found[0]} holds {rows.shape[0]} rows of {rows.shape[1]}, not {record['points']} of 5")
+    return rows, record["corner"], found[0]
+
+
+def transfer(run_folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows, corner, source = transfer_record(run_folder)
+    vin, d, residue, ideal, error = rows.T
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 1.2]})
+    for code in np.unique(d):
+        segment = d == code
+        top.plot(vin[segment], ideal[segment], color="0.6", linewidth=1)
+    top.plot(vin, residue, "o", markersize=3, color="tab:blue")
+    top.set_ylabel("Residue (mV)")
+    top.set_title(f"Stage-1 residue transfer, transistors with the extracted core, {corner}", fontsize=10)
+    top.grid(alpha=0.3)
+    bottom.plot(vin, residue - ideal, "o-", markersize=3, linewidth=0.8, color="tab:red")
+    bottom.set_xlabel("Held differential input (mV)")
+    bottom.set_ylabel("Error (mV)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plot: wrote {out} from {source}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "spectrum":
-        raise SystemExit("usage: python3 -m joivane.plot spectrum RUN_FOLDER OUT.png")
-    spectrum(sys.argv[2], sys.argv[3])
+    plots = {"spectrum": spectrum, "transfer": transfer}
+    if len(sys.argv) != 4 or sys.argv[1] not in plots:
+        raise SystemExit("usage: python3 -m joivane.plot spectrum|transfer RUN_FOLDER OUT.png")
+    plots[sys.argv[1]](sys.argv[2], sys.argv[3])

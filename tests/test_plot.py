@@ -34,3 +34,29 @@ def test_garbled_codes_fail(tmp_path):
     write_run(tmp_path, ["12", "x7"], {"settling": 0, "samples": 2, "bin": 1, "corner": "tt"})
     with pytest.raises(ValueError):
         plot.tone_record(tmp_path)
+
+
+def write_transfer(folder, rows, record):
+    run = folder / "spec/residue_transfer/tt"
+    run.mkdir(parents=True)
+    lines = ["vin_mv,d,residue_mv,ideal_mv,error_mv"] + [",".join(map(str, row)) for row in rows]
+    (run / "transfer.csv").write_text("\n".join(lines) + "\n")
+    if record is not None:
+        (run / "transfer.json").write_text(json.dumps(record))
+
+
+def test_transfer_rows_and_corner(tmp_path):
+    rows = [[-100.0, -1, 100.0, 100.5, 0.5], [100.0, 1, -100.0, -100.5, 0.5]]
+    write_transfer(tmp_path, rows, {"corner": "tt", "points": 2})
+    found, corner, _ = plot.transfer_record(tmp_path)
+    assert found.shape == (2, 5) and found[1, 1] == 1 and corner == "tt"
+
+
+def test_transfer_without_its_record_or_short_fails(tmp_path):
+    rows = [[-100.0, -1, 100.0, 100.5, 0.5]]
+    write_transfer(tmp_path / "bare", rows, None)
+    with pytest.raises(SystemExit):
+        plot.transfer_record(tmp_path / "bare")
+    write_transfer(tmp_path / "short", rows, {"corner": "tt", "points": 64})
+    with pytest.raises(SystemExit):
+        plot.transfer_record(tmp_path / "short")
