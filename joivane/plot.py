@@ -75,13 +75,16 @@ def transfer(run_folder, out):
     for code in np.unique(d):
         segment = d == code
         top.plot(vin[segment], ideal[segment], color="0.6", linewidth=1)
+    for axis in (top, bottom):
+        for threshold in (-312.5, -187.5, -62.5, 62.5, 187.5, 312.5):
+            axis.axvline(threshold, color="0.75", linestyle=":", linewidth=0.8)
     top.plot(vin, residue, "o", markersize=3, color="tab:blue")
     top.set_ylabel("Residue (mV)")
     top.set_title(f"Stage-1 residue transfer, transistors with the extracted core, {corner}", fontsize=10)
     top.grid(alpha=0.3)
     bottom.plot(vin, residue - ideal, "o-", markersize=3, linewidth=0.8, color="tab:red")
     bottom.set_xlabel("Held differential input (mV)")
-    bottom.set_ylabel("Error (mV)")
+    bottom.set_ylabel("Residue - (4 Vin - D Vref) (mV)", fontsize=8)
     bottom.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)

@@ -21,6 +21,8 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
 - Untrimmed and uncalibrated
 
+The datasheet, with pins, timing, the characteristics at every corner and the power of each block, is `doc/datasheet.md`.
+
 ## Results
 
 Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 81de767, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge and conversion. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The Python model is not built yet. Rows not met are listed in `signoff/pending`.
