@@ -1,5 +1,4 @@
-"""Power of each block of the analog core, from one short transient of the whole core with an ammeter on every
-supply and reference pin of every block."""
+"""Power of each block of the analog core, from one transient with an ammeter on every supply and reference pin."""
 
 import argparse
 import sys
@@ -137,6 +136,7 @@ vclk src_clk 0 pulse(0 {{vdd}} 0 0.5n 0.5n 31.5n 64n)
 rclk src_clk clk 50
 
 * AMMETERS
+* The copies of the levels put each block's pins on global nets of their own, so the product netlists keep theirs
 {sensors}
 
 * HELD INPUT

@@ -106,7 +106,7 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 | On-chip Vref during the conversion (mV) | | extracted core | 499.5 to 499.6 at every corner | | | | |
 | Input noise drawn for the conversion (mV rms) | | estimate | 0.24 to 0.27 over the corners | | | | |
 
-Figures: run CI-81de767. "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only, and the total power is recorded at tt only, because the logic power deck runs there alone. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue.
+Figures: run CI-81de767. "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue.
 
 | Block figure | Limit | Range over the four corners | View |
 |---|---|---|---|
@@ -178,7 +178,7 @@ The two outer stage-1 thresholds sit between 320.3 and 335.9 mV in magnitude, 8 
 
 ![Spectrum of the tt conversion](spectrum_tt.png)
 
-The codes of the tt conversion of run CI-81de767 (64 samples at bin 11, 2.686 MHz, -1 dBFS, on transistors with the extracted core and the RTL of the correction logic), plotted by `python3 -m joivane.plot spectrum` from that run's codes.
+The plot is the spectrum of the tt conversion of run CI-81de767 (64 samples at bin 11, 2.686 MHz, -1 dBFS, on transistors with the extracted core and the RTL of the correction logic). `python3 -m joivane.plot spectrum` drew it from that run's codes, and its title gives the SNDR.
 
 ## Model figures
 
