@@ -63,7 +63,7 @@ The clock generator makes every phase from clk. The phases follow each other in 
 | clk rises, cmp2 rises and the flash latches fire on their preamplifier outputs | | |
 | phi2 falls, amplify ends | at least 1.0 ns after cmp2 rises | 1.52 ns |
 | phi1 rises, the OTA outputs reset and the flash bottom plates return to the taps | at least 0.3 ns after phi2 falls | 0.61 ns or more |
-| clk falls, phi1e falls and the MDAC and flash top plates open | | |
+| clk falls, then cmp2 and phi1e fall and the MDAC and flash top plates open | cmp2 follows clk through a buffer chain, and no row times its fall against phi1e | not timed |
 | cmp1 rises, the stage-1 comparators decide | at least 0.1 ns after phi1e falls | met |
 | phi1 falls, the bottom plates open | at least 0.1 ns after phi1e falls | met |
 | phi2 rises, the DAC switches connect | at least 0.3 ns after phi1 falls, and at least 1.5 ns after cmp1 rises at ss_hot and ss_cold | 0.61 ns or more, met |
