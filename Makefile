@@ -30,10 +30,14 @@ build/layout/mdac_core.gds: layout/mdac_core.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > mdac_core.log 2>&1
 	@test -s $@
 
-plots: doc/mdac_core_layout.png
+plots: doc/mdac_core_layout.png doc/model_dnl_inl.png
 
 doc/mdac_core_layout.png: build/layout/mdac_core.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 900
+
+# The model's DNL and INL at tt, from the parameters of the last model bench run
+doc/model_dnl_inl.png: joivane/plot.py joivane/model.py build/signoff/joivane.sim.model
+	python3 -m joivane.plot dnl_inl build/signoff/joivane.sim.model $@
 
 # LOGIC
 rtl: build/rtl/joivane_logic.vvp build/rtl/joivane_logic_cells.spice

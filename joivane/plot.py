@@ -48,7 +48,49 @@ def spectrum(run_folder, out):
     print(f"plot: wrote {out} from {source}")
 
 
+def model_parameters(run_folder, corner="tt"):
+    """The parameters that a model bench run wrote at one corner, with its random terms set to zero."""
+    from joivane.model import Parameters
+
+    found = [path for path in sorted(Path(run_folder).rglob("parameters.json"))
+             if json.loads(path.read_text()).get("corner") == corner]
+    if len(found) != 1:
+        raise SystemExit(f"plot: expected one parameters.json of corner {corner} under {run_folder}, found {len(found)}")
+    values = json.loads(found[0].read_text())["parameters"]
+    values |= {name: 0.0 for name in ("cap_sigma", "stage1_sigma", "flash_sigma")}
+    return Parameters.from_dict(values), found[0]
+
+
+def dnl_inl(run_folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from joivane.measure import dnl_lsb
+    from joivane.model import convert, no_mismatch, ramp
+
+    parameters, source = model_parameters(run_folder)
+    dnl, missing = dnl_lsb(convert(ramp(256), parameters, no_mismatch())[0])
+    inl = np.cumsum(dnl)
+    codes = np.arange(1, 127)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 3.6), dpi=100, sharex=True)
+    upper.step(codes, dnl, where="mid", linewidth=0.8)
+    upper.set_ylabel("DNL (LSB)")
+    lower.step(codes, inl, where="mid", linewidth=0.8, color="tab:red")
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("Code")
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    upper.set_title(f"Model, slow ramp, tt, no mismatch or noise: DNL {np.abs(dnl).max():.3f}, "
+                    f"INL {np.abs(inl).max():.3f} LSB, {len(missing)} missing", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plot: wrote {out} from {source}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "spectrum":
-        raise SystemExit("usage: python3 -m joivane.plot spectrum RUN_FOLDER OUT.png")
-    spectrum(sys.argv[2], sys.argv[3])
+    plots = {"spectrum": spectrum, "dnl_inl": dnl_inl}
+    if len(sys.argv) != 4 or sys.argv[1] not in plots:
+        raise SystemExit("usage: python3 -m joivane.plot spectrum|dnl_inl RUN_FOLDER OUT.png")
+    plots[sys.argv[1]](sys.argv[2], sys.argv[3])

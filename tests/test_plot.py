@@ -34,3 +34,24 @@ def test_garbled_codes_fail(tmp_path):
     write_run(tmp_path, ["12", "x7"], {"settling": 0, "samples": 2, "bin": 1, "corner": "tt"})
     with pytest.raises(ValueError):
         plot.tone_record(tmp_path)
+
+
+def write_parameters(folder, corner, values):
+    run = folder / f"spec/model/{corner}"
+    run.mkdir(parents=True)
+    (run / "parameters.json").write_text(json.dumps({"corner": corner, "parameters": values}))
+
+
+def test_model_plot_takes_the_typical_run_without_mismatch(tmp_path):
+    from test_model import IDEAL
+    write_parameters(tmp_path, "tt", IDEAL | {"flash_sigma": 0.005, "cap_sigma": 0.001})
+    write_parameters(tmp_path, "ss_hot", IDEAL | {"tau": 2e-9})
+    parameters, source = plot.model_parameters(tmp_path)
+    assert parameters.flash_sigma == 0 and parameters.cap_sigma == 0 and "tt" in str(source)
+
+
+def test_model_plot_without_a_typical_run_fails(tmp_path):
+    from test_model import IDEAL
+    write_parameters(tmp_path, "ss_hot", IDEAL)
+    with pytest.raises(SystemExit):
+        plot.model_parameters(tmp_path)

@@ -1,0 +1,81 @@
+"""Model bench: parameters from this corner's block runs, then the long-record SNDR and missing codes over draws."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from joivane import blocks, ngspice
+from joivane.measure import RecordError, dnl_lsb, sndr_db
+from joivane.model import ParameterError, convert, draw_mismatch, ramp, settle, settled_residue, tone
+
+DRAWS = 200
+SAMPLES = 4096
+TONE_BIN = 655       # 2.4986 MHz at 15.625 MS/s
+YIELD_SHARE = 90     # % of draws that reach the SNDR figure
+SEED = 1
+CHUNK = 20           # draws converted at once, to bound the memory of the flash noise
+
+
+def in_chunks(vin, parameters, mismatch, rng):
+    rows = []
+    for first in range(0, mismatch.stage1.shape[0], CHUNK):
+        part = type(mismatch)(*(getattr(mismatch, name)[first:first + CHUNK] for name in ("stage1", "units", "flash")))
+        rows.append(convert(vin, parameters, part, rng))
+    return np.vstack(rows)
+
+
+def figures(parameters, draws=DRAWS, seed=SEED):
+    """SNDR of every draw on the tone, and whether each draw misses a code on the slow ramp."""
+    rng = np.random.default_rng(seed)
+    mismatch = draw_mismatch(parameters, draws, rng)
+    codes = in_chunks(tone(SAMPLES, TONE_BIN), parameters, mismatch, rng)
+    sndr = np.array([sndr_db(row, TONE_BIN) for row in codes])
+    ramp_codes = in_chunks(ramp(), parameters, mismatch, rng)
+    missing = [dnl_lsb(row)[1] for row in ramp_codes]
+    return sndr, missing
+
+
+def model_checks(parameters, mdac_found):
+    """Model residue at the flash decision against the MDAC run's own, for each of its amplify phases, in mV."""
+    units = np.zeros((1, 4))
+    differences = []
+    for vin, d, simulated in mdac_found["checks"]:
+        n1 = np.array([[d + 3]])
+        modelled = settle(settled_residue(np.array([[vin]]), n1, parameters, units), parameters)
+        differences.append(1e3 * abs(float(modelled[0, 0]) - simulated))
+    return differences
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m joivane.model_bench")
+    parser.parse_args(argv)
+    c = blocks.corner()
+    parameters, found = blocks.extract(c, c["folder"], mismatch=True)
+
+    sndr, missing = figures(parameters)
+    reached = np.percentile(sndr, 100 - YIELD_SHARE, method="lower")
+    clean = sum(1 for codes in missing if not codes)
+    print(f"sndr_db = {reached:.4f}")
+    print(f"no_missing_code_pct = {100 * clean / len(missing):.2f}")
+    print(f"sndr_median_db = {np.median(sndr):.4f}")
+    print(f"sndr_worst_db = {sndr.min():.4f}")
+
+    for name, value in parameters.as_dict().items():
+        shown = " ".join(f"{item:.6g}" for item in value) if isinstance(value, list) else f"{value:.6g}"
+        print(f"note: parameter {name} {shown}")
+    worst = max(model_checks(parameters, found["mdac"]))
+    print(f"note: model residue against the MDAC run at its {len(found['mdac']['checks'])} decisions: worst {worst:.3f} mV")
+    print(f"note: {DRAWS} draws of {SAMPLES} samples at bin {TONE_BIN}, -1 dBFS; sndr_db is reached by {YIELD_SHARE} % of them")
+    print(f"note: mismatch from one process per block: {blocks.CAP_UNITS} capacitor units, {blocks.FLASH_DRAWS} flash slices "
+          f"(half on tap 1, half on tap 31) and {blocks.STAGE1_DRAWS} stage-1 comparators, with the kit's fixed seed")
+    print("note: noise is an estimate from .noise (OTA and flash preamplifier) and kT/C; the stage-1 comparators are "
+          "given the flash slice's noise, which is not simulated for them")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, ParameterError, ngspice.SimulationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
