@@ -24,7 +24,8 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - The ideal residue is 4 Vin - D Vref with Vref measured at the array's reference pins and D read from
        the stage-1 latches. References are fed through 10 ohm. The gain error is stated in the datasheet.
      - ``settling`` deck prints ``vref_mv`` beside ``error_mv``; ``tests/test_measure.py`` builds a residue on
-       Vref = 0.4875 V and reads 0 mV with the on-chip Vref and 37.5 mV with the nominal one.
+       Vref = 0.4875 V and reads 0 mV with the on-chip Vref and 37.5 mV with the nominal one. The ``model``
+       bench takes Vref from its own MDAC run at the array's reference pins.
    * - 2
      - A ladder of 32 segments of at least 2 squares can't reach 4 to 16 kOhm in res_high_po.
      - medium
@@ -69,13 +70,16 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
        stage, and the row measures one flash_input with its comparator, referred to the residue.
      - ``comparator`` row (30 samples, 4.34 mV at tt in the clean-clone CI run recorded in
        ``doc/notes/cpu-time.md``, schematic); ``flash_load`` rows on the load of the flash on each residue
-       line in both clock states.
+       line in both clock states. The ``model`` bench draws every flash slice's offset from the sigma of its
+       own 8-slice mismatch run and carries it into ``sndr_db`` and ``no_missing_code_pct``.
    * - 8
      - The SNDR budget left out the flash threshold error, and a 2.5 MHz tone at 15.625 MS/s visits only 25
        phases.
      - high
      - A budget line for the flash threshold error, and the model tone at bin 655 of 4096.
-     - ``tests/test_measure.py`` (ideal quantizer at two phases, 42.65 +/- 0.05 dB); the model is pending.
+     - ``tests/test_measure.py`` (ideal quantizer at two phases, 42.65 +/- 0.05 dB); ``tests/test_model.py``
+       (the ideal model reaches the same figure); ``model`` bench, row ``sndr_model`` (4096 samples at bin
+       655, 200 draws with the flash threshold error of its own mismatch run, at every corner).
    * - 9
      - Transistor-level correction logic would more than double the device count of the longest run.
      - high
@@ -126,7 +130,8 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - No switch opens between the residue and the latch before the decision. The flash fires while its
        capacitors still track the residue behind the preamplifiers.
      - ``comparator`` bench prints the mean trip points at taps 1 and 31; ``edge`` bench, row ``edge_codes``;
-       the model's flash gain is pending with the model.
+       the ``model`` bench fits the flash gain and offset to the mean trip points of its slices at taps 1
+       and 31 (parameters ``flash_gain`` and ``flash_offset``), so row ``sndr_model`` carries them.
    * - 16
      - A flash clock and an early amplify end taken two nanoseconds before CLK rise need a 30 ns delay from
        CLK fall, which scales by 1.48 at ss_hot and 0.71 at ff_cold.

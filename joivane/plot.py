@@ -82,7 +82,7 @@ def dnl_inl(run_folder, out):
     lower.set_xlabel("Code")
     for axis in (upper, lower):
         axis.grid(alpha=0.3)
-    upper.set_title(f"Model, slow ramp, tt, no mismatch or noise: DNL {np.abs(dnl).max():.3f}, "
+    upper.set_title(f"Model, slow ramp, tt, systematic errors only: DNL {np.abs(dnl).max():.3f}, "
                     f"INL {np.abs(inl).max():.3f} LSB, {len(missing)} missing", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
