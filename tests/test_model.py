@@ -131,3 +131,16 @@ def test_garbled_parameter_fails(name, value):
 def test_parameters_survive_a_round_trip():
     values = parameters(stage1_offsets=[0.01, -0.02, 0.0, 0.0, 0.03, -0.01])
     assert Parameters.from_dict(values.as_dict()) == values
+
+# BENCH FIGURES
+
+def test_bench_figures_of_ideal_draws():
+    from joivane.model_bench import figures
+    sndr, missing = figures(parameters(), draws=4)
+    assert sndr == pytest.approx(np.full(4, 42.65), abs=0.05) and missing == [[]] * 4
+
+
+def test_bench_figures_see_flash_offsets():
+    from joivane.model_bench import figures
+    sndr, _ = figures(parameters(flash_sigma=0.005), draws=20)
+    assert 40.5 < np.median(sndr) < 42.2

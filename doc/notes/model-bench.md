@@ -8,6 +8,10 @@ The MDAC run fits Vout = r_in Vin - r_dac D Vref + Vx / beta + offset over the a
 
 The time constant was first read from the times at which the largest residue came within 30 % and 3 % of its value at the flash decision. A synthetic residue with tau = 8 ns read 6.3 ns, because 30 ns is then less than four time constants and the value at the decision is not the settled one. The time constant is now fitted to the decay of the residue's slope, which needs no settled value, and tests/test_blocks.py checks it at 4, 8 and 16 ns.
 
+## Mismatch in one process
+
+Every device that the kit gives a mismatch term draws it once per instance when the deck sets MC_MM_SWITCH=1 after signoff's header, so the units, slices and comparators of one deck are separate instances. In a hand run at tt three 4.85 um units read 50.037, 50.029 and 49.976 fF with the header's seed 1, the same again on a second run, and other values with seed 7. An alterparam and reset between two .ac runs kept the ratio of two units to 5 digits, so the searches keep each device's draw. The capacitor run fails if all its units read the same value.
+
 ## Stage-1 comparators on one ladder
 
 Twelve stage-1 comparators, two on each threshold, first shared one ladder. Their trip points lay 70 mV inside the outer thresholds (+/-312.5 mV) and followed the threshold almost linearly, as if the thresholds were 0.78 of their value. Six comparators on one ladder gave 41 mV, so the error grows with the number of latches that kick the same taps when cmp1 rises. Each set of six comparators now has a ladder of its own, as in stage1, which gives +37 and -30 mV at the outer thresholds at tt. That is within the 62.5 mV redundancy, so it does not reach the codes. Note that this bench holds no flash input stages on the taps and no sampling capacitors on the input, both of which make the converter's taps and input stiffer than here, so the figure is likely pessimistic. The flash slices get a ladder for each pair (one on tap 1, one on tap 31) for the same reason, as in the comparator row's bench.
