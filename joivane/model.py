@@ -194,9 +194,9 @@ def tone(samples, tone_bin, amplitude_dbfs=-1.0, phase=0.3):
     return amplitude * np.sin(2 * np.pi * tone_bin * np.arange(samples) / samples + phase)
 
 
-def ramp(codes_per_step=64, overrange=0.02):
-    """A slow ramp a little past both ends of the input range, about codes_per_step samples per code."""
-    count = 128 * codes_per_step
+def ramp(samples_per_code=64, overrange=0.02):
+    """A slow ramp a little past both ends of the input range, about samples_per_code samples per code."""
+    count = 128 * samples_per_code
     return np.linspace(-FULL_SCALE - overrange, FULL_SCALE + overrange, count)
 
 
@@ -204,9 +204,9 @@ def thermal_voltage(temperature_c):
     return 1.380649e-23 * (273.15 + temperature_c)
 
 
-def input_noise(unit_cap, ota_density, parameters_tau, beta, temperature_c, gain=4.0):
+def input_noise(unit_cap, ota_density, tau, beta, temperature_c, gain=4.0):
     """Differential input-referred noise of one sample: kT/C of 4 units on each side, and the OTA's input density over
     the closed-loop noise bandwidth 1 / (4 tau), divided by the loop's gain to the input."""
     sampled = 2 * thermal_voltage(temperature_c) / (UNITS * unit_cap)
-    amplify = ota_density ** 2 / (4 * parameters_tau) / (beta * gain) ** 2
+    amplify = ota_density ** 2 / (4 * tau) / (beta * gain) ** 2
     return math.sqrt(sampled + amplify)

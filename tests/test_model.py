@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from joivane.measure import dnl_lsb, sndr_db
-from joivane.model import (Parameters, ParameterError, closed_loop_gain, convert, correct, dac_units, no_mismatch,
-                           ramp, settle, settled_residue, tone)
+from joivane.model import (Parameters, ParameterError, closed_loop_gain, convert, correct, dac_units, input_noise,
+                           no_mismatch, ramp, settle, settled_residue, tone)
 
 IDEAL = dict(vref=0.5, a0=1e12, beta=0.2, r_in=4.0, r_dac=1.0, offset=0.0, tau=1e-12, slew=1e15, t_amplify=30e-9,
              cap_sigma=0.0, stage1_offsets=[0.0] * 6, stage1_sigma=0.0, flash_gain=1.0, flash_offset=0.0,
@@ -110,6 +110,19 @@ def test_slewing_delays_linear_settling(final):
 def test_small_steps_do_not_slew():
     values = parameters(tau=4e-9, slew=0.05e9, t_amplify=8e-9)
     assert settle(0.1, values) == pytest.approx(0.1 * (1 - math.exp(-2)), rel=1e-9)
+
+# NOISE
+
+def test_sampled_noise_is_kt_over_c_of_both_sides():
+    thermal = 1.380649e-23 * 300.15
+    assert input_noise(50e-15, 0.0, 5e-9, 0.2, 27) == pytest.approx(math.sqrt(2 * thermal / 200e-15), rel=1e-9)
+
+
+def test_ota_noise_over_the_closed_loop_bandwidth():
+    # 10 nV/rtHz over 1 / (4 tau) = 50 MHz, times 1 / beta at the output, divided by the gain of 4
+    sampled = input_noise(50e-15, 0.0, 5e-9, 0.2, 27)
+    total = input_noise(50e-15, 10e-9, 5e-9, 0.2, 27)
+    assert math.sqrt(total ** 2 - sampled ** 2) == pytest.approx(10e-9 * math.sqrt(50e6) / 0.8, rel=1e-9)
 
 # PARAMETERS
 
