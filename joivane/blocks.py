@@ -8,6 +8,7 @@ import numpy as np
 
 from joivane import ngspice
 from joivane.measure import RecordError
+from joivane.model import Parameters, input_noise
 from joivane.residue import crossings
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -523,8 +524,6 @@ def extract(c, folder, mismatch=True):
 
     Without mismatch the runs take one device of each kind and the random terms are zero, for a comparison with
     the transistor conversion, which has no mismatch either."""
-    from joivane.model import Parameters, input_noise
-
     found = {"ota": ota(c, folder), "mdac": mdac(c, folder), "caps": caps(c, folder, mismatch=mismatch),
              "flash": flash(c, folder, FLASH_DRAWS if mismatch else 2, mismatch),
              "stage1": stage1(c, folder, STAGE1_DRAWS if mismatch else 6, mismatch)}

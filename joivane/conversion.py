@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from joivane import ngspice
+from joivane import blocks, model, ngspice
 from joivane.measure import RecordError, sndr_db
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -365,8 +365,6 @@ def tone(c, samples, tone_bin):
 
 def model_sndr_db(values, tone_bin, folder):
     """SNDR of the error-and-noise model on held values, its parameters simulated here without mismatch."""
-    from joivane import blocks, model
-
     parameters, _ = blocks.extract(blocks.corner() | {"folder": str(folder)}, str(folder), mismatch=False)
     codes = model.convert(values, parameters, model.no_mismatch())[0]
     return sndr_db(codes, tone_bin)
