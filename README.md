@@ -48,7 +48,7 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | model, extracted core | 0.34 | | | | yes |
 | Logic bench, reset test, flow | | | not built yet | | | | |
 
-The model rows come from `signoff sim signoff/joivane.toml model --corner C` at each corner and the agreement from `signoff sim signoff/joivane.toml conversion --corner tt`, each run once on commit 5bb642b, not from the CI run above. The model bench holds the drawn core wherever it simulates stage1. The median and worst of the 200 draws are 41.53 and 40.80 dB at tt, 41.59 and 40.87 at ss_hot, 41.72 and 41.04 at ss_cold, and 41.51 and 40.83 at ff_cold. In the same conversion run the transistors gave 42.98 dB and the model 42.64 dB, with 1.711 mW in all.
+The model rows come from `signoff sim signoff/joivane.toml model --corner C` at each corner and the agreement from `signoff sim signoff/joivane.toml conversion --corner tt`, each run once on commit 5bb642b, not from the CI run above. The model bench at tt gave the same figures again on commit 7efff98. The model bench holds the drawn core wherever it simulates stage1. The median and worst of the 200 draws are 41.53 and 40.80 dB at tt, 41.59 and 40.87 at ss_hot, 41.72 and 41.04 at ss_cold, and 41.51 and 40.83 at ff_cold. In the same conversion run the transistors gave 42.98 dB and the model 42.64 dB, with 1.711 mW in all.
 
 The conversion runs on the RTL of the correction logic through d_cosim, and its power includes the logic on kit cells (0.023 mW at tt). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory at ss_cold (0.91 mV) read 0.018 mV on the schematic core in an earlier `signoff sim` run, and its path in the layout is not found yet. The input-timing row misses at ss_cold on the drawn core, while the schematic met it with 1.55 mV (`doc/notes/input-setup-time.md`).
 
@@ -87,7 +87,7 @@ The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs eac
 
 The stage-1 comparators in this bench trip up to 37 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.16 and 0.22 LSB, no missing code), drawn by `make plots` from the last model run. The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
 
-The model bench took 2.7, 3.4, 3.1 and 4.0 CPU-minutes at tt, ss_hot, ss_cold and ff_cold under `/usr/bin/time` on a loaded machine, and CI runs it twice at every corner, once more under its fault. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
+The model bench took 2.1 to 2.7 (two runs), 3.4, 3.1 and 4.0 CPU-minutes at tt, ss_hot, ss_cold and ff_cold under `/usr/bin/time` on a loaded machine, and CI runs it twice at every corner, once more under its fault. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
 
 ## Layout
 
