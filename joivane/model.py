@@ -145,7 +145,8 @@ def settle(final, parameters, time=None):
     knee = parameters.slew * parameters.tau
     slewing = np.maximum(step - knee, 0.0) / parameters.slew
     remaining = np.where(step > knee, knee, step) * np.exp(-np.maximum(time - slewing, 0.0) / parameters.tau)
-    return np.sign(final) * (step - np.minimum(remaining, step))
+    reached = np.where(time < slewing, parameters.slew * time, step - np.minimum(remaining, step))
+    return np.sign(final) * reached
 
 
 # FLASH

@@ -107,6 +107,11 @@ def test_slewing_delays_linear_settling(final):
     assert settle(final, values) == pytest.approx(math.copysign(expected, final), rel=1e-9)
 
 
+def test_decision_during_slewing_reads_the_ramp():
+    values = parameters(tau=4e-9, slew=0.05e9, t_amplify=2e-9)
+    assert settle(-0.4, values) == pytest.approx(-0.1, rel=1e-9)
+
+
 def test_small_steps_do_not_slew():
     values = parameters(tau=4e-9, slew=0.05e9, t_amplify=8e-9)
     assert settle(0.1, values) == pytest.approx(0.1 * (1 - math.exp(-2)), rel=1e-9)
