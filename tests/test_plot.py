@@ -60,3 +60,24 @@ def test_transfer_without_its_record_or_short_fails(tmp_path):
     write_transfer(tmp_path / "short", rows, {"corner": "tt", "points": 64})
     with pytest.raises(SystemExit):
         plot.transfer_record(tmp_path / "short")
+
+
+def write_parameters(folder, corner, values):
+    run = folder / f"spec/model/{corner}"
+    run.mkdir(parents=True)
+    (run / "parameters.json").write_text(json.dumps({"corner": corner, "parameters": values}))
+
+
+def test_model_plot_takes_the_typical_run_without_mismatch(tmp_path):
+    from test_model import IDEAL
+    write_parameters(tmp_path, "tt", IDEAL | {"flash_sigma": 0.005, "cap_sigma": 0.001})
+    write_parameters(tmp_path, "ss_hot", IDEAL | {"tau": 2e-9})
+    parameters, source = plot.model_parameters(tmp_path)
+    assert parameters.flash_sigma == 0 and parameters.cap_sigma == 0 and "tt" in str(source)
+
+
+def test_model_plot_without_a_typical_run_fails(tmp_path):
+    from test_model import IDEAL
+    write_parameters(tmp_path, "ss_hot", IDEAL)
+    with pytest.raises(SystemExit):
+        plot.model_parameters(tmp_path)
