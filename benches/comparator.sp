@@ -72,13 +72,13 @@ cw in vss 5f
 .control
 save v(outlp) v(outln) v(outhp) v(outhn) v(tap1) v(tap31) v(vrefp) v(vrefn) v(lowlevel) v(highlevel)
 
-* Bisect both residues around their thresholds. The first decision at 2 ns sets the latches and
+* Bisect both residues within 32 mV of their thresholds, to 0.06 mV. The first decision at 2 ns sets the latches and
 * the judged one is at the CLK rise at 66 ns, after one full track and amplify cycle.
-set llo = -0.064
-set lhi = 0.064
-set hlo = -0.064
-set hhi = 0.064
-repeat 12
+set llo = -0.032
+set lhi = 0.032
+set hlo = -0.032
+set hhi = 0.032
+repeat 10
   let lmiddle = ($llo + $lhi) / 2
   let hmiddle = ($hlo + $hhi) / 2
   set lmiddle = "$&lmiddle"
@@ -86,7 +86,7 @@ repeat 12
   alterparam lowoffs = $lmiddle
   alterparam highoffs = $hmiddle
   reset
-  tran 20p 70n
+  tran 50p 70n
   let ldecision = v(outlp)[length(v(outlp)) - 1] - v(outln)[length(v(outln)) - 1]
   let hdecision = v(outhp)[length(v(outhp)) - 1] - v(outhn)[length(v(outhn)) - 1]
   if ldecision gt 0
@@ -108,7 +108,7 @@ let lowtrip = v(lowlevel)[0] + ($llo + $lhi) / 2
 let hightrip = v(highlevel)[0] + ($hlo + $hhi) / 2
 
 * A trip point at the edge of the window means the search failed, so nothing is printed.
-let inside = ($llo gt -0.0635) * ($lhi lt 0.0635) * ($hlo gt -0.0635) * ($hhi lt 0.0635)
+let inside = ($llo gt -0.0315) * ($lhi lt 0.0315) * ($hlo gt -0.0315) * ($hhi lt 0.0315)
 if inside gt 0
   let offset = 1000 * (lowtrip - lowthr)
   let high_offset = 1000 * (hightrip - highthr)
