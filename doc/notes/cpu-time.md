@@ -96,3 +96,48 @@ The whole `bash .ci/run` on a clean clone of commit 81de767, with an empty HOME,
 The signoff run did not run the conversions first, so the wall time is close to the sum of the benches over 8 cores rather than the longest single run. Each conversion took about 25 minutes of wall time at one corner in this run (70 periods with xtrtol = 7, and about 4 minutes more for the logic power deck).
 
 The sum is far above the 180 CPU-minutes that a 2-core machine needs to finish within CI's two hours, and it rose from about 195 with the flash input stages (31 of 19 devices each) in every deck that holds the flash and with the new benches (ladder_taps, edge). It stays on the pending list as cpu_budget. The largest items left to cut, each of which needs its own recorded comparison, are the four conversions, the logic power deck (16 periods of kit cells at 0.1 ns steps per corner), the ladder_taps deck (reltol = 1e-4 and a 0.5 ns maximum step over 9 periods), and the constant train of the memory deck.
+
+## Charge tolerance, bypass and the comparator search
+
+Each setting below was tried with `signoff sim signoff/joivane.toml BENCH --corner tt` under `/usr/bin/time` on scratch copies of commit 6beb1c1 (drawn core, flash input stages), with the setting added to the `[spice]` options. Helper runs of other work shared the 8 cores, so the CPU figures carry a loaded machine's slowdown and vary by about a quarter from run to run. The iteration counts of the conversion deck do not depend on the load.
+
+First, the conversion deck over its first 6 periods (a copy of the deck that the trtol bench wrote, run by hand):
+
+| Setting | Timepoints | Iterations | CPU (s) | Codes of samples 0 to 3 |
+|---|---|---|---|---|
+| as in CI (reltol = 1e-3, xtrtol = 7) | 1913 | 8092 | 87.2 | 11 52 9 23 |
+| bypass = 1 | 1912 | 8141 | 73.0 | 11 52 9 23 |
+| abstol = 1e-10, with bypass | 1929 | 8206 | 82.1 | 11 52 9 23 |
+| vntol = 1e-5, with bypass | 1907 | 8061 | 81.4 | 11 52 9 23 |
+| chgtol = 1e-13 | 914 | 5479 | 90.8 (heavier load) | 11 52 9 23 |
+| chgtol = 1e-13, with bypass | 901 | 5557 | 52.3 | 11 52 9 23 |
+
+chgtol sets the floor of the charge that the truncation-error estimate is relative to. Raised from 10 fC to 100 fC it leaves the 200 fF sampling arrays and the decoupling as they were and loosens the control of the small nodes (latches, switch gates, the flash's 40 fF Cs), and it cuts a third of the iterations. Bypass reuses a device's last evaluation when its terminal voltages barely move.
+
+The residue decks then ran whole:
+
+| Bench, tt | as in CI | chgtol = 1e-13 | bypass = 1 | both |
+|---|---|---|---|---|
+| memory error_mv (CPU s) | 0.0132 (479) | 0.007 (227) | 0.4888 (304) | 0.2746 (198) |
+| settling error_mv (CPU s) | 2.8471 (268) | 2.8676 (216) | | 2.6368 (145) |
+| startup cycles, final residue (CPU s) | 0, -100.30 mV (441) | 0, -100.29 mV (332) | | 0, -100.53 mV (217) |
+| timing error_mv | 2.20 (CI run of 81de767) | 2.202 (136) | | |
+| edge_code_errors | 0 (CI run of 81de767) | 0 (246) | | |
+| ladder_taps error_mv, reltol = 1e-4 in the deck | 0.865 (CI run of 81de767) | 0.891 (272) | | |
+
+Bypass moves the memory figure from 0.013 to 0.49 mV, which is the size of the numerical error it brings to a difference of two runs, so it is not used. chgtol keeps every residue figure within 0.03 mV.
+
+The ladder_taps deck keeps its own reltol of 1e-4. With reltol 1e-3 (and chgtol) it read 0.406 mV instead of 0.891, which would meet the 0.5 mV row only by a looser tolerance.
+
+The whole conversion at tt with chgtol = 1e-13 took 1128 s of CPU and gave 42.311 dB, against 42.979 dB in the CI run of 81de767, with 7 of its 68 codes one LSB apart. To tell which is right, the same deck ran with reltol = 1e-4 and the default chgtol (56227 timepoints, 206258 iterations, 2536 s of CPU). Its 68 codes equal those of the CI run at reltol = 1e-3, and differ from the chgtol run at the same 7 samples. The flash's 40 fF sampling capacitors hold less than 100 fC, so chgtol loosens the control of what the flash reads, which the residue figures do not see. The conversion, edge and ladder_taps decks (the last one reads the flash's charge on the taps) keep the default chgtol, and only the memory, settling, startup and timing decks set 1e-13 in their own `.option` line.
+
+The comparator row's deck bisected each trip point over +/-64 mV in 12 transients of 70 ns at a 20 ps maximum step. One nominal run at tt (`--samples 0`) took:
+
+| Search | CPU (s) | offset_mv |
+|---|---|---|
+| +/-64 mV, 12 steps, 20 ps | 79 | -1.8485 |
+| +/-64 mV, 12 steps, 50 ps | 52 | -1.8485 |
+| +/-64 mV, 12 steps, 0.1 ns | 24 | -1.9735 |
+| +/-32 mV, 10 steps, 50 ps | 50 | -1.8329 |
+
+The deck now searches +/-32 mV in 10 steps at 50 ps, which resolves 0.06 mV. Its 30 samples at tt (`signoff sim signoff/joivane.toml comparator --corner tt -j 2`) gave a sigma of 4.342 mV, against 4.34 mV in the CI run, with the widest sample at -12.07 mV, in 1129 s of CPU, where the old search, at 79 s a sample, would take about 40 minutes. Total power is specified at tt only, so the conversion now runs its logic power deck (about 4 CPU-minutes) at tt alone and prints the analog power at the other corners.
