@@ -10,8 +10,8 @@ xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b cmp1 cmp2 vdd 0 clockgen
 * Plain capacitors stand for the switch gates and comparator clock inputs on each phase.
 cw_phi1 phi1 0 400f
 cw_phi1b phi1b 0 450f
-cw_phi1e phi1e 0 200f
-cw_phi1eb phi1eb 0 100f
+cw_phi1e phi1e 0 202f
+cw_phi1eb phi1eb 0 104f
 cw_phi2 phi2 0 400f
 cw_phi2b phi2b 0 450f
 cw_cmp1 cmp1 0 100f

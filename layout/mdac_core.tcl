@@ -39,8 +39,8 @@ set ota_rows {
 set switch_n {}
 set switch_p {}
 foreach side {p n} {
-  lappend switch_n [list nfet_01v8_lvt 1 0.15 sum$side phi1e vcm]
-  lappend switch_p [list pfet_01v8_lvt 2 0.35 sum$side phi1eb vcm]
+  lappend switch_n [list nfet_01v8_lvt 2 0.15 sum$side phi1e vcm]
+  lappend switch_p [list pfet_01v8_lvt 4 0.35 sum$side phi1eb vcm]
 }
 foreach bit {0 1 2} plate {bp1 bp2 bp3} {
   foreach {switch ref_p ref_n} {up vrefp vrefn down vrefn vrefp mid vcm vcm} {

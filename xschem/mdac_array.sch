@@ -63,27 +63,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=C4N model=cap_mim_m3_1 W=4.85 
 C {lab_pin.sym} 0 810 0 0 {name=l15 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 0 870 0 0 {name=l16 sig_type=std_logic lab=bp4n}
 T {50 fF units, 4 per side, 3 DAC and 1 feedback, top plates on the summing nodes} 80 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MNTOPP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MNTOPP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l17 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 880 0 0 0 {name=l18 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 920 30 0 0 {name=l19 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 120 0 0 {name=MPTOPP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 120 0 0 {name=MPTOPP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 90 0 0 {name=l21 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 880 120 0 0 {name=l22 sig_type=std_logic lab=phi1eb}
 C {lab_pin.sym} 920 150 0 0 {name=l23 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 920 120 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 240 0 0 {name=MNTOPN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 240 0 0 {name=MNTOPN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 210 0 0 {name=l25 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 880 240 0 0 {name=l26 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 920 270 0 0 {name=l27 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 240 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 360 0 0 {name=MPTOPN L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 360 0 0 {name=MPTOPN L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 330 0 0 {name=l29 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 880 360 0 0 {name=l30 sig_type=std_logic lab=phi1eb}
 C {lab_pin.sym} 920 390 0 0 {name=l31 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 920 360 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {top plates to vcm in phi1e, small to keep injection low. Every switch here is an LVT gate because standard-Vt gates pass almost nothing at 0.8 to 0.9 V at ss_cold and 1.62 V} 980 -40 0 0 0.2 0.2 {}
+T {top plates to vcm in phi1e, 2/0.15 and 4/0.35 um. Each summing node carries about 350 fF with its drawn wiring, and 1/0.15 and 2/0.35 um left 1.3 mV of an input step on it 20 ns later at ss_cold, 9.4 mV at the residue. The wider pair leaves under 0.03 mV. Its charge lands at vcm on both sides alike, so it is common mode. Every switch here is an LVT gate because standard-Vt gates pass almost nothing at 0.8 to 0.9 V at ss_cold and 1.62 V} 980 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MNRSTP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1780 0 0 0 {name=l34 sig_type=std_logic lab=phi1}
