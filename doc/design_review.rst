@@ -110,6 +110,8 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - high
      - The input must be held from 20 ns before CLK fall (setup) to 3 ns after it (hold), as the port table
        states. The setup time covers the recovery of the summing nodes after a full-scale input step.
+       On the drawn core that recovery needed top-plate switches of 2/0.15 and 4/0.35 um, twice the
+       first width.
      - ``timing`` deck at every corner, rows ``input_hold_decisions`` and ``input_setup_residue``.
    * - 14
      - With both sampling plates floating while the flash fires, each top plate keeps only about 4 fF of its

@@ -83,7 +83,7 @@ C {lab_pin.sym} 920 330 0 0 {name=l29 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 880 360 0 0 {name=l30 sig_type=std_logic lab=phi1eb}
 C {lab_pin.sym} 920 390 0 0 {name=l31 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 920 360 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {top plates to vcm in phi1e, 2/0.15 and 4/0.35 um. Each summing node carries about 350 fF with its drawn wiring, and 1/0.15 and 2/0.35 um left 1.3 mV of an input step on it 20 ns later at ss_cold, 9.4 mV at the residue. The wider pair leaves under 0.03 mV. Its charge lands at vcm on both sides alike, so it is common mode. Every switch here is an LVT gate because standard-Vt gates pass almost nothing at 0.8 to 0.9 V at ss_cold and 1.62 V} 980 -40 0 0 0.2 0.2 {}
+T {top plates to vcm in phi1e, 2/0.15 and 4/0.35 um. The drawn wiring adds 56 fF to each summing node, and with 1/0.15 and 2/0.35 um an input step 20 ns before phi1e fell still left 1.3 mV between the nodes at ss_cold, 9.4 mV at the residue. This pair leaves under 0.03 mV, and its charge lands at vcm on both sides alike, so it is common mode. Every switch here is an LVT gate because standard-Vt gates pass almost nothing at 0.8 to 0.9 V at ss_cold and 1.62 V} 980 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MNRSTP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1780 0 0 0 {name=l34 sig_type=std_logic lab=phi1}

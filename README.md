@@ -27,17 +27,17 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0132 | 0.0805 | 0.911 | 0.0049 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.85 | 6.03 | 4.76 | 2.77 | yes |
-| Differential-loop phase margin (deg) | 60 min | extracted core | 84.67 | 83.84 | 82.16 | 85.21 | yes |
-| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.11 | 93.37 | 94.44 | 92.06 | yes |
-| Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.45 | 81.35 | 78.83 | 84.36 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0140 | 0.0147 | 0.0162 | 0.0047 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.79 | 6.04 | 3.52 | 2.86 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.70 | 83.86 | 82.18 | 85.23 | yes |
+| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.10 | 93.37 | 94.43 | 92.05 | yes |
+| Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 4.34 | | | | yes |
 | SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.94 | 42.94 | 42.94 | yes |
 | Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.71 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.2 | 3.37 | 9.56 | 2.41 | no |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.11 | 3.32 | 2.24 | 2.48 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.865 | 3.16 | 3.05 | 0.833 | no |
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
@@ -53,9 +53,11 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Clock period that the flow times (ns, flow run) | 64 max | routed logic | 64 | | | | yes |
 | Model SNDR, model agreement | | | not built yet | | | | |
 
+The MDAC top-plate switches were widened after that run (commit 08350a4, `doc/notes/mdac-top-plate-switch.md`). On that commit, the memory, settling, both loop and input-timing rows come from `signoff sim signoff/joivane.toml BENCH --corner CORNER` (memory, settling and timing one corner a run, loop at ss_cold alone and at the other three corners with -j 2), and the core-alone row from `signoff run signoff/mdac_core.toml -j 1`. Every other row is from the CI run and was not rerun with the wider switches.
+
 The logic rows have no corners and stand in the tt column. They come from `signoff sim signoff/joivane.toml logic --corner tt`, `... reset --corner tt` and `... flow --corner tt` on a clean clone of commit a4a58c8, not from the CI run. The flow's slack covers both of its own Liberty corners (section Correction logic).
 
-The conversion runs on the RTL of the correction logic through d_cosim, and its power includes the logic on kit cells (0.023 mW at tt). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory at ss_cold (0.91 mV) read 0.018 mV on the schematic core in an earlier `signoff sim` run, and its path in the layout is not found yet. The input-timing row misses at ss_cold on the drawn core, while the schematic met it with 1.55 mV (`doc/notes/input-setup-time.md`).
+The conversion runs on the RTL of the correction logic through d_cosim, and its power includes the logic on kit cells (0.023 mW at tt). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory at ss_cold read 0.911 mV on the drawn core in the CI run against 0.018 mV on the schematic core in an earlier `signoff sim` run, and 0.0162 mV once the top-plate switches were widened, so it came from the same slow return of the summing nodes to vcm as the input-timing miss.
 
 Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 132 ohm, the clock generator gaps of at least 0.61 ns, a phi2 of at least 31.8 ns and a flash window of at least 1.52 ns, and the DAC decode no error. The flash load on each residue line changes by 0.012 fF or less when the latches fire.
 
@@ -67,7 +69,7 @@ The first cut missed its SNDR (26.5 dB at tt) and read 14 of the 16 edge codes w
 
 The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic, and `make layout` writes build/layout/mdac_core.gds. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies (unit map in `doc/notes/mdac-core-unit-map.md`), the OTA input pair is common-centroid, and the cascodes are matched. The cell has separate OTA-output pins (otap, otan) and array-output pins (outp, outn), so the loop probes sit between them, and stage1 joins them. A plot is in `doc/mdac_core_layout.png` (`make plots`).
 
-In the same CI run, `signoff run signoff/mdac_core.toml` found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1959 fF of wiring on a cell of 34254 um2. Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
+With the wider top-plate switches, `signoff run signoff/mdac_core.toml -j 1` on commit 08350a4 found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1960 fF of wiring on a cell of 34254 um2, ending SIGNOFF PASS. Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
 
 ## Interface
 

@@ -6,4 +6,17 @@ We give the input a setup time instead of widening the top-plate switch, whose c
 
 ## On the drawn core
 
-With stage1 on the extraction of the drawn core and the flash input stages in place, the same deck with the same 20 ns setup gives 2.56 mV at tt, 4.25 mV at ss_hot, 9.83 mV at ss_cold and 2.75 mV at ff_cold (`signoff sim signoff/joivane.toml timing --corner CORNER`), with no late stage-1 decision. The ss_cold figure misses the 8 mV bar of row input_setup_residue, which the schematic met with 1.55 mV. The extraction puts about 56 fF of wiring on each summing node and 43 fF on each OTA output, which slows both the top-plate recovery and the loop, but we have not yet separated the two by a run. The row stays on the pending list with these figures. The setup time stays at 20 ns, since a longer one would ask more of the source.
+With stage1 on the extraction of the drawn core and the flash input stages in place, the same deck with the same 20 ns setup gives 2.56 mV at tt, 4.25 mV at ss_hot, 9.83 mV at ss_cold and 2.75 mV at ff_cold (`signoff sim signoff/joivane.toml timing --corner CORNER`), with no late stage-1 decision. The ss_cold figure misses the 8 mV bar of row input_setup_residue, which the schematic met with 1.55 mV. The extraction puts about 56 fF of wiring on each summing node and 43 fF on each OTA output, which slows both the top-plate recovery and the loop. The setup time stays at 20 ns, since a longer one would ask more of the source. The last CI run before the fix read 2.20 mV (tt), 3.37 (ss_hot), 9.56 (ss_cold) and 2.41 mV (ff_cold).
+
+## Top-plate switch widened
+
+Runs at ss_cold separated the two causes (`doc/notes/mdac-top-plate-switch.md`). The summing nodes still carried 1.3 mV of difference when phi1e fell, decaying with a time constant of 3.5 ns, and the schematic with only the summing-node wiring added missed the bar by itself with 8.07 mV. The slower loop adds only a settling shortfall that follows D. The top-plate switches are now 2/0.15 um NMOS and 4/0.35 um PMOS, twice the old width, in the schematic and the layout alike. With the setup time unchanged at 20 ns the deck gives:
+
+| Corner | error_mv before | error_mv after | d_errors after |
+|---|---|---|---|
+| tt | 2.20 | 2.11 | 0 |
+| ss_hot | 3.37 | 3.32 | 0 |
+| ss_cold | 9.56 | 2.24 | 0 |
+| ff_cold | 2.41 | 2.48 | 0 |
+
+The figures after the fix come from `signoff sim signoff/joivane.toml timing --corner CORNER` on commit 08350a4, one corner a run. What remains grows with the size of D, from 1.0 to 1.3 mV at D = ±1 to 1.6 to 2.2 mV at D = ±3 at tt and ss_cold, and does not depend on the setup time. It is the settling shortfall of the loop on the drawn core.

@@ -28,6 +28,6 @@ In step 6 each top plate had faced its neighbour's bottom-plate strip 1.7 um awa
 
 Until step 7 the track order put cmfb beside outn only, which gave 7.4 fF from cmfb to outn against 3.4 fF to outp and 6.9 fF between the outputs. With cmfb between them it couples 9.4 and 10.0 fF to the two outputs, which only adds to the CMFB sense caps, and the outputs couple 0.27 fF to each other. This is what `layout/mdac_core.tcl` draws. ## Memory at ss_cold
 
-The inter-sample memory at ss_cold is 0.90 mV on the layout of step 7 (0.93 mV in step 5) against 0.018 mV on the schematic of the same tree, well inside the 4 mV limit but far above the other corners. Balancing cmfb did not move it, so it does not come through the CMFB node. We have not found the path yet. The next runs to make are the memory deck at ss_cold with the wiring of the summing nodes, the outputs and the bottom plates added one group at a time to the schematic.
+The inter-sample memory at ss_cold is 0.90 mV on the layout of step 7 (0.93 mV in step 5) against 0.018 mV on the schematic of the same tree, well inside the 4 mV limit but far above the other corners. Balancing cmfb did not move it, so it does not come through the CMFB node. We have not found the path yet. The next runs to make are the memory deck at ss_cold with the wiring of the summing nodes, the outputs and the bottom plates added one group at a time to the schematic. With the top-plate switches widened to 2/0.15 and 4/0.35 um (commit 08350a4), `signoff sim signoff/joivane.toml memory --corner ss_cold` reads 0.0162 mV, so the path was the slow return of the summing nodes to vcm in track, which `doc/notes/mdac-top-plate-switch.md` traces for the timing deck.
 
 Runs: `signoff run signoff/mdac_core.toml --only drc,lvs,pex,spec`, `signoff sim signoff/mdac_core.toml core_loop --corner tt` (with `--schematic` for the schematic figure) and `signoff sim signoff/joivane.toml settling --corner CORNER` (with `--schematic` for the schematic residues). The coupling figures are sums of the coupling capacitors between two nets in the extracted netlist (build/signoff/mdac_core/netlists/mdac_core.spice).
