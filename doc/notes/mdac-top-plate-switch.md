@@ -30,7 +30,7 @@ The cause is therefore the recovery of the summing nodes through the top-plate s
 
 Both halves of the top-plate switch are twice as wide, 2/0.15 um NMOS and 4/0.35 um PMOS, the size of the output reset switches. The change is made in xschem/mdac_array.sch and layout/mdac_core.tcl alike. In run 6 the difference 12 ns before phi1e falls is 0.66 mV against 34.0 mV before, and 1 ns before it falls no more than 0.03 mV is left. Four times the width (run 5) removed no more error, so the smaller size was kept.
 
-- Charge injection. Each top plate sits at vcm when the switch opens, so its charge does not depend on the signal and lands equally on both sides. In run 6 the common mode of the summing nodes steps by 2.7 mV when phi1e falls (2.3 mV before), and the difference steps by 0.03 mV, as before.
+- Charge injection. Each top plate sits at vcm when the switch opens, so its charge does not depend on the signal and lands equally on both sides. In run 6 the common mode of the summing nodes steps by 2.6 to 2.7 mV when phi1e falls (2.1 to 2.3 mV in run 3), and the difference steps by 0.03 mV, as in run 3.
 - Clock load. A transient of the added gates at ss_cold gives 0.74 fF for each extra 1/0.15 um NMOS and 1.73 fF for each extra 2/0.35 um PMOS, so phi1e gains 1.5 fF and phi1eb 3.5 fF. The clockgen deck's estimates are raised to 202 fF and 104 fF. The phi1e lead over phi1 moved from 0.267 to 0.266 ns at ss_cold, and no other gap moved by more than 3 ps.
 
 ## Figures after the fix
@@ -51,6 +51,6 @@ All runs are on commit 08350a4, with the extracted core in every bench that hold
 | core_loop phase margin (deg) | `signoff run signoff/mdac_core.toml -j 1` | 83.48 | 81.39 | 78.87 | 84.39 |
 | clockgen.phi1e_lead_ns | `signoff sim signoff/joivane.toml clockgen --corner C` | 0.204 | 0.288 | 0.266 | 0.143 |
 
-The core's own configuration ended SIGNOFF PASS: no DRC error, 174 devices and 36 ports matched, 1960 fF of wiring (1959 fF before), and its planted missing via2 caught by LVS. Every clockgen row holds at its corners with the new loads. The decision-window row applies at ss_hot and ss_cold only, and the run forced onto tt, ss_hot and ff_cold printed 1.33 ns for it at ff_cold, where no row judges it.
+The core's own configuration ended SIGNOFF PASS: no DRC error, 174 devices and 36 ports matched, 1960 fF of wiring (1959 fF before), and its planted missing via2 caught by LVS. Every clockgen row holds at its corners with the new loads. The decision-window row applies at ss_hot and ss_cold only. The clockgen run forced onto tt, ss_hot and ff_cold printed 1.33 ns for it at ff_cold, where the row does not apply, and so exited non-zero.
 
-The settling error at ss_cold fell by 1.2 mV and the memory at ss_cold by a factor of 56. Both decks also begin track phases with a large step on the bottom plates, so we take the slow return of the summing nodes to have been the path of the ss_cold memory that the layout note left open. We did not rerun startup, ladder_taps, edge or conversion with the wider switches.
+The settling error at ss_cold fell by 1.2 mV and the memory at ss_cold by a factor of 56. Both decks also begin track phases with a large step on the bottom plates, so we take the slow return of the summing nodes to have been the path of the ss_cold memory that the layout note left open. Start-up took 0 cycles at tt and ss_cold, as before (`signoff sim signoff/joivane.toml startup --corner C`). We did not rerun startup at ss_hot and ff_cold, ladder_taps, edge or conversion with the wider switches.
