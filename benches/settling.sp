@@ -1,7 +1,6 @@
 Joivane MDAC residue settling
 .include joivane_fixture.spice
-* A charge floor of 100 fC halves the timepoints and moves no residue figure by more than 0.03 mV
-.option klu method=gear chgtol=1e-13
+.option klu method=gear
 
 * SOURCES
 vvdda vdda 0 {vdd}

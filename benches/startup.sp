@@ -1,7 +1,6 @@
 Joivane start-up after a supply ramp
 .include joivane_fixture.spice
-* A charge floor of 100 fC halves the timepoints and moves no residue figure by more than 0.03 mV
-.option klu method=gear chgtol=1e-13
+.option klu method=gear
 
 * RAMPED SOURCES
 * Supplies, references, input and bias all rise together over 1 us, with the clock running from the start.

@@ -163,7 +163,7 @@ The conversion bench takes the logic power from `build/rtl/joivane_logic_cells.s
 
 The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 with d_cosim and Icarus Verilog support, xschem, Icarus Verilog, Verilator 5 with a C++ compiler, Yosys with read_slang, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit (sky130A) under `$PDK_ROOT`. Python 3 needs numpy, matplotlib and pytest, which `.ci/run` installs.
 
-- `make` builds every netlist, the drawn MDAC core (`make layout`, in Magic) and the logic, converts a 32-sample tone at the typical corner (bin 5, 2.441 MHz) and plots its spectrum to `build/spectrum_tt.png`, whatever its SNDR. It prints a line for every simulated clock period. It took 13.6 CPU-minutes on one core before the flash input stages were added, and it was not timed again since. The 64-sample record of the specification runs in CI only.
+- `make` builds every netlist, the drawn MDAC core (`make layout`, in Magic) and the logic, converts a 32-sample tone at the typical corner (bin 5, 2.441 MHz) and plots its spectrum to `build/spectrum_tt.png`, whatever its SNDR. It prints a line for every simulated clock period. On a clean clone of commit 2374b7e it took 16.1 CPU-minutes and 17.1 minutes of wall time, with the other cores busy, and gave 43.52 dB (model 43.34 dB). The 64-sample record of the specification runs in CI only.
 - `make flow` takes the correction logic through the OpenROAD flow into build/flow, as the flow bench does.
 - `make test` runs CI (`.ci/run`), whose test command is `make check`: pytest on the measurement code and the model, `signoff run signoff/mdac_core.toml`, then `signoff run signoff/joivane.toml` whole, at tt, ss_hot, ss_cold and ff_cold.
 - `make crossed` runs the block benches at three crossed corners outside CI (`doc/notes/crossed-corners.md`).
