@@ -129,7 +129,9 @@ Bypass moves the memory figure from 0.013 to 0.49 mV, which is the size of the n
 
 The ladder_taps deck keeps its own reltol of 1e-4. With reltol 1e-3 (and chgtol) it read 0.406 mV instead of 0.891, which would meet the 0.5 mV row only by a looser tolerance.
 
-The whole conversion at tt with chgtol = 1e-13 took 1128 s of CPU and gave 42.311 dB, against 42.979 dB in the CI run of 81de767, with 7 of its 68 codes one LSB apart. To tell which is right, the same deck ran with reltol = 1e-4 and the default chgtol (56227 timepoints, 206258 iterations, 2536 s of CPU). Its 68 codes equal those of the CI run at reltol = 1e-3, and differ from the chgtol run at the same 7 samples. The flash's 40 fF sampling capacitors hold less than 100 fC, so chgtol loosens the control of what the flash reads, which the residue figures do not see. The conversion, edge and ladder_taps decks (the last one reads the flash's charge on the taps) keep the default chgtol, and only the memory, settling, startup and timing decks set 1e-13 in their own `.option` line.
+The whole conversion at tt with chgtol = 1e-13 took 1128 s of CPU and gave 42.311 dB, against 42.979 dB in the CI run of 81de767, with 7 of its 68 codes one LSB apart. To tell which is right, the same deck ran with reltol = 1e-4 and the default chgtol (56227 timepoints, 206258 iterations, 2536 s of CPU). Its 68 codes equal those of the CI run at reltol = 1e-3, and differ from the chgtol run at the same 7 samples. The flash's 40 fF sampling capacitors hold less than 100 fC, so chgtol loosens the control of what the flash reads, which the residue figures do not see. The conversion, edge and ladder_taps decks (the last one reads the flash's charge on the taps) kept the default chgtol, and the memory, settling, startup and timing decks set 1e-13 in their own `.option` line.
+
+That did not hold in the whole run. The clean-clone `bash .ci/run` of commit 9ef9af2, with those four decks at chgtol = 1e-13 and the wider top-plate switches, failed two rows that had passed in every run before. In the constant train of the memory deck at tt, where every input is mid-scale, one sample read D = +2 and a residue of -997 mV, and another a residue of -498 mV with D = 0, so memory.error_mv was 997 mV. In the start-up deck at ss_hot, one sample of the settled train read D = 0 instead of +1 (residue +394 mV), so start-up read 12 cycles. Both are single wrong stage-1 decisions or DAC states with the input far from every threshold, which no circuit change explains. The same decks without chgtol gave 0.014 mV (memory at tt) on the same circuit, and the earlier start-up runs 0 cycles. A charge floor of 100 fC lets the truncation error of the latches' small nodes grow until a latch can settle the wrong way, so all four decks are back at the default. The same run took 299 CPU-minutes (296 min 44 s user and 2 min 29 s system for its children) and 2835 s of wall time.
 
 The comparator row's deck bisected each trip point over +/-64 mV in 12 transients of 70 ns at a 20 ps maximum step. One nominal run at tt (`--samples 0`) took:
 
