@@ -25,47 +25,43 @@ The datasheet, with pins, timing, the characteristics at every corner and the po
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 81de767, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge and conversion. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The logic and model rows are the exceptions, as the paragraphs below the table say. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 271c542, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
 | Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0140 | 0.0147 | 0.0162 | 0.0047 | yes |
 | Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.79 | 6.04 | 3.52 | 2.86 | yes |
-| Differential-loop phase margin (deg) | 60 min | extracted core | 84.70 | 83.86 | 82.18 | 85.23 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
 | Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.10 | 93.37 | 94.43 | 92.05 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 4.34 | | | | yes |
-| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.94 | 42.94 | 42.94 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.71 | | | | yes |
+| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 4.33 | | | | yes |
+| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.84 | 42.94 | 42.94 | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.711 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.11 | 3.32 | 2.24 | 2.48 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.865 | 3.16 | 3.05 | 0.833 | no |
+| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.789 | 2.93 | 2.94 | 0.795 | no |
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
-| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.742 | 1.21 | 1.12 | 0.565 | no |
-| Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.8293 | 1.8077 | 1.8315 | 1.9886 | no |
-| Code pairs whose code differs from the model's correction (logic run) | 0 max | RTL in Verilator | 0 | | | | yes |
-| Code pairs checked, 7 x 32 (logic run) | 224 min | RTL in Verilator | 224 | | | | yes |
-| Unknown code bits in and after reset (reset run) | 0 max | RTL in Icarus | 0 | | | | yes |
-| Code bits checked in and after reset (reset run) | 7 min | RTL in Icarus | 7 | | | | yes |
-| Worst setup slack, slow and fast Liberty, 5 % derate (ns, flow run) | 0 min | routed logic | 7.760 | | | | yes |
-| Worst hold slack, slow and fast Liberty, 5 % derate (ns, flow run) | 0 min | routed logic | 0.206 | | | | yes |
-| Routing and antenna violations (flow run) | 0 max | routed logic | 0 | | | | yes |
-| Clock period that the flow times (ns, flow run) | 64 max | routed logic | 64 | | | | yes |
-| Model SNDR reached by 90 % of 200 draws, 4096 samples at 2.4986 MHz, -1 dBFS (dB) | 40 min, 42 stretch | model | 41.12 | 41.18 | 41.33 | 41.11 | yes, stretch no |
+| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.742 | 1.205 | 1.121 | 0.565 | no |
+| Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.8293 | 1.8076 | 1.8315 | 1.9886 | no |
+| Model SNDR reached by 90 % of 200 draws, 4096 samples at 2.4986 MHz, -1 dBFS (dB) | 40 min, 42 stretch | model | 41.12 | 41.29 | 41.38 | 41.11 | yes, stretch no |
 | Model draws with no missing code, of 200 (%) | 90 min, stretch | model | 100 | 100 | 100 | 100 | yes |
 | Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | model, extracted core | 0.34 | | | | yes |
+| Code pairs whose code differs from the model's correction (logic bench) | 0 max | RTL in Verilator | 0 | | | | yes |
+| Code pairs checked, 7 x 32 (logic bench) | 224 min | RTL in Verilator | 224 | | | | yes |
+| Unknown code bits in and after reset (reset test) | 0 max | RTL in Icarus | 0 | | | | yes |
+| Code bits checked in and after reset (reset test) | 7 min | RTL in Icarus | 7 | | | | yes |
+| Worst setup slack, slow and fast Liberty, 5 % derate (ns, flow) | 0 min | routed logic | 7.760 | | | | yes |
+| Worst hold slack, slow and fast Liberty, 5 % derate (ns, flow) | 0 min | routed logic | 0.206 | | | | yes |
+| Routing and antenna violations (flow) | 0 max | routed logic | 0 | | | | yes |
+| Clock period that the flow times (ns, flow) | 64 max | routed logic | 64 | | | | yes |
 
-The MDAC top-plate switches were widened after that run (commit 08350a4, `doc/notes/mdac-top-plate-switch.md`). On that commit, the memory, settling, both loop and input-timing rows come from `signoff sim signoff/joivane.toml BENCH --corner CORNER` (memory, settling and timing one corner a run, loop at ss_cold alone and at the other three corners with -j 2), and the core-alone row from `signoff run signoff/mdac_core.toml -j 1`. Every other row is from the CI run and was not rerun with the wider switches.
+The model's median and worst of its 200 draws are 41.52 and 40.82 dB at tt, 41.66 and 41.02 at ss_hot, 41.73 and 41.01 at ss_cold, and 41.51 and 40.82 at ff_cold. In the tt conversion the transistors gave 42.98 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.64 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
 
-The logic rows have no corners and stand in the tt column. They come from `signoff sim signoff/joivane.toml logic --corner tt`, `... reset --corner tt` and `... flow --corner tt` on a clean clone of commit a4a58c8, not from the CI run. The flow's slack covers both of its own Liberty corners (section Correction logic).
+The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt includes the logic on kit cells (0.023 mW). The analog pins draw 1.689 mW at tt, 1.911 at ff_cold, 1.432 at ss_hot and 1.497 at ss_cold. The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The wider MDAC top-plate switches (`doc/notes/mdac-top-plate-switch.md`) closed the input-timing row at ss_cold, which read 9.56 mV on the drawn core before, and took the memory at ss_cold from 0.911 to 0.0162 mV.
 
-The model rows come from `signoff sim signoff/joivane.toml model --corner C` at each corner and the agreement from `signoff sim signoff/joivane.toml conversion --corner tt`, each run once on commit 5bb642b, not from the CI run above. The model bench at tt gave the same figures again on commit 7efff98. The model bench holds the drawn core wherever it simulates stage1. The median and worst of the 200 draws are 41.53 and 40.80 dB at tt, 41.59 and 40.87 at ss_hot, 41.72 and 41.04 at ss_cold, and 41.51 and 40.83 at ff_cold. In the same conversion run the transistors gave 42.98 dB and the model 42.64 dB, with 1.711 mW in all.
-
-The conversion runs on the RTL of the correction logic through d_cosim, and its power includes the logic on kit cells (0.023 mW at tt). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory at ss_cold read 0.911 mV on the drawn core in the CI run against 0.018 mV on the schematic core in an earlier `signoff sim` run, and 0.0162 mV once the top-plate switches were widened, so it came from the same slow return of the summing nodes to vcm as the input-timing miss.
-
-Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 132 ohm, the clock generator gaps of at least 0.61 ns, a phi2 of at least 31.8 ns and a flash window of at least 1.52 ns, and the DAC decode no error. The flash load on each residue line changes by 0.012 fF or less when the latches fire.
+Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 132 ohm, the clock generator gaps of at least 0.61 ns, a phi2 of at least 31.79 ns and a flash window of at least 1.52 ns, and the DAC decode no error. The flash load on each residue line changes by 0.012 fF or less when the latches fire.
 
 Transistor noise is not simulated in transient. The conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 
@@ -83,30 +79,30 @@ The model (`joivane/model.py`) converts held inputs with the equations of the de
 
 The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs each block once at its corner, one ngspice process per block, fits the parameters, and converts a 4096-sample tone at bin 655 and a slow ramp of 64 samples per code for 200 draws with a fixed seed. Noise is an estimate from .noise and kT/C, and the bench says so. The conversion bench runs the same block decks at tt without mismatch and converts its own 64 held values, their noise draw included, with no noise of its own. Parameters at tt, from the model run of the results table:
 
-| Parameter | Source run | Value at tt |
+| Parameter | Source run | Value at tt, CI run of 271c542 |
 |---|---|---|
 | vref | MDAC run (whole analog core, 3 periods), on-chip vrefp - vrefn | 499.6 mV |
 | a0 | OTA open loop into 0.55 pF, .ac | 2688 (68.6 dB) |
-| beta, r_in, r_dac, offset | MDAC run, fit of the residue against the summing node from 4 ns after phi2 rises | 0.153, 3.987, 0.996, 0.62 mV |
-| tau | MDAC run, decay of the slope of the largest residue | 4.64 ns |
-| slew | MDAC run, largest change of the residue over 1 ns | 89.6 V/us |
+| beta, r_in, r_dac, offset | MDAC run, fit of the residue against the summing node from 4 ns after phi2 rises | 0.152, 3.987, 0.996, 0.51 mV |
+| tau | MDAC run, decay of the slope of the largest residue | 4.66 ns |
+| slew | MDAC run, largest change of the residue over 1 ns | 89.3 V/us |
 | t_amplify | MDAC run, phi2 rise to cmp2 rise | 29.95 ns |
 | cap_sigma | 64 units of 4.85 um, mismatch on, .ac | 0.10 % |
-| stage1_offsets, stage1_sigma | 12 stage-1 comparators, two per threshold, six on each ladder, trip points searched | +36.6, +13.5, +14.6, -4.4, -9.2, -29.8 mV; 9.4 mV |
+| stage1_offsets, stage1_sigma | 12 stage-1 comparators, two per threshold, six on each ladder, trip points searched | +36.6, +13.5, +14.6, -4.4, -9.2, -29.8 mV; 9.35 mV |
 | flash_gain, flash_offset, flash_sigma | 8 flash slices in pairs on taps 1 and 31, trip points searched | 1.0028, -1.16 mV, 4.9 mV |
 | input_noise | kT/C of the 4 units per side, OTA input density of 11.6 nV/rtHz from .noise over 1 / (4 tau) | 0.25 mV rms |
 | flash_noise | one flash slice in amplify, preamplifier .noise and top-plate kT/C | 1.00 mV rms at the residue |
 | stage1_noise | not simulated, taken as flash_noise | 1.00 mV rms |
 
-The stage-1 comparators in this bench trip up to 37 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.16 and 0.22 LSB, no missing code), drawn by `make plots` from the last model run. The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
+The stage-1 comparators in this bench trip up to 37 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.16 and 0.21 LSB in the CI run of 271c542, no missing code), drawn by `make plots` from the last model run. The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
 
-The model bench took 2.1 to 2.7 (two runs), 3.4, 3.1 and 4.0 CPU-minutes at tt, ss_hot, ss_cold and ff_cold under `/usr/bin/time` on a loaded machine, and CI runs it twice at every corner, once more under its fault. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
+The model bench took 165, 171, 171 and 221 s at tt, ss_hot, ss_cold and ff_cold in the CI run of 271c542 (first to last file of each run, one thread each), and CI runs it twice at every corner, once more under its fault. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
 
 ## Layout
 
 The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic, and `make layout` writes build/layout/mdac_core.gds. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies (unit map in `doc/notes/mdac-core-unit-map.md`), the OTA input pair is common-centroid, and the cascodes are matched. The cell has separate OTA-output pins (otap, otan) and array-output pins (outp, outn), so the loop probes sit between them, and stage1 joins them. A plot is in `doc/mdac_core_layout.png` (`make plots`).
 
-With the wider top-plate switches, `signoff run signoff/mdac_core.toml -j 1` on commit 08350a4 found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1960 fF of wiring on a cell of 34254 um2, ending SIGNOFF PASS. Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
+In the CI run of commit 271c542, `signoff run signoff/mdac_core.toml` found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1960 fF of wiring on a cell of 34254 um2, ending SIGNOFF PASS. Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
 
 ## Interface
 

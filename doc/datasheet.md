@@ -3,8 +3,8 @@
 Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-probe 3-D ultrasound receiver. One instance digitizes the held output of one micro-beamformer. A 2.5-bit first stage resolves the top bits with one bit of redundancy, and its gain-of-4 MDAC passes the residue to a 5-bit flash. The MDAC resets its amplifier in every track phase, which bounds the memory from one sample to the next inside the converter. Nothing is trimmed or calibrated, so every offset and gain figure below is untrimmed.
 
 - 7 bits at 15.625 MS/s, 1 Vpp differential full scale, one period of latency
-- Inter-sample memory 0.013 mV at tt and 0.91 mV at worst (limit 4 mV), on the extracted MDAC core
-- Transistor SNDR 42.98 dB at tt and at least 42.94 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS
+- Inter-sample memory 0.014 mV at tt and 0.016 mV at worst (limit 4 mV), on the extracted MDAC core
+- Transistor SNDR 42.98 dB at tt and at least 42.84 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS
 - 1.71 mW at tt from every supply, reference and bias pin, the correction logic included
 - Bootstrapped bottom-plate sampling, flip-around MDAC on a folded-cascode OTA with switched-capacitor CMFB, one double-tail comparator cell in both flashes, each flash comparator behind its own input stage
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
@@ -68,9 +68,9 @@ The clock generator makes every phase from clk. The phases follow each other in 
 | phi1 falls, the bottom plates open | at least 0.1 ns after phi1e falls | met |
 | phi2 rises, the DAC switches connect | at least 0.3 ns after phi1 falls, and at least 1.5 ns after cmp1 rises at ss_hot and ss_cold | 0.61 ns or more, met |
 | cmp1 falls two gates after phi2 rises, the stage-1 comparators reset while their SR latches hold the bits | cmp1 high for at least 1.0 ns | met |
-| the settling and memory rows judge the residue 28 ns after phi2 rises | phi2 at least 28.5 ns wide | 31.8 ns |
+| the settling and memory rows judge the residue 28 ns after phi2 rises | phi2 at least 28.5 ns wide | 31.79 ns |
 
-Clock figures: run CI-81de767, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
+Clock figures: run CI-271c542, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
 
 ## Operating conditions
 
@@ -87,26 +87,26 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.94 | 42.94 | 42.94 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.71 | | | | yes |
+| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.84 | 42.94 | 42.94 | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.711 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0132 | 0.0805 | 0.911 | 0.0049 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.85 | 6.03 | 4.76 | 2.77 | yes |
-| Differential-loop phase margin (deg) | 60 min | extracted core | 84.67 | 83.84 | 82.16 | 85.21 | yes |
-| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.11 | 93.37 | 94.44 | 92.06 | yes |
-| Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.45 | 81.35 | 78.83 | 84.36 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0140 | 0.0147 | 0.0162 | 0.0047 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.79 | 6.04 | 3.52 | 2.86 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
+| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.10 | 93.37 | 94.43 | 92.05 | yes |
+| Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.2 | 3.37 | 9.56 | 2.41 | no |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.11 | 3.32 | 2.24 | 2.48 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.865 | 3.16 | 3.05 | 0.833 | no |
-| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 4.34 | | | | yes |
-| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.742 | 1.21 | 1.12 | 0.565 | no |
+| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.789 | 2.93 | 2.94 | 0.795 | no |
+| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 4.33 | | | | yes |
+| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.742 | 1.205 | 1.121 | 0.565 | no |
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
-| Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.8293 | 1.8077 | 1.8315 | 1.9886 | no |
+| Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.8293 | 1.8076 | 1.8315 | 1.9886 | no |
 | On-chip Vref during the conversion (mV) | | extracted core | 499.5 to 499.6 at every corner | | | | |
 | Input noise drawn for the conversion (mV rms) | | estimate | 0.24 to 0.27 over the corners | | | | |
 
-Figures: run CI-81de767. "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue.
+Figures: run CI-271c542. "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue.
 
 | Block figure | Limit | Range over the four corners | View |
 |---|---|---|---|
@@ -116,7 +116,7 @@ Figures: run CI-81de767. "Extracted core" means that the MDAC core (mdac_array a
 | DAC decode conditions in error | 0 max | 0 | schematic |
 | Change of the flash load when the latches fire (fF) | 20 max | 0.012 or less | schematic |
 
-Block figures: run CI-81de767.
+Block figures: run CI-271c542.
 
 ## Power by block
 
@@ -135,11 +135,11 @@ Block figures: run CI-81de767.
 
 Block figures: run power-125804e (`make block_power`), extracted core. It runs the analog core alone for 2 settling periods and 16 periods of a -1 dBFS tone at bin 3 of 16, with a 0 V source in series with every supply and reference pin of every block, and averages over the 16 periods. The sources sit in copies of the SPICE levels that the run writes into its own folder, so the product netlists stay as they are. The decoupling capacitors and wire loads drew less than 0.0001 mW, so every block is accounted for. The run took 5.2 CPU-minutes on one thread (user and system time of `make block_power` under `/usr/bin/time`).
 
-The correction logic draws 0.023 mW at tt on its Yosys netlist of sky130_fd_sc_hd cells, replaying 16 periods of the bits of the tt conversion (run CI-81de767). The same conversion gives 1.71 mW in all, that is 1.686 mW for the analog pins, against 1.688 mW in the block run on a shorter tone.
+The correction logic draws 0.023 mW at tt on its Yosys netlist of sky130_fd_sc_hd cells, replaying 16 periods of the bits of the tt conversion (run CI-271c542). The same conversion gives 1.711 mW in all, that is 1.689 mW for the analog pins, against 1.688 mW in the block run on a shorter tone with the narrower top-plate switches of commit 125804e.
 
 ## Gain error from the reference
 
-The full scale of the converter is the on-chip Vref, vrefp - vrefn at the pins, because the DAC and both flashes take it from the same nets. The ladder current (20.2 uA at tt in run power-125804e) drops across the 10 ohm source resistance of each reference, so the on-chip Vref sits below the 0.5 V set at the sources. During the conversion it read 499.5 to 499.6 mV at every corner (run CI-81de767), which is a gain error of +0.08 to +0.10 % of the whole converter, about 0.06 LSB at full scale. SNDR does not see it, and nothing trims it. A source with a different impedance moves it in proportion.
+The full scale of the converter is the on-chip Vref, vrefp - vrefn at the pins, because the DAC and both flashes take it from the same nets. The ladder current (20.2 uA at tt in run power-125804e) drops across the 10 ohm source resistance of each reference, so the on-chip Vref sits below the 0.5 V set at the sources. During the conversion it read 499.5 to 499.6 mV at every corner (run CI-271c542), which is a gain error of +0.08 to +0.10 % of the whole converter, about 0.06 LSB at full scale. SNDR does not see it, and nothing trims it. A source with a different impedance moves it in proportion.
 
 ## Noise
 
@@ -148,7 +148,7 @@ ngspice simulates no device noise in transient, so the conversion bench adds an 
 - The sampled kT/C of both sides, 2 kT / 200 fF in differential voltage squared, at the corner's temperature (0.19 mV rms at 0 C to 0.22 mV rms at 85 C).
 - The OTA in amplify, from a `.noise` run of the OTA in open loop with 0.55 pF per output. Its mean input-referred density from 1 to 100 MHz is integrated over the closed-loop noise bandwidth (pi/2) beta GBW, with beta = 0.2 and GBW from an `.ac` run of the same OTA. It reaches the residue with the noise gain 1/beta and is referred to the input through the stage gain of 4.
 
-This gives 0.24 to 0.27 mV rms over the four corners (run CI-81de767), against 2.25 mV rms of quantization noise for 7 bits at this full scale. The comparator noise, the ladder and reference noise and the clock jitter are not in the estimate.
+This gives 0.24 to 0.27 mV rms over the four corners (run CI-271c542), against 2.25 mV rms of quantization noise for 7 bits at this full scale. The comparator noise, the ladder and reference noise and the clock jitter are not in the estimate.
 
 ## Residue transfer
 
@@ -170,7 +170,7 @@ The run holds the analog core as the settling deck does, with the input through 
 | Levels whose D differs from the nominal thresholds | 2 of 64, at -320.3 and +320.3 mV |
 | CPU, one thread (minutes) | 18.1 |
 
-The gain falls 0.33 % short of 4 and the DAC step 0.25 % short of Vref, so the error shrinks within each segment as Vin rises and steps back up at each threshold. The worst error is well within the 8 mV settling limit and agrees with the settling row at tt (2.85 mV in run CI-81de767).
+The gain falls 0.33 % short of 4 and the DAC step 0.25 % short of Vref, so the error shrinks within each segment as Vin rises and steps back up at each threshold. The worst error is well within the 8 mV settling limit and agrees with the settling row at tt (2.85 mV in the CI run of commit 81de767 on the same circuit, and 2.79 mV in run CI-271c542 with the wider top-plate switches).
 
 The two outer stage-1 thresholds sit between 320.3 and 335.9 mV in magnitude, 8 to 23 mV beyond their nominal 312.5 mV, and the inner four lie within 7.8 mV of theirs. The run has no mismatch, so this shift is systematic, and it is the same at both ends. The redundancy of the stage absorbs a threshold error of up to 62.5 mV, and the residue of the two levels concerned stays at -279.7 and +279.7 mV, well inside the flash range of +/-500 mV. The model's offset of the outer stage-1 comparators must include this shift.
 
@@ -178,61 +178,66 @@ The two outer stage-1 thresholds sit between 320.3 and 335.9 mV in magnitude, 8 
 
 ![Spectrum of the tt conversion](spectrum_tt.png)
 
-The plot is the spectrum of the tt conversion of run CI-81de767 (64 samples at bin 11, 2.686 MHz, -1 dBFS, on transistors with the extracted core and the RTL of the correction logic). `python3 -m joivane.plot spectrum` drew it from that run's codes, and its title gives the SNDR.
+The plot is the spectrum of the tt conversion of run CI-271c542 (64 samples at bin 11, 2.686 MHz, -1 dBFS, on transistors with the extracted core and the RTL of the correction logic). `python3 -m joivane.plot spectrum` drew it from that run's codes, and its title gives the SNDR.
 
 ## Model figures
 
-The Python error-and-noise model takes its parameters from the same corner's block runs (OTA gain and settling time constant, capacitor mismatch, comparator offsets and noise) and predicts the long-record SNDR and the linearity. The model is not built in this revision, so none of the figures below is available yet, and signoff/pending lists each binding row.
+The Python error-and-noise model (`joivane/model.py`) takes its parameters from the same corner's block runs: OTA gain, the closed-loop time constant and slew rate and the capacitor ratios from a 3-period run of the analog core, capacitor mismatch from 64 units, the flash trip points and their spread from 8 flash slices, the stage-1 offsets from 12 comparators, and noise from `.noise`. It converts 4096 samples at bin 655 (2.4986 MHz, -1 dBFS) for 200 mismatch draws, and a slow ramp for the same draws.
 
-| Figure | Limit | Corners | Figure in this revision |
-|---|---|---|---|
-| Model SNDR, 2.5 MHz tone at -1 dBFS, parameters from the same corner's block runs (dB) | 40 min | every corner | not available, the model is not built |
-| Model SNDR, stretch goal (dB) | 42 min, stretch | every corner | not available, the model is not built |
-| Model draws with no missing code, of 200 mismatch draws (%) | 90 min, stretch | every corner | not available, the model is not built |
-| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max | tt | not available, the model is not built |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Model SNDR reached by 90 % of 200 draws (dB) | 40 min, 42 stretch | 41.12 | 41.29 | 41.38 | 41.11 |
+| Median and worst draw (dB) | | 41.52, 40.82 | 41.66, 41.02 | 41.73, 41.01 | 41.51, 40.82 |
+| Draws with no missing code, of 200 (%) | 90 min, stretch | 100 | 100 | 100 | 100 |
+| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max | 0.34 | | | |
 
-The DNL and INL plot of the model (slow ramp, 200 mismatch draws) belongs here. It is not made in this revision.
+Figures: run CI-271c542, model (the agreement also from the transistors with the extracted core). The 42 dB stretch goal is missed by 0.6 to 0.9 dB at every corner. The random offset of the flash slices (4.9 mV sigma at the residue) costs most of it, since the tt parameters without it reach 42.35 dB (doc/notes/model-bench.md). The model's noise is an estimate from `.noise` and kT/C, and the stage-1 comparators are given the flash slice's noise, which is not simulated for them.
+
+![Model DNL and INL at tt](model_dnl_inl.png)
+
+The plot is the model's slow ramp at tt with the parameters of the same run and no mismatch, drawn by `python3 -m joivane.plot dnl_inl` from that run's model folder. `make doc/model_dnl_inl.png` draws it from a `signoff sim` run of the model bench.
 
 ## Correction logic
 
-The correction logic (`rtl/joivane_logic.sv`) registers the stage-1 bits at the rise of clk, counts the ones of both flashes and puts 16 N1 + N2 on code[6:0] at the fall of clk. In the conversion runs it runs as RTL through d_cosim (Icarus), and its power is measured on its Yosys netlist of kit cells. Its own bench, its reset test and its flow are not built in this revision, so these figures are not available yet.
+The correction logic (`rtl/joivane_logic.sv`) registers the stage-1 bits at the rise of clk, counts the ones of both flashes and puts 16 N1 + N2 on code[6:0] at the fall of clk. In the conversion runs it runs as RTL through d_cosim (Icarus), and its power is measured on its Yosys netlist of kit cells. rst_n must be released while clk is high, 1 to 24 ns after it rises.
 
-| Figure | Limit | Figure in this revision |
+| Figure | Limit | Value |
 |---|---|---|
-| Code pairs whose output differs from the model, Verilator bench | 0 max | not available, the bench is not built |
-| Stage-1 and flash code pairs checked (7 x 32) | 224 min | not available, the bench is not built |
-| Output bits unknown after reset, Icarus | 0 max | not available, the reset test is not built |
-| Output bits checked after reset | 7 min | not available, the reset test is not built |
-| Worst setup slack, routed on sky130_fd_sc_hd, slow and fast corners, 5 % derate (ns) | 0 min | not available, the flow is not built |
-| Worst hold slack, same (ns) | 0 min | not available, the flow is not built |
-| Routing and antenna violations | 0 max | not available, the flow is not built |
-| Clock period timed by the flow (ns) | 64 max | not available, the flow is not built |
+| Code pairs whose output differs from the model, Verilator bench | 0 max | 0 |
+| Stage-1 and flash code pairs checked (7 x 32) | 224 min | 224 |
+| Output bits unknown in and after reset, Icarus | 0 max | 0 |
+| Output bits checked in and after reset | 7 min | 7 |
+| Worst setup slack, routed on sky130_fd_sc_hd, slow and fast corners, 5 % derate (ns) | 0 min | 7.760 |
+| Worst hold slack, same (ns) | 0 min | 0.206 |
+| Routing and antenna violations | 0 max | 0 |
+| Clock period timed by the flow (ns) | 64 max | 64 |
+
+Figures: run CI-271c542, RTL (logic and reset) and the routed block (flow). The routed block holds 147 cells, against the 112 of the Yosys netlist from which the conversion takes the logic power.
 
 ## Layout
 
 ![MDAC core layout](mdac_core_layout.png)
 
-The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies, the OTA input pair is common-centroid, and the cascodes are matched. In run CI-81de767 the cell had no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports in LVS, and extracted 1959 fF of wiring on 34254 um2. The plot is made by `make plots` from the GDS that `make layout` writes. The other blocks are not drawn yet.
+The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies, the OTA input pair is common-centroid, and the cascodes are matched. In run CI-271c542 the cell had no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports in LVS, and extracted 1960 fF of wiring on 34254 um2. The plot is made by `make plots` from the GDS that `make layout` writes. The other blocks are not drawn yet.
 
 ## Not met in this revision
 
 | Row | Limit | Figure at the worst corner | Corner | View |
 |---|---|---|---|---|
-| Residue error with 20 ns setup and 3 ns hold | 8 mV max | 9.56 mV | ss_cold | extracted core |
-| Ladder tap recovery before phi1e falls | 0.5 mV max | 3.16 mV | ss_hot | extracted core |
-| Comparator decision time for 1 mV | 1 ns max | 1.21 ns (flash slice) | ss_hot | schematic |
+| Ladder tap recovery before phi1e falls | 0.5 mV max | 2.94 mV | ss_cold | extracted core |
+| Comparator decision time for 1 mV | 1 ns max | 1.205 ns (flash slice) | ss_hot | schematic |
 | Bootstrap device stress | 1.98 V max | 1.9886 V | ff_cold | schematic |
 
-Figures: run CI-81de767. The tap recovery, the decision time and the bootstrap stress each miss after three recorded attempts, which the notes under doc/notes describe. The input-timing row met 8 mV on the schematic (1.55 mV at ss_cold in an earlier `signoff sim` run), and its cause on the drawn core is not separated yet. The edge bench still reads all 16 edge codes correctly at every corner, since a common error on tap i and tap 32 - i cancels in every threshold. At the crossed corners outside CI (`make crossed`) the same two schematic rows miss, with 1.9885 V at ff_cold_rc_high and 1.006 ns at ss_cold_rc_low.
+Figures: run CI-271c542. The tap recovery, the decision time and the bootstrap stress each miss after three recorded attempts, which the notes under doc/notes describe. The input-timing row missed at ss_cold on the drawn core (9.56 mV) until the MDAC top-plate switches were widened to 2/0.15 and 4/0.35 um (doc/notes/mdac-top-plate-switch.md). The edge bench still reads all 16 edge codes correctly at every corner, since a common error on tap i and tap 32 - i cancels in every threshold. At the crossed corners outside CI (`make crossed`) the same two schematic rows miss, with 1.9885 V at ff_cold_rc_high and 1.006 ns at ss_cold_rc_low.
 
-Not built in this revision: the Python model and the rows that need it (model SNDR, missing-code yield, model agreement, the planted circuit slip that moves the model's SNDR), the logic bench, the reset test, the flow and its planted logic slip, and the interleaving of two instances. The whole CI run takes about 335 CPU-minutes, against the 180 that it must stay under.
+The model's SNDR misses its 42 dB stretch goal at every corner (41.11 dB at ff_cold), which gates nothing. Not built in this revision: the interleaving of two instances. The whole CI run took 330 CPU-minutes (run CI-271c542), against the 180 that it must stay under.
 
 ## Runs
 
 | Run | What was run | Commit | Corners |
 |---|---|---|---|
-| CI-81de767 | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 81de767 | tt, ss_hot, ss_cold, ff_cold |
+| CI-271c542 | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 271c542 | tt, ss_hot, ss_cold, ff_cold |
 | transfer-125804e | `make residue_transfer`, that is `signoff sim sweeps/typical.toml residue_transfer --corner tt` | 125804e | tt |
 | power-125804e | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 125804e | tt |
 
-No file under xschem/, spice/, layout/, rtl/ or benches/ differs between commits 81de767 and 125804e, so all three runs simulate the same circuit.
+The transfer and power runs simulate the circuit of commit 125804e, before the MDAC top-plate switches were widened (commit 08350a4). Every other circuit file is the same in both commits.

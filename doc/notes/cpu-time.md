@@ -143,3 +143,22 @@ The comparator row's deck bisected each trip point over +/-64 mV in 12 transient
 | +/-32 mV, 10 steps, 50 ps | 50 | -1.8329 |
 
 The deck now searches +/-32 mV in 10 steps at 50 ps, which resolves 0.06 mV. Its 30 samples at tt (`signoff sim signoff/joivane.toml comparator --corner tt -j 2`) gave a sigma of 4.342 mV, against 4.34 mV in the CI run, with the widest sample at -12.07 mV, in 1129 s of CPU, where the old search, at 79 s a sample, would take about 40 minutes. Total power is specified at tt only, so the conversion now runs its logic power deck (about 4 CPU-minutes) at tt alone and prints the analog power at the other corners.
+
+## Clean-clone CI run of 271c542
+
+The whole `bash .ci/run` on a clean clone of commit 271c542, with an empty HOME and nothing else running, took 2981 s of wall time on 8 cores and ended SIGNOFF OPEN for joivane (SIGNOFF PASS for mdac_core), with exit 0. `times` gave 327 min 37 s of user and 2 min 36 s of system CPU for its children, so 330 CPU-minutes in all. It now holds the model bench at every corner with its planted fault, the agreement at tt, and the logic, reset and flow benches, which together add about 30 CPU-minutes, against the logic power deck and the comparator search that were taken out.
+
+Each run's time from the first to the last file in its folder, in seconds, one ngspice thread each with at most 8 runs on the 8 cores, so close to its CPU time:
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| conversion (with the logic power and the agreement at tt) | 1681 | 1346 | 1441 | 1344 |
+| edge | 407 | 401 | 435 | 417 |
+| startup | 596 | 583 | 597 | 612 |
+| memory | 529 | 494 | 539 | 550 |
+| ladder_taps | 413 | 391 | 432 | 411 |
+| settling | 378 | 348 | 392 | 381 |
+| timing | 218 | 205 | 202 | 201 |
+| model | 165 | 171 | 171 | 221 |
+
+The 30 comparator samples ran 365 s side by side. The four conversions take 97 minutes of the 330, and the four residue decks 114. Without a cheaper simulation of the flash, which every one of these decks holds, the run stays far above 180 CPU-minutes, and cpu_budget stays on the pending list.
