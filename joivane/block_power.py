@@ -8,6 +8,7 @@ import numpy as np
 
 from joivane import ngspice
 from joivane.conversion import AMPLITUDE_DBFS, FULL_SCALE, PERIOD, Progress, corner, transient_counts
+from joivane.blocks import CORE_SOURCES
 from joivane.measure import RecordError
 from joivane.transfer import points_of
 
@@ -123,18 +124,7 @@ def deck(values, c, levels, moved):
 .option klu method=gear
 
 * SUPPLIES AND REFERENCES
-vvdda vdda 0 {{vdd}}
-vsrc_vrefp src_vrefp 0 {{vrefp}}
-vsrc_vrefn src_vrefn 0 {{vrefn}}
-vsrc_vcm src_vcm 0 {{vcm}}
-rvrefp src_vrefp vrefp 10
-rvrefn src_vrefn vrefn 10
-rvcm src_vcm vcm 10
-iibias 0 ibias 10u
-ribias ibias 0 10meg
-vclk src_clk 0 pulse(0 {{vdd}} 0 0.5n 0.5n 31.5n 64n)
-rclk src_clk clk 50
-
+{CORE_SOURCES}
 * AMMETERS
 * The copies of the levels put each block's pins on global nets of their own, so the product netlists keep theirs
 {sensors}

@@ -30,6 +30,21 @@ MDAC_COLUMNS = ["phi2", "phi1e", "cmp2", "outp", "outn", "sump", "sumn", "t0", "
                 "vinp", "vinn", "vrefp", "vrefn"]
 
 
+# Supplies, references, bias and clock of the analog core, each through its source impedance
+CORE_SOURCES = """vvdda vdda 0 {vdd}
+vsrc_vrefp src_vrefp 0 {vrefp}
+vsrc_vrefn src_vrefn 0 {vrefn}
+vsrc_vcm src_vcm 0 {vcm}
+rvrefp src_vrefp vrefp 10
+rvrefn src_vrefn vrefn 10
+rvcm src_vcm vcm 10
+iibias 0 ibias 10u
+ribias ibias 0 10meg
+vclk src_clk 0 pulse(0 {vdd} 0 0.5n 0.5n 31.5n 64n)
+rclk src_clk clk 50
+"""
+
+
 def corner():
     try:
         return {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
@@ -136,19 +151,8 @@ def mdac_deck(c):
 .include {ROOT}/spice/joivane.spice
 .option klu method=gear
 
-* SOURCES
-vvdda vdda 0 {{vdd}}
-vsrc_vrefp src_vrefp 0 {{vrefp}}
-vsrc_vrefn src_vrefn 0 {{vrefn}}
-vsrc_vcm src_vcm 0 {{vcm}}
-rvrefp src_vrefp vrefp 10
-rvrefn src_vrefn vrefn 10
-rvcm src_vcm vcm 10
-iibias 0 ibias 10u
-ribias ibias 0 10meg
-vclk src_clk 0 pulse(0 {{vdd}} 0 0.5n 0.5n 31.5n 64n)
-rclk src_clk clk 50
-
+* SUPPLIES AND REFERENCES
+{CORE_SOURCES}
 * HELD INPUT THROUGH 100 OHM
 vsrc_inp src_inp 0 pwl({held_pwl(MDAC_INPUTS, c['vcm'], 1)})
 vsrc_inn src_inn 0 pwl({held_pwl(MDAC_INPUTS, c['vcm'], -1)})

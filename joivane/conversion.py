@@ -50,53 +50,6 @@ def corner():
         raise SystemExit(f"conversion: {missing} is not set; run this bench through signoff") from None
 
 
-def noise_deck(c):
-    """The OTA open loop with its output common mode at vcm, for its input-referred noise density."""
-    return f"""Joivane OTA noise for the conversion input
-.include {c['header']}
-.include {c['netlist']}
-vvdd vdd 0 {{vdd}}
-iib 0 ibias 10u
-rib ibias 0 10meg
-vvcm vcm 0 {{vcm}}
-vip inps vcm dc 0 ac 0.5
-vin inns vcm dc 0 ac -0.5
-rip inps inp 100
-rin inns inn 100
-vcmfb cmfb 0 0.75
-xota inp inn outp outn cmfb ibias vdd 0 ota
-cl1 outp 0 0.55p
-cl2 outn 0 0.55p
-.control
-set num_threads=1
-let low = 0.4
-let high = 1.2
-let step = 0
-while step < 40
-  let level = (low + high) / 2
-  alter vcmfb dc = level
-  op
-  let cm = (v(outp) + v(outn)) / 2
-  if cm > v(vcm)
-    let low = level
-  else
-    let high = level
-  end
-  let step = step + 1
-end
-destroy all
-noise v(outp,outn) vip dec 10 1meg 100meg
-setplot noise1
-let density = mean(inoise_spectrum)
-echo "ota_input_density = $&density"
-ac dec 20 1meg 10g
-let gain_db = db(v(outp) - v(outn))
-meas ac ota_unity when gain_db=0 fall=1
-.endc
-.end
-"""
-
-
 def input_noise_v(density, gbw_hz):
     """Differential input-referred noise of one held sample: sampled kT/C of both sides and the OTA in amplify.
 
@@ -293,11 +246,8 @@ def link_logic(c):
 
 
 def input_noise(c):
-    noise = ngspice.measures(ngspice.run(noise_deck(c), c["folder"], "noise"))
-    for name in ("ota_input_density", "ota_unity"):
-        if name not in noise:
-            raise RecordError(f"the OTA noise run printed no {name}")
-    return input_noise_v(noise["ota_input_density"], noise["ota_unity"])
+    ota = blocks.ota(c, c["folder"])
+    return input_noise_v(ota["ota_density"], ota["gbw_hz"])
 
 
 def convert(c, vvp, values, name, record=None, xtrtol=True):
