@@ -25,7 +25,7 @@ The datasheet, with pins, timing, the characteristics at every corner and the po
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 271c542, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit bd8fb13, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The model (`joivane/model.py`) converts held inputs with the equations of the de
 
 The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs each block once at its corner, one ngspice process per block, fits the parameters, and converts a 4096-sample tone at bin 655 and a slow ramp of 64 samples per code for 200 draws with a fixed seed. Noise is an estimate from .noise and kT/C, and the bench says so. The conversion bench runs the same block decks at tt without mismatch and converts its own 64 held values, their noise draw included, with no noise of its own. Parameters at tt, from the model run of the results table:
 
-| Parameter | Source run | Value at tt, CI run of 271c542 |
+| Parameter | Source run | Value at tt, CI run of bd8fb13 |
 |---|---|---|
 | vref | MDAC run (whole analog core, 3 periods), on-chip vrefp - vrefn | 499.6 mV |
 | a0 | OTA open loop into 0.55 pF, .ac | 2688 (68.6 dB) |
@@ -94,15 +94,15 @@ The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs eac
 | flash_noise | one flash slice in amplify, preamplifier .noise and top-plate kT/C | 1.00 mV rms at the residue |
 | stage1_noise | not simulated, taken as flash_noise | 1.00 mV rms |
 
-The stage-1 comparators in this bench trip up to 37 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.16 and 0.21 LSB in the CI run of 271c542, no missing code), drawn by `make plots` from the last model run. The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
+The stage-1 comparators in this bench trip up to 37 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.16 and 0.21 LSB in the CI run of bd8fb13, no missing code), drawn by `make plots` from the last model run. The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
 
-The model bench took 165, 171, 171 and 221 s at tt, ss_hot, ss_cold and ff_cold in the CI run of 271c542 (first to last file of each run, one thread each), and CI runs it twice at every corner, once more under its fault. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
+The model bench took 184, 194, 193 and 267 s at tt, ss_hot, ss_cold and ff_cold in the CI run of bd8fb13 (first to last file of each run, one thread each), and CI runs it twice at every corner, once more under its fault. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
 
 ## Layout
 
 The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic, and `make layout` writes build/layout/mdac_core.gds. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies (unit map in `doc/notes/mdac-core-unit-map.md`), the OTA input pair is common-centroid, and the cascodes are matched. The cell has separate OTA-output pins (otap, otan) and array-output pins (outp, outn), so the loop probes sit between them, and stage1 joins them. A plot is in `doc/mdac_core_layout.png` (`make plots`).
 
-In the CI run of commit 271c542, `signoff run signoff/mdac_core.toml` found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1960 fF of wiring on a cell of 34254 um2, ending SIGNOFF PASS. Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
+In the CI run of commit bd8fb13, `signoff run signoff/mdac_core.toml` found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1960 fF of wiring on a cell of 34254 um2, ending SIGNOFF PASS. Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
 
 ## Interface
 

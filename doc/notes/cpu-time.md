@@ -162,3 +162,5 @@ Each run's time from the first to the last file in its folder, in seconds, one n
 | model | 165 | 171 | 171 | 221 |
 
 The 30 comparator samples ran 365 s side by side. The four conversions take 97 minutes of the 330, and the four residue decks 114. Without a cheaper simulation of the flash, which every one of these decks holds, the run stays far above 180 CPU-minutes, and cpu_budget stays on the pending list.
+
+The last clean-clone `bash .ci/run`, of commit bd8fb13, differs from 271c542 only in where the conversion takes its OTA noise run and in how the Python writes the source block of two decks, and it printed the same figures in every row. It took 3256 s of wall time and 347 CPU-minutes (344 min 37 s user and 2 min 50 s system), so the CPU figure of one run varies by about 5 % on this machine.
