@@ -1,4 +1,5 @@
 flash load on each residue line in track, amplify and decision
+.include ../spice/flash_slice.spice
 .include ../spice/flash.spice
 
 .param track = 0 decide = 0

@@ -1,4 +1,5 @@
-* Joivane's analog core as the residue decks drive it: the core, its input resistors and the logic inputs as loads
+* Joivane's analog core as the residue decks drive it: the core, its input resistors and the logic inputs as loads.
+* Each deck includes the flash slice it needs: the whole slice, or its input stage alone where only the residue is read.
 
 .include ../spice/stage1.spice
 .include ../spice/flash.spice

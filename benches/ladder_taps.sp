@@ -1,4 +1,5 @@
 ladder tap recovery before the top plates open
+.include ../spice/flash_slice.spice
 .include joivane_fixture.spice
 .option klu method=gear reltol=1e-4
 

@@ -1,4 +1,5 @@
 MDAC loop gain in amplify by Tian's method, flash loaded
+.include ../spice/flash_slice.spice
 .include ../spice/flash.spice
 
 * SUPPLIES AND BIAS

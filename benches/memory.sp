@@ -1,4 +1,5 @@
 Joivane MDAC inter-sample memory
+.include flash_slice_unlatched.spice
 .include joivane_fixture.spice
 .option klu method=gear
 

@@ -1,4 +1,5 @@
 Joivane MDAC residue settling
+.include flash_slice_unlatched.spice
 .include joivane_fixture.spice
 .option klu method=gear
 

@@ -1,4 +1,5 @@
 Joivane start-up after a supply ramp
+.include flash_slice_unlatched.spice
 .include joivane_fixture.spice
 .option klu method=gear
 

@@ -1,4 +1,5 @@
 Joivane input setup and hold around CLK fall
+.include flash_slice_unlatched.spice
 .include joivane_fixture.spice
 .option klu method=gear
 

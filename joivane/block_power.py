@@ -13,7 +13,7 @@ from joivane.measure import RecordError
 from joivane.transfer import points_of
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["spice/stage1.spice", "spice/flash.spice", "spice/joivane.spice"]
+LEVELS = ["spice/stage1.spice", "spice/flash_slice.spice", "spice/flash.spice", "spice/joivane.spice"]
 SETTLING_PERIODS = 2
 SAMPLES = 16
 TONE_BIN = 3
@@ -26,8 +26,8 @@ BLOCKS = {
     ("stage1", "mdac_core"): "mdac_core",
     ("stage1", "comparator"): "stage1_comparators",
     ("stage1", "dac_driver"): "dac_driver",
-    ("flash", "flash_input"): "flash_input",
-    ("flash", "comparator"): "flash_comparators",
+    ("flash_slice", "flash_input"): "flash_input",
+    ("flash_slice", "comparator"): "flash_comparators",
 }
 PINS = ["vdd", "vrefp", "vrefn", "vcm"]
 SUPPLY_NAMES = {"vdd", "vdda"}

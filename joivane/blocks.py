@@ -147,6 +147,7 @@ def mdac_deck(c):
              "v(xadc.xstage1.sumn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vinp) v(vinn) v(vrefp) v(vrefn)")
     return head("Joivane MDAC residue in amplify, whole analog core", c, False) + f"""
 .include {ROOT}/spice/stage1.spice
+.include {ROOT}/spice/flash_slice.spice
 .include {ROOT}/spice/flash.spice
 .include {ROOT}/spice/joivane.spice
 .option klu method=gear

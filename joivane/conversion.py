@@ -99,6 +99,7 @@ def deck(values, c, vvp, record=None, xtrtol=True):
 .include {c['header']}
 .include {c['netlist']}
 .include {ROOT}/spice/stage1.spice
+.include {ROOT}/spice/flash_slice.spice
 .include {ROOT}/spice/flash.spice
 .include {ROOT}/spice/joivane.spice
 .model joivane_logic_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]

@@ -41,6 +41,7 @@ def deck(values, c):
     return f"""Joivane stage-1 residue transfer
 .include {c['header']}
 .include {c['netlist']}
+.include {ROOT}/spice/flash_slice.spice
 .include {ROOT}/benches/joivane_fixture.spice
 .option klu method=gear
 

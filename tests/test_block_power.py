@@ -42,10 +42,11 @@ def test_project_levels_split_every_block(tmp_path):
     assert moved["ladder"] == ["vrefp", "vrefn"]
     assert moved["flash_input"] == ["vdd", "vcm"]
     text = "\n".join(path.read_text() for path in paths)
-    assert text.count("vdd_flash_comparators") == 31
+    assert text.count("vdd_flash_comparators") == 1
     assert text.count("vdd_stage1_comparators") == 6
     assert text.count("vdd_bootstrap") == 2
-    assert text.count("vcm_flash_input") == 31
+    assert text.count("vcm_flash_input") == 1
+    assert text.count("flash_slice") == 31 + 2
 
 
 def test_a_block_that_is_never_found_fails(tmp_path, monkeypatch):

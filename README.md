@@ -172,10 +172,10 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: bootstrap, mdac_array, ota, comparator, flash_input, dac_driver, ladder, clockgen |
-| spice/ | stage1, flash and the top level joivane, with its analog core joivane_core, and the LVS netlist of mdac_core |
+| spice/ | stage1, the flash and its slice (an input stage and its latch), the top level joivane with its analog core joivane_core, and the LVS netlist of mdac_core |
 | layout/ | the Magic script of the MDAC core |
 | rtl/ | joivane_logic.sv, the redundancy correction and alignment |
-| benches/ | ngspice decks of the sign-off benches, and the SystemVerilog testbenches of the logic |
+| benches/ | ngspice decks of the sign-off benches, the flash slice without its latch that the residue decks load the MDAC with, and the SystemVerilog testbenches of the logic |
 | joivane/ | Python measurements (SNDR, DNL, residue), the conversion bench, the error-and-noise model with its block runs and bench, the plots, the logic netlist writer, the logic benches and the reader of the flow's report |
 | flow/ | the script, configuration, constraints and timing report of the OpenROAD flow of the correction logic |
 | signoff/ | the sign-off configuration, the equal copy of the locked limits, and the pending list |
