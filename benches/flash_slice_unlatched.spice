@@ -10,9 +10,14 @@
 xin resp resn tapa tapb prep pren phi1 phi1b phi1e phi1eb phi2 phi2b vcm ibias vdd vss flash_input
 
 * LOADS
-* The preamplifier outputs keep their wire load. The decision line has no driver here and keeps a DC path.
+* The preamplifier outputs keep their wire load, and cl_* stands for the latch's inputs with cmp2 low: 8.2 fF at tt
+* and 8.5 fF at ss_hot in an AC run of one input stage and its latch. Without it the settling deck read 2.2 % (tt)
+* and 2.5 % (ss_hot) less error than with the whole slice, and with it 1.1 % and 0.6 % less. The decision line
+* has no driver here and keeps a DC path.
 cw_prep prep vss 2f
 cw_pren pren vss 2f
+cl_prep prep vss 8f
+cl_pren pren vss 8f
 rkeep_d d vss 1g
 
 .ends flash_slice
