@@ -25,12 +25,12 @@ The datasheet, with pins, timing, the characteristics at every corner and the po
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit bd8fb13, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 3a6be1d, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). With the whole flash, in the CI run of bd8fb13 on the same circuit, settling and the setup residue read up to 1.3 % (0.035 mV) more and memory within 0.0011 mV of these figures: memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, and the setup residue 2.11, 3.32, 2.24 and 2.48 mV, with the same 0 start-up cycles. The conversion, edge, ladder_taps, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0140 | 0.0147 | 0.0162 | 0.0047 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.79 | 6.04 | 3.52 | 2.86 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0133 | 0.0136 | 0.0166 | 0.0050 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.76 | 6.00 | 3.50 | 2.82 | yes |
 | Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
 | Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.10 | 93.37 | 94.43 | 92.05 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
@@ -39,7 +39,7 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.84 | 42.94 | 42.94 | yes |
 | Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.711 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.11 | 3.32 | 2.24 | 2.48 | yes |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.09 | 3.29 | 2.23 | 2.44 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.789 | 2.93 | 2.94 | 0.795 | no |
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
@@ -79,7 +79,7 @@ The model (`joivane/model.py`) converts held inputs with the equations of the de
 
 The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs each block once at its corner, one ngspice process per block, fits the parameters, and converts a 4096-sample tone at bin 655 and a slow ramp of 64 samples per code for 200 draws with a fixed seed. Noise is an estimate from .noise and kT/C, and the bench says so. The conversion bench runs the same block decks at tt without mismatch and converts its own 64 held values, their noise draw included, with no noise of its own. Parameters at tt, from the model run of the results table:
 
-| Parameter | Source run | Value at tt, CI run of bd8fb13 |
+| Parameter | Source run | Value at tt, CI run of 3a6be1d |
 |---|---|---|
 | vref | MDAC run (whole analog core, 3 periods), on-chip vrefp - vrefn | 499.6 mV |
 | a0 | OTA open loop into 0.55 pF, .ac | 2688 (68.6 dB) |

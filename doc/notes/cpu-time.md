@@ -164,3 +164,73 @@ Each run's time from the first to the last file in its folder, in seconds, one n
 The 30 comparator samples ran 365 s side by side. The four conversions take 97 minutes of the 330, and the four residue decks 114. Without a cheaper simulation of the flash, which every one of these decks holds, the run stays far above 180 CPU-minutes, and cpu_budget stays on the pending list.
 
 The last clean-clone `bash .ci/run`, of commit bd8fb13, differs from 271c542 only in where the conversion takes its OTA noise run and in how the Python writes the source block of two decks, and it printed the same figures in every row. It took 3256 s of wall time and 347 CPU-minutes (344 min 37 s user and 2 min 50 s system), so the CPU figure of one run varies by about 5 % on this machine.
+
+## Latches out of the residue decks
+
+The CPU of a deck follows the number of devices that ngspice evaluates at each iteration, more than the number of timepoints. The flash holds 31 slices of 40 devices (15 in the input stage, 25 in the latch) in a core of about 1730, so its latches alone are about 45 % of every deck that holds it. Three variants of the timing deck at tt, each run once with `/usr/bin/time` around `signoff sim signoff/joivane.toml timing --corner tt` in a scratch copy of commit 687b2bf, three side by side:
+
+| Flash in the deck | CPU (s) | error_mv | d_errors |
+|---|---|---|---|
+| whole, as in CI | 180.3 | 2.1101 | 0 |
+| latch clocks held low, so no latch fires | 169.7 | 2.0934 | 0 |
+| no latches | 101.2 | 2.0738 | 0 |
+
+Holding the latches idle saves 6 %, so their cost is in being evaluated, not in the steps that their decisions force.
+
+The memory, settling, start-up and timing decks read only the stage-1 residue and decisions, and the residue reaches the flash only through the input stages, whose sampling capacitors and preamplifier inputs are its whole load. The flash is therefore now 31 instances of one slice (spice/flash_slice.spice: an input stage and its latch), and these four decks define the slice as its input stage alone (benches/flash_slice_unlatched.spice). The conversion, edge, ladder_taps, loop and flash_load decks keep the whole slice: the first two read the flash's codes, ladder_taps judges what the flash draws from the taps (its row is not met, so its deck does not change), and flash_load measures the latches' pull on the residue lines when cmp2 rises. The first split of the flash failed on an ngspice limit (the note on a supply port lost in a subcircuit with many ports).
+
+Each deck at tt with the whole flash (a scratch copy of commit 687b2bf) and with the input stages alone (the tree of commit 3678d78), by `signoff sim signoff/joivane.toml BENCH --corner tt` under `/usr/bin/time`, eight runs side by side on the 8 cores each time:
+
+| Deck at tt | whole flash: CPU (s), figure | input stages alone: CPU (s), figure |
+|---|---|---|
+| memory | 481, error_mv 0.0140 | 231, error_mv 0.0131 |
+| settling | 345, error_mv 2.7871 | 182, error_mv 2.7265 |
+| startup | 574, 0 cycles, final -100.39 mV | 293, 0 cycles, final -100.42 mV |
+| timing | 180, error_mv 2.1101, 0 decisions | 117, error_mv 2.0738, 0 decisions |
+
+The CPU halves and the figures fall a little. Without the latches' clock gates on cmp2, phi2 and phi1e fall within 10 ps of where they fall with the whole flash (settling deck at tt). The decks that keep the whole slice printed at tt what the CI run of bd8fb13 printed: ladder_taps 0.78869 mV, flash_load 100.77, 580.63 and 0.008 fF, loop 84.695 and 92.101 deg, and edge 0 wrong codes.
+
+The clean-clone `bash .ci/run` of commit 3678d78 (empty HOME, nothing else running) took 2654 s of wall time and 272 CPU-minutes (269 min 38 s user and 2 min 32 s system), against 347 for bd8fb13, and exited 0 with SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core. Only the four decks that changed printed other figures, each lower than with the whole flash by 2 to 3 % at every corner: settling 2.7265, 5.8838, 3.4451 and 2.8005 mV at tt, ss_hot, ss_cold and ff_cold (2.7871, 6.0352, 3.5248 and 2.8596 in bd8fb13), the setup residue 2.0738, 3.2278, 2.2067 and 2.427 mV (2.1101, 3.3175, 2.2424 and 2.4752), and memory 0.0131, 0.0134, 0.016 and 0.0049 mV (0.014, 0.0147, 0.0162 and 0.0047). Start-up read 0 cycles at every corner in both.
+
+The flash_load bench on the unlatched slice read the same load as on the whole slice (580.63 fF in amplify at tt), so the difference is not in the small-signal load of the residue lines but in how the preamplifier outputs move in amplify, where the latch's gates load them. An AC run of one flash_input and its comparator with cmp2 low (the model's flash noise deck with an ammeter in each preamplifier output, run by hand with the headers of the CI run) gave 8.2 fF on each output at tt and 8.5 fF at ss_hot. With 8 fF on each preamplifier output in the unlatched slice, each run once with `signoff sim` in scratch copies of commit 3678d78:
+
+| Figure (mV) | whole flash, CI run of bd8fb13 | input stages alone, CI run of 3678d78 | input stages and 8 fF |
+|---|---|---|---|
+| settling at tt | 2.7871 | 2.7265 | 2.7566 |
+| settling at ss_hot | 6.0352 | 5.8838 | 5.9991 |
+| setup residue at tt | 2.1101 | 2.0738 | 2.0928 |
+| setup residue at ss_hot | 3.3175 | 3.2278 | 3.2913 |
+
+The capacitor takes three quarters of the difference away, and the residue decks now carry it (commit 3a6be1d). What is left, 0.04 mV at the most, is on the side of a lower figure, so the README and the datasheet give the whole-flash figures of bd8fb13 beside these.
+
+
+## Clean-clone CI run of 3a6be1d
+
+The whole `bash .ci/run` on a clean clone of commit 3a6be1d, with an empty HOME and nothing else running, took 3048 s of wall time and 309 CPU-minutes (305 min 53 s user and 2 min 54 s system), and exited 0 with SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core. Its figures equal those of bd8fb13 in every row but memory, settling and the setup residue, and its conversion codes are the same at all four corners. Settling read 2.7566, 5.9991, 3.5038 and 2.8247 mV at tt, ss_hot, ss_cold and ff_cold, the setup residue 2.0928, 3.2913, 2.2333 and 2.4433 mV, and memory 0.0133, 0.0136, 0.0166 and 0.005 mV.
+
+The CPU of one run varies with the machine more than we had seen. The decks that did not change took 15 to 20 % longer in this run than in the run of 3678d78 an hour before it (ladder_taps 32.0 against 27.9 CPU-minutes at four corners, the conversions 115.6 against 96.6), and about as long as in the run of bd8fb13 (31.4 and 112.7). Against bd8fb13, then, the unlatched slice saves about 46 of the 110 CPU-minutes of the four residue decks, and the whole run went from 347 to 309 CPU-minutes. The run of 3678d78 (272) shows what the same decks take on a faster hour.
+
+Each run's time from the first to the last file that it writes in its folder (links left out), in minutes summed over the four corners, one ngspice thread a run with at most 8 runs on the 8 cores, so close to its CPU time:
+
+| Bench | bd8fb13 | 3678d78 | 3a6be1d |
+|---|---|---|---|
+| conversion (locked) | 112.7 | 96.6 | 115.6 |
+| ladder_taps | 31.4 | 27.9 | 32.0 |
+| edge | 31.0 | 24.4 | 31.0 |
+| startup (locked) | 39.1 | 17.8 | 22.3 |
+| comparator, 30 samples at tt (locked) | 20.7 | 17.4 | 22.2 |
+| memory (locked) | 32.6 | 15.9 | 19.4 |
+| model (locked agreement and model rows) | 14.0 | 12.3 | 16.6 |
+| comparator_speed | 14.5 | 12.8 | 15.5 |
+| settling (locked) | 22.3 | 11.7 | 14.0 |
+| timing | 16.6 | 7.9 | 8.9 |
+| loop (locked) | 5.4 | 4.3 | 5.4 |
+| flow | 3.3 | 2.8 | 3.3 |
+| the seven short benches (clockgen, flash_load, dac_driver, logic, ota, bootstrap, reset) | 2.6 | 2.1 | 2.5 |
+| sum of the spec runs | 346.1 | 254.0 | 308.6 |
+
+The rest of the 309 CPU-minutes is the planted faults (373 s of wall time), the build, pytest and the mdac_core configuration.
+
+## Why 180 is out of reach
+
+The rows of the specification's locked file alone need the four conversions, the 30 comparator samples, memory, settling, start-up, the loop and the model. In the run of 3a6be1d they took 216 CPU-minutes (247 in bd8fb13), and 176 in the faster hour of 3678d78, before the planted faults and the build. The four conversions are 45 % of that, and they must hold the whole flash, which is 1240 of the core's 1730 devices, because they read its codes. So no tolerance or deck length that keeps the figures can bring the whole run under 180 CPU-minutes; that would take a flash that costs less to simulate, which is a change of the design. The attempts so far, each recorded above: xtrtol and the edge split, the shorter start-up deck, the logic power at tt alone and the comparator search, the charge tolerance and bypass (both rejected), and the unlatched slice in the residue decks. cpu_budget stays on the pending list with the run of 3a6be1d as its figure. On a 2-core machine the run would take about 155 minutes, over CI's 120.
