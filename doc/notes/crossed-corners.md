@@ -12,7 +12,7 @@ The corners and benches are in sweeps/crossed.toml, which CI does not run. `make
 
 ## Results
 
-Every figure is from one `make crossed` of this tree, that is `signoff sim sweeps/crossed.toml BENCH --corner CORNER` for each bench and corner, run while a clean-clone CI run shared the machine. The loop and settling benches hold stage1 on the capacitance-only extraction of the drawn MDAC core, as CI does, and every other block is its schematic.
+Every figure is from one `make crossed` of this tree, that is `signoff sim sweeps/crossed.toml BENCH --corner CORNER` for each bench and corner, run while a clean-clone CI run shared the machine. The loop and settling benches hold stage1 on the capacitance-only extraction of the drawn MDAC core, as CI does, and every other block is its schematic. The settling bench then held the whole flash. Since commit 3678d78 it loads the MDAC with each flash slice's input stage and, since 3a6be1d, 8 fF for its latch's inputs, without the latch; `make crossed` has not been run again since, so these figures are still those of the whole flash.
 
 | Block | Figure | Bar | ff_hot_low_vdd | ss_cold_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|
