@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from joivane import blocks, model, ngspice
+from joivane import blocks, model, ngspice, stress
 from joivane.measure import RecordError, sndr_db
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +23,8 @@ EDGE_SETTLING_PERIODS = 2
 TAIL_PERIODS = 2       # the last code is read 1.5 periods after its CLK fall
 EDGE_CODES = list(range(8)) + list(range(120, 128))
 TRTOL_PERIODS = 8
+STRESS_SETTLING_PERIODS = 2
+STRESS_BLOCK_DEPTH = 4   # xadc.xcore.xstage1.xbootp and the like
 AMPLITUDE_DBFS = -1.0
 STEP_DELAY = 4e-9      # input steps this long after CLK rise
 EDGE = 1e-9
@@ -350,9 +352,37 @@ def trtol(c, periods):
     print(f"cpu_ratio = {runs['xtrtol7'][2] / runs['trtol1'][2]:.3f}")
 
 
+def stress_inputs():
+    """Held inputs that swing the residue and the DAC over their whole range: both full scales, mid-scale and the outer thresholds."""
+    full = 0.98 * FULL_SCALE
+    pattern = [full, 0.0, -full, full, -full, 0.0, 0.3125, -0.3125]
+    return np.concatenate([np.zeros(STRESS_SETTLING_PERIODS), pattern])
+
+
+def stress_scan(c):
+    """Voltage across every device of the converter over a short run that saves every device node."""
+    vvp = link_logic(c)
+    values = stress_inputs()
+    text = deck(values, c, vvp)
+    text = text.replace("run\n", "run\nwrite stress.raw\n", 1)
+    folder = c["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    probe = folder / "stress_nodes.sp"
+    probe.write_text(text)
+    devices = stress.flatten(stress.read_deck(probe))
+    names = sorted({name for device in devices if device.name.startswith("xadc.") for name in device.nodes} - stress.GROUND)
+    saves = "\n".join(".save " + " ".join(f"v({name})" for name in names[begin:begin + 40]) for begin in range(0, len(names), 40))
+    text = re.sub(r"(?m)^(\.save .*)$", lambda found: found[1] + "\n" + saves, text, count=1)
+    ngspice.run(text, folder, "stress", Progress("stress", len(values) + TAIL_PERIODS))
+    print(stress.report(folder / "stress.sp", folder / "stress.raw", start=STRESS_SETTLING_PERIODS * PERIOD, within="xadc",
+                        depth=STRESS_BLOCK_DEPTH))
+    print(f"note: {len(values) - STRESS_SETTLING_PERIODS} periods scanned after {STRESS_SETTLING_PERIODS} of settling, "
+          f"{len(names)} nodes saved")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m joivane.conversion")
-    parser.add_argument("mode", choices=["tone", "edge", "trtol"])
+    parser.add_argument("mode", choices=["tone", "edge", "trtol", "stress"])
     parser.add_argument("--samples", type=int, default=SAMPLES, help="tone: coherent record length")
     parser.add_argument("--bin", type=int, default=TONE_BIN, help="tone: FFT bin of the tone")
     parser.add_argument("--periods", type=int, default=TRTOL_PERIODS, help="trtol: periods compared")
@@ -367,6 +397,8 @@ def main(argv=None):
         tone(c, arguments.samples, arguments.bin)
     elif arguments.mode == "edge":
         edge(c)
+    elif arguments.mode == "stress":
+        stress_scan(c)
     else:
         trtol(c, arguments.periods)
 
@@ -374,6 +406,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (RecordError, ValueError, ngspice.SimulationError) as error:
+    except (RecordError, ValueError, ngspice.SimulationError, stress.StressError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         sys.exit(1)

@@ -336,7 +336,16 @@ def scan(devices, time, nodes, start=0.0, stop=None, hold=HOLD_TIME, step=GRID_S
     return float(peaks.max()), float(best), worst(peak_values), worst(helds)
 
 
-def report(deck, raw, start=0.0, stop=None, within=None):
+def block_of(name, depth):
+    """The instance path of a device cut to depth levels, with the index of a repeated instance made a wildcard."""
+    path = name.split(".")[:-1][:depth]
+    if not path:
+        return "(top)"
+    path[-1] = re.sub(r"\d+$", "*", path[-1])
+    return ".".join(path)
+
+
+def report(deck, raw, start=0.0, stop=None, within=None, depth=None):
     devices = flatten(read_deck(deck))
     if within:
         prefix = within.lower().rstrip(".") + "."
@@ -348,6 +357,14 @@ def report(deck, raw, start=0.0, stop=None, within=None):
     lines = [f"devices_scanned = {len(devices)}", f"peak_v = {peak:.4f}", f"held_v = {held:.4f}"]
     lines += [f"  worst peak: {volts:.4f} V at {at * 1e9:.2f} ns, {label}" for volts, at, label in worst_peaks]
     lines += [f"  worst held: {volts:.4f} V for 1 ns from {at * 1e9:.2f} ns, {label}" for volts, at, label in worst_helds]
+    if depth:
+        blocks = {}
+        for device in devices:
+            blocks.setdefault(block_of(device.name, depth), []).append(device)
+        for block, members in sorted(blocks.items()):
+            block_peak, block_held, peaks, helds = scan(members, time, nodes, start, stop)
+            lines.append(f"  block {block}: {len(members)} devices, peak {block_peak:.4f} V ({peaks[0][2]} at "
+                         f"{peaks[0][1] * 1e9:.2f} ns), held {block_held:.4f} V ({helds[0][2]} from {helds[0][1] * 1e9:.2f} ns)")
     return "\n".join(lines)
 
 
@@ -359,9 +376,10 @@ def main(argv=None):
     parser.add_argument("--from", dest="start", default=0.0, type=float, help="start of the scan, s")
     parser.add_argument("--to", dest="stop", default=None, type=float, help="end of the scan, s")
     parser.add_argument("--within", help="scan only the devices under this instance, for example xdut")
+    parser.add_argument("--blocks", type=int, help="also give the worst of each block, instance paths cut to this depth")
     arguments = parser.parse_args(argv)
     try:
-        print(report(arguments.deck, arguments.raw, arguments.start, arguments.stop, arguments.within))
+        print(report(arguments.deck, arguments.raw, arguments.start, arguments.stop, arguments.within, arguments.blocks))
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

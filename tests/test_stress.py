@@ -153,3 +153,10 @@ def test_command_prints_figures_and_fails_on_error(tmp_path, capsys):
     assert "peak_v = 1.9800" in printed and "held_v = 1.9800" in printed and "devices_scanned = 1" in printed
     assert stress.main(["--deck", str(deck), "--raw", str(tmp_path / "none.raw")]) == 1
     assert stress.main(["--deck", str(deck), "--raw", str(raw), "--within", "xnothing"]) == 1
+
+
+def test_block_of_joins_repeated_instances():
+    assert stress.block_of("xadc.xcore.xflash.xs12.xc.xmlp1", 4) == "xadc.xcore.xflash.xs*"
+    assert stress.block_of("xadc.xcore.xstage1.xbootp.xmswitch1", 4) == "xadc.xcore.xstage1.xbootp"
+    assert stress.block_of("xadc.xcore.xclock.xmphi1drvp", 4) == "xadc.xcore.xclock"
+    assert stress.block_of("xload", 2) == "(top)"
