@@ -48,8 +48,8 @@ foreach bit {0 1 2} plate {bp1 bp2 bp3} {
       lappend switch_n [list nfet_01v8_lvt 1 0.15 $plate$side $switch$bit $ref]
       lappend switch_p [list pfet_01v8_lvt 2 0.35 $plate$side ${switch}${bit}b $ref]
     }
-    lappend switch_n [list nfet_01v8 0.5 0.15 ${switch}${bit}b $switch$bit vss]
-    lappend switch_p [list pfet_01v8 1 0.15 ${switch}${bit}b $switch$bit vdd]
+    lappend switch_n [list nfet_01v8 2 0.15 ${switch}${bit}b $switch$bit vss]
+    lappend switch_p [list pfet_01v8 4 0.15 ${switch}${bit}b $switch$bit vdd]
   }
 }
 lappend switch_n {nfet_01v8_lvt 1 0.15 cmfb phi1 ibias}

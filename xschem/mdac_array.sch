@@ -309,97 +309,97 @@ C {lab_pin.sym} 5380 1320 0 0 {name=l206 sig_type=std_logic lab=mid2b}
 C {lab_pin.sym} 5420 1350 0 0 {name=l207 sig_type=std_logic lab=bp3n}
 C {lab_pin.sym} 5420 1320 0 0 {name=l208 sig_type=std_logic lab=vdd}
 T {DAC unit 3, gates for up, down and mid, 50 fF charges in well under 1 ns} 5480 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 0 0 0 {name=MNIUP0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 0 0 0 {name=MNIUP0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 -30 0 0 {name=l209 sig_type=std_logic lab=up0b}
 C {lab_pin.sym} 6280 0 0 0 {name=l210 sig_type=std_logic lab=up0}
 C {lab_pin.sym} 6320 30 0 0 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 0 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 120 0 0 {name=MPIUP0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 120 0 0 {name=MPIUP0 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 90 0 0 {name=l213 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 120 0 0 {name=l214 sig_type=std_logic lab=up0}
 C {lab_pin.sym} 6320 150 0 0 {name=l215 sig_type=std_logic lab=up0b}
 C {lab_pin.sym} 6320 120 0 0 {name=l216 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 240 0 0 {name=MNIDOWN0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 240 0 0 {name=MNIDOWN0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 210 0 0 {name=l217 sig_type=std_logic lab=down0b}
 C {lab_pin.sym} 6280 240 0 0 {name=l218 sig_type=std_logic lab=down0}
 C {lab_pin.sym} 6320 270 0 0 {name=l219 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 240 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 360 0 0 {name=MPIDOWN0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 360 0 0 {name=MPIDOWN0 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 330 0 0 {name=l221 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 360 0 0 {name=l222 sig_type=std_logic lab=down0}
 C {lab_pin.sym} 6320 390 0 0 {name=l223 sig_type=std_logic lab=down0b}
 C {lab_pin.sym} 6320 360 0 0 {name=l224 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 480 0 0 {name=MNIMID0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 480 0 0 {name=MNIMID0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 450 0 0 {name=l225 sig_type=std_logic lab=mid0b}
 C {lab_pin.sym} 6280 480 0 0 {name=l226 sig_type=std_logic lab=mid0}
 C {lab_pin.sym} 6320 510 0 0 {name=l227 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 480 0 0 {name=l228 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 600 0 0 {name=MPIMID0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 600 0 0 {name=MPIMID0 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 570 0 0 {name=l229 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 600 0 0 {name=l230 sig_type=std_logic lab=mid0}
 C {lab_pin.sym} 6320 630 0 0 {name=l231 sig_type=std_logic lab=mid0b}
 C {lab_pin.sym} 6320 600 0 0 {name=l232 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 720 0 0 {name=MNIUP1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 720 0 0 {name=MNIUP1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 690 0 0 {name=l233 sig_type=std_logic lab=up1b}
 C {lab_pin.sym} 6280 720 0 0 {name=l234 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 6320 750 0 0 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 720 0 0 {name=l236 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 840 0 0 {name=MPIUP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 840 0 0 {name=MPIUP1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 810 0 0 {name=l237 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 840 0 0 {name=l238 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 6320 870 0 0 {name=l239 sig_type=std_logic lab=up1b}
 C {lab_pin.sym} 6320 840 0 0 {name=l240 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 960 0 0 {name=MNIDOWN1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 960 0 0 {name=MNIDOWN1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 930 0 0 {name=l241 sig_type=std_logic lab=down1b}
 C {lab_pin.sym} 6280 960 0 0 {name=l242 sig_type=std_logic lab=down1}
 C {lab_pin.sym} 6320 990 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 960 0 0 {name=l244 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 1080 0 0 {name=MPIDOWN1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 1080 0 0 {name=MPIDOWN1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 1050 0 0 {name=l245 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 1080 0 0 {name=l246 sig_type=std_logic lab=down1}
 C {lab_pin.sym} 6320 1110 0 0 {name=l247 sig_type=std_logic lab=down1b}
 C {lab_pin.sym} 6320 1080 0 0 {name=l248 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 1200 0 0 {name=MNIMID1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 1200 0 0 {name=MNIMID1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 1170 0 0 {name=l249 sig_type=std_logic lab=mid1b}
 C {lab_pin.sym} 6280 1200 0 0 {name=l250 sig_type=std_logic lab=mid1}
 C {lab_pin.sym} 6320 1230 0 0 {name=l251 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 1200 0 0 {name=l252 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 1320 0 0 {name=MPIMID1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 1320 0 0 {name=MPIMID1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 1290 0 0 {name=l253 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 1320 0 0 {name=l254 sig_type=std_logic lab=mid1}
 C {lab_pin.sym} 6320 1350 0 0 {name=l255 sig_type=std_logic lab=mid1b}
 C {lab_pin.sym} 6320 1320 0 0 {name=l256 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 1440 0 0 {name=MNIUP2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 1440 0 0 {name=MNIUP2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 1410 0 0 {name=l257 sig_type=std_logic lab=up2b}
 C {lab_pin.sym} 6280 1440 0 0 {name=l258 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 6320 1470 0 0 {name=l259 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 1440 0 0 {name=l260 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 1560 0 0 {name=MPIUP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 1560 0 0 {name=MPIUP2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 1530 0 0 {name=l261 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 1560 0 0 {name=l262 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 6320 1590 0 0 {name=l263 sig_type=std_logic lab=up2b}
 C {lab_pin.sym} 6320 1560 0 0 {name=l264 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 1680 0 0 {name=MNIDOWN2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 1680 0 0 {name=MNIDOWN2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 1650 0 0 {name=l265 sig_type=std_logic lab=down2b}
 C {lab_pin.sym} 6280 1680 0 0 {name=l266 sig_type=std_logic lab=down2}
 C {lab_pin.sym} 6320 1710 0 0 {name=l267 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 1680 0 0 {name=l268 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 1800 0 0 {name=MPIDOWN2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 1800 0 0 {name=MPIDOWN2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 1770 0 0 {name=l269 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 1800 0 0 {name=l270 sig_type=std_logic lab=down2}
 C {lab_pin.sym} 6320 1830 0 0 {name=l271 sig_type=std_logic lab=down2b}
 C {lab_pin.sym} 6320 1800 0 0 {name=l272 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 1920 0 0 {name=MNIMID2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 1920 0 0 {name=MNIMID2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 1890 0 0 {name=l273 sig_type=std_logic lab=mid2b}
 C {lab_pin.sym} 6280 1920 0 0 {name=l274 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 6320 1950 0 0 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 1920 0 0 {name=l276 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 2040 0 0 {name=MPIMID2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 2040 0 0 {name=MPIMID2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 2010 0 0 {name=l277 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 2040 0 0 {name=l278 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 6320 2070 0 0 {name=l279 sig_type=std_logic lab=mid2b}
 C {lab_pin.sym} 6320 2040 0 0 {name=l280 sig_type=std_logic lab=vdd}
-T {complements of the DAC selects, one small inverter each} 6380 -40 0 0 0.2 0.2 {}
+T {complements of the DAC selects, one inverter each, 2/4 um so each holds its line against the wiring coupling to the other selects and the phases} 6380 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2460 0 0 {name=CCMP model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2430 0 0 {name=l281 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 0 2490 0 0 {name=l282 sig_type=std_logic lab=outp}
