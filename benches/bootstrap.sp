@@ -50,6 +50,7 @@ let ron_max = vecmax(rons)
 echo "ron_max_ohm = $&ron_max"
 
 * DEVICE STRESS AT VIN 1.15 V
+* Cross-check of joivane.stress, which scans every terminal pair of the cell.
 let window = time ge 380n
 let gate = v(xdut.gate)
 let top = v(xdut.top)
@@ -57,30 +58,38 @@ let bot = v(xdut.bot)
 let pgate = v(xdut.pgate)
 let guard = v(xdut.guard)
 let hold = v(xdut.hold)
+let clipon = v(xdut.on)
+let clipdis = v(xdut.dis)
+let vtop = v(xdut.vtop)
 let input = v(vin)
 let out = v(out1)
 let supply = v(vdd)
 let on = v(phi1)
 let off = v(phi1b)
 
-* switch
+* switch and Minput
 let s_switch = max(max(abs(gate - input), abs(gate - out)), max(abs(gate - bot), abs(out - input)))
 let s_switch = max(s_switch, max(abs(out - bot), abs(input - bot)))
-* protection
-let s_protect = max(max(abs(supply - gate), abs(supply - guard)), abs(gate - guard))
 * boost cap and top-plate devices
-let s_cap = abs(top - bot)
-let s_top = max(max(abs(top - gate), abs(top - pgate)), max(abs(gate - pgate), abs(top - supply)))
-let s_top = max(s_top, abs(gate - supply))
-* pgate pull-down and bottom-plate devices
-let s_bottom = max(max(abs(pgate - bot), abs(on - pgate)), max(abs(on - bot), abs(gate - bot)))
-let s_bottom = max(s_bottom, max(abs(bot), abs(hold - bot)))
-let s_bottom = max(s_bottom, max(abs(guard), abs(off - guard)))
-* hold driver
-let s_hold = max(max(abs(off - hold), abs(hold)), max(abs(guard - hold), abs(off)))
+let s_top = max(max(abs(top - bot), abs(vtop - gate)), max(abs(vtop - top), abs(gate - top)))
+let s_top = max(s_top, max(abs(gate - pgate), abs(pgate - top)))
+* pgate pull-down
+let s_start = max(max(abs(pgate - clipon), abs(pgate - bot)), abs(clipon - bot))
+* protection and gate discharge
+let s_protect = max(max(abs(gate - guard), abs(vtop - guard)), max(abs(guard - clipdis), abs(clipdis)))
+let s_protect = max(s_protect, abs(guard))
+* bottom-plate ground and hold
+let s_ground = max(max(abs(bot), abs(hold - bot)), max(abs(hold), abs(off - hold)))
+let s_ground = max(s_ground, abs(hold - guard))
+* clock clips and vtop
+let s_clip = max(max(abs(on - vtop), abs(on - clipon)), max(abs(vtop - clipon), abs(off - vtop)))
+let s_clip = max(s_clip, max(abs(off - clipdis), abs(vtop - clipdis)))
+let s_clip = max(s_clip, max(abs(supply - vtop), abs(vtop)))
 
-let s_all = max(max(s_switch, s_protect), max(s_cap, max(s_top, max(s_bottom, s_hold)))) * window
+let s_all = max(max(s_switch, s_top), max(s_start, max(s_protect, max(s_ground, s_clip)))) * window
 let stress = vecmax(s_all)
 echo "stress_max_v = $&stress"
+
+write stress.raw
 .endc
 .end
