@@ -59,4 +59,4 @@ The gate now turns off earlier after phi1 falls at tt, ss_hot and ff_cold, and a
 
 ## CPU
 
-ngspice alone, one thread, on the deck as signoff wrote it, before and after in the same hour: 1.14 / 1.48 s (tt), 0.80 / 1.05 s (ss_hot), 0.77 / 0.88 s (ss_cold), 1.07 / 1.34 s (ff_cold). The whole `signoff sim` of one corner, with the scan, took 3.3 to 4.1 s of user time, against 2.7 to 3.2 s before.
+ngspice alone, one thread, on a scratch copy of the deck with the same corner header, before and after in the same hour: 1.14 / 1.48 s (tt), 0.80 / 1.05 s (ss_hot), 0.77 / 0.88 s (ss_cold), 1.07 / 1.34 s (ff_cold). The whole `signoff sim` of one corner, with the scan, took 3.3 to 4.1 s of user time, against 2.7 to 3.2 s before.
