@@ -394,3 +394,109 @@ C {lab_pin.sym} 5780 -130 0 0 {name=l293 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 5740 -100 0 0 {name=l294 sig_type=std_logic lab=t5_buf}
 C {lab_pin.sym} 5780 -70 0 0 {name=l295 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5780 -100 0 0 {name=l296 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 100 0 0 {name=Mup0c1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 70 0 0 {name=l401 sig_type=std_logic lab=up0_stack1}
+C {lab_pin.sym} 2060 100 0 0 {name=l402 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 2100 130 0 0 {name=l403 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 100 0 0 {name=l404 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=Mdown0c1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 0 {name=l405 sig_type=std_logic lab=down0_stack1}
+C {lab_pin.sym} 2380 100 0 0 {name=l406 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 2420 130 0 0 {name=l407 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 100 0 0 {name=l408 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=Mdown0c2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 0 {name=l409 sig_type=std_logic lab=down0_stack2}
+C {lab_pin.sym} 2380 200 0 0 {name=l410 sig_type=std_logic lab=t2_buf}
+C {lab_pin.sym} 2420 230 0 0 {name=l411 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 200 0 0 {name=l412 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 100 0 0 {name=Mmid0c1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 70 0 0 {name=l413 sig_type=std_logic lab=mid0_stack1}
+C {lab_pin.sym} 2860 100 0 0 {name=l414 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 2900 130 0 0 {name=l415 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 100 0 0 {name=l416 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 200 0 0 {name=Mmid0c2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 170 0 0 {name=l417 sig_type=std_logic lab=mid0_stack2}
+C {lab_pin.sym} 2860 200 0 0 {name=l418 sig_type=std_logic lab=t2_n}
+C {lab_pin.sym} 2900 230 0 0 {name=l419 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 200 0 0 {name=l420 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 200 0 0 {name=Mdown0c3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 170 0 0 {name=l421 sig_type=std_logic lab=down0_stack2}
+C {lab_pin.sym} 2540 200 0 0 {name=l422 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 2580 230 0 0 {name=l423 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 200 0 0 {name=l424 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 200 0 0 {name=Mmid0c3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3060 170 0 0 {name=l425 sig_type=std_logic lab=mid0_stack2}
+C {lab_pin.sym} 3020 200 0 0 {name=l426 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 3060 230 0 0 {name=l427 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3060 200 0 0 {name=l428 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 100 0 0 {name=Mup1c1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3380 70 0 0 {name=l429 sig_type=std_logic lab=up1_stack1}
+C {lab_pin.sym} 3340 100 0 0 {name=l430 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 3380 130 0 0 {name=l431 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3380 100 0 0 {name=l432 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 100 0 0 {name=Mdown1c1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3700 70 0 0 {name=l433 sig_type=std_logic lab=down1_stack1}
+C {lab_pin.sym} 3660 100 0 0 {name=l434 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 3700 130 0 0 {name=l435 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3700 100 0 0 {name=l436 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 200 0 0 {name=Mdown1c2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3700 170 0 0 {name=l437 sig_type=std_logic lab=down1_stack2}
+C {lab_pin.sym} 3660 200 0 0 {name=l438 sig_type=std_logic lab=t1_buf}
+C {lab_pin.sym} 3700 230 0 0 {name=l439 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3700 200 0 0 {name=l440 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 100 0 0 {name=Mmid1c1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4180 70 0 0 {name=l441 sig_type=std_logic lab=mid1_stack1}
+C {lab_pin.sym} 4140 100 0 0 {name=l442 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 4180 130 0 0 {name=l443 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 100 0 0 {name=l444 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 200 0 0 {name=Mmid1c2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4180 170 0 0 {name=l445 sig_type=std_logic lab=mid1_stack2}
+C {lab_pin.sym} 4140 200 0 0 {name=l446 sig_type=std_logic lab=t1_n}
+C {lab_pin.sym} 4180 230 0 0 {name=l447 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 200 0 0 {name=l448 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 200 0 0 {name=Mdown1c3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 170 0 0 {name=l449 sig_type=std_logic lab=down1_stack2}
+C {lab_pin.sym} 3820 200 0 0 {name=l450 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 3860 230 0 0 {name=l451 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3860 200 0 0 {name=l452 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 200 0 0 {name=Mmid1c3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4340 170 0 0 {name=l453 sig_type=std_logic lab=mid1_stack2}
+C {lab_pin.sym} 4300 200 0 0 {name=l454 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 4340 230 0 0 {name=l455 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4340 200 0 0 {name=l456 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4640 100 0 0 {name=Mup2c1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4660 70 0 0 {name=l457 sig_type=std_logic lab=up2_stack1}
+C {lab_pin.sym} 4620 100 0 0 {name=l458 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 4660 130 0 0 {name=l459 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4660 100 0 0 {name=l460 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 100 0 0 {name=Mdown2c1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 70 0 0 {name=l461 sig_type=std_logic lab=down2_stack1}
+C {lab_pin.sym} 4940 100 0 0 {name=l462 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 4980 130 0 0 {name=l463 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 100 0 0 {name=l464 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 200 0 0 {name=Mdown2c2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 170 0 0 {name=l465 sig_type=std_logic lab=down2_stack2}
+C {lab_pin.sym} 4940 200 0 0 {name=l466 sig_type=std_logic lab=t0_buf}
+C {lab_pin.sym} 4980 230 0 0 {name=l467 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 200 0 0 {name=l468 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5440 100 0 0 {name=Mmid2c1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5460 70 0 0 {name=l469 sig_type=std_logic lab=mid2_stack1}
+C {lab_pin.sym} 5420 100 0 0 {name=l470 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 5460 130 0 0 {name=l471 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5460 100 0 0 {name=l472 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5440 200 0 0 {name=Mmid2c2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5460 170 0 0 {name=l473 sig_type=std_logic lab=mid2_stack2}
+C {lab_pin.sym} 5420 200 0 0 {name=l474 sig_type=std_logic lab=t0_n}
+C {lab_pin.sym} 5460 230 0 0 {name=l475 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5460 200 0 0 {name=l476 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5120 200 0 0 {name=Mdown2c3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5140 170 0 0 {name=l477 sig_type=std_logic lab=down2_stack2}
+C {lab_pin.sym} 5100 200 0 0 {name=l478 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 5140 230 0 0 {name=l479 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5140 200 0 0 {name=l480 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 200 0 0 {name=Mmid2c3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 170 0 0 {name=l481 sig_type=std_logic lab=mid2_stack2}
+C {lab_pin.sym} 5580 200 0 0 {name=l482 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 5620 230 0 0 {name=l483 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5620 200 0 0 {name=l484 sig_type=std_logic lab=vss}
+T {stack clears: one nmos on every node between series pmos, gated by every pmos above it, so each node is a NOR of those gates and is driven low whenever the path to vdd is off. Left floating, these nodes were pumped 0.2 to 0.28 V above vdd when phi2 fell and held there for the rest of the period (2.15 V held at ff_cold)} 2080 40 0 0 0.2 0.2 {}
