@@ -51,3 +51,7 @@ The worst peak is now clk_buf, 0.12 V above vdd for a moment when the eval gate'
 | idd_ua | 99.3 | 89.2 | 87.9 | 110.8 |
 
 Before the change the same deck gave gap_21_ns of 0.8136, 1.1125, 1.2045 and 0.6069 and phi1e_lead_ns of 0.2041, 0.2875, 0.2657 and 0.1433 (tt, ss_hot, ss_cold, ff_cold), so the gap is 1 to 3 % shorter at tt, ss_hot and ss_cold and 5 % longer at ff_cold. The idle current rose from 86.0 to 99.3 uA at tt, because the capacitors are charged every period.
+
+## Open
+
+The flash decision time of the comparator_speed deck got longer with the pulse. At ss_cold, `signoff sim signoff/joivane.toml comparator_speed --corner ss_cold` gave t_flash_ns = 1.1206 with the committed clockgen netlist and 1.2433 with the new one (0.4986 at ff_cold with the new one). Doubling the NAND's nmos, which makes the cmp2 edge faster, left 1.2433 unchanged, so the cause lies in the latch or flash slice state before the decision, not in the clock edge. The comparator_decision_time row was already missed at ss_cold before this change.
