@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who worked concrete cases through the
 requirements and the plan and had no part in either. A second reading of the plan raised three more cases
 (11 to 13), and a reading of the change of the back-end flash raised four (14 to 17). Cases 18 to 21 cover the
-correction logic and were worked through when its benches were written. Each case below held for
+correction logic and were worked through when its benches were written. Case 22 came from reading the waveforms
+of the first drawn converter at ff_cold and ss_cold. Each case below held for
 the plan. We keep it here with its fix and with the test or run that covers it
 now. "Pending" names a part that is not built yet and stands in ``signoff/pending``.
 
@@ -147,7 +148,8 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - medium
      - The latches sit behind the preamplifiers, and cmp2 falls before phi1e.
      - ``comparator`` row, whose bench runs the clock generator, so the reset lands where it does in the
-       converter. The ``clockgen`` deck does not yet time cmp2's fall against phi1e on its own.
+       converter; ``clockgen`` deck, row ``clock_cmp2_lead`` (cmp2 falls at least 3 ns before phi1e) at every
+       corner.
    * - 18
      - The stage-1 latches change their bits 0.3 ns after CLK falls, and the flash bits of the same sample
        arrive half a period later, when cmp2 rises with CLK. A code register that took the stage-1 bits on
@@ -181,3 +183,20 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - None. The logic takes 0.023 mW of the 1.71 mW at tt, against a 4 mW limit, so even twice the logic
        power would move the total by less than 0.03 mW. The README gives the reason in full.
      - ``flow`` bench, which prints the cell counts of the routed block; ``conversion`` bench at tt.
+   * - 22
+     - When cmp2 falls, the flash latches reset: fn and fp rise to the supply and the input devices' channels
+       lift their gates, which are the preamplifier outputs behind about 70 kOhm. They reached 2.85 V at
+       ff_cold, and cmp2 fell only 56 ps before phi1e at ss_cold. A scan of every device found more nodes past
+       the rule of 2.18 V at any instant and 1.98 V held for 1 ns: delay chains and floating PMOS stack nodes
+       of the clock generator and the DAC driver, the MDAC's select inverters, the comparator's output latch,
+       and the bootstrap at 1.9886 V against its own 1.98 V.
+     - high
+     - cmp2 is a pulse that ends with the flash hold chain, 28 to 30 ns before phi1e. Every PMOS stack node of
+       the clock generator and the DAC driver is driven, and the delay stages are minimum-length inverters
+       loaded by MOS capacitors. The select inverters are 2/4 um. The bootstrap runs from an inner rail below
+       vdd with clipped clocks. The flash input stage and the comparator: see ``signoff/pending``.
+     - ``clockgen`` deck (rows ``clock_cmp2_lead``, ``clock_cmp2_width``, ``clock_device_peak``,
+       ``clock_device_held``), ``dac_driver`` deck (``dac_device_peak``, ``dac_device_held``), ``bootstrap`` deck
+       (``bootstrap_device_stress`` over every device pair), ``flash_stress`` deck (``flash_reset_headroom``,
+       ``flash_device_peak``, ``flash_device_held``), all at every corner; ``make stress`` scans every device of
+       the converter at ff_cold and ss_cold.

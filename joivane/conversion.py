@@ -365,6 +365,9 @@ def stress_scan(c):
     values = stress_inputs()
     text = deck(values, c, vvp)
     text = text.replace("run\n", "run\nwrite stress.raw\n", 1)
+
+    # reltol 1e-4 resolves a node to about 0.2 mV at 2 V, where the rule's 1.98 V sits on the ff_cold rail
+    text = re.sub(r"(?m)^(\.option .*)$", lambda found: found[1] + "\n.options reltol=1e-4", text, count=1)
     folder = c["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     probe = folder / "stress_nodes.sp"
