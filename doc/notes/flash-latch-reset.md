@@ -1,0 +1,40 @@
+# Flash latch reset lifts the preamplifier outputs
+
+When cmp2 falls, the comparator's first stage resets. The tails turn off, fn and fp are pulled to the supply, and the input pairs' sources and channels follow them up. The input gates are the preamplifier outputs behind 65 kOhm, and about 38 fF of channel per side lifts them with the channel. Because the gate rises with the channel, the input devices stay on until the channel reaches the supply, so the gate ends near its start plus about two thirds of the supply.
+
+The flash_stress bench holds one flash slice (taps 1 and 31) behind the clock generator, with residues of +full scale, -full scale, mid-scale and +full scale in four periods. It reads the preamplifier headroom after the first period and the device voltages of the slice.
+
+| Corner | headroom_mv | peak_v | held_v | CPU (s) |
+|---|---|---|---|---|
+| tt | -596.8 | 2.397 | 2.074 | 16.2 |
+| ss_hot | -197.7 | 1.863 | 1.791 | 18.2 |
+| ss_cold | -212.1 | 1.843 | 1.819 | 18.5 |
+| ff_cold | -869.5 | 2.850 | 2.522 | 17.2 |
+
+Runs: `signoff sim signoff/joivane.toml flash_stress --corner CORNER` on the cells as committed, with joivane.stress as the post script. CPU is the user time of the whole command, SKY130 load included. At ff_cold the preamplifier outputs reach 2.85 V for about 1.5 ns.
+
+## Other nodes above the supply
+
+The same run at ff_cold finds two more nodes of the comparator above the supply, which the lifted gates had hidden:
+
+- fn and fp reach 2.255 V for a few tens of picoseconds when cmp2 rises. The latch regenerates while fn and fp are still high and only weakly held, and the drivers' gate-drain capacitance (MIP, MIN) lifts them.
+- The stack node sn of the output NOR latch floats at up to 2.20 V (sp at 2.02 V) while both of its series PMOS are off, which holds 2.16 V across MSP4 for longer than 1 ns.
+- fp rests 1.4 mV above the supply for over 1 ns after a reset (1.9814 V held across MRSTN).
+
+Both must be fixed in the comparator cell before flash_device_peak and flash_device_held can pass, whatever is done at the preamplifier outputs.
+
+## Drain switches tried
+
+An NMOS switch on cmp2 (1/0.15 um) was placed between each side's input drains and fn or fp, so that the reset lifts fn and fp alone. In the ff_cold flash_stress run (scanned by a scratch script before joivane.stress landed, which reads the same figures on the unchanged cells), the reset no longer moved the preamplifier outputs, but headroom_mv read -246, peak_v 2.226 and held_v 2.137, for two reasons:
+
+- With the switch open through the reset, the input devices sit in triode with their channels at ground. When cmp2 rises, fn dumps its charge into the drain node, which carries half of the channel capacitance (about 40 fF against about 5 fF on fn), and the input devices move into saturation. About a third of the channel charge is given back to the gate, and a preamplifier output at the supply (one side of a saturated preamplifier) rises by 0.25 V at the decision.
+- fn and fp collapse to about 0.1 V within 0.25 ns, before the first stage has integrated any difference, so the latch decides on almost no gain. The comparator_speed deck at ss_hot found no decision at all (its measures came out of interval).
+
+The drain switches were therefore not kept.
+
+## What a fix must do
+
+The channel charge of the latch inputs changes once per cycle in any arrangement where the input pair conducts in saturation during the decision and ends the decision in triode. When that charge changes faster than the preamplifier can follow, the gate moves by the charge over the rest of the gate node's capacitance (about 20 fF), whatever the load resistance. The remaining candidates are:
+
+- A clamp on each preamplifier output that starts to conduct a little below the supply, sized to sink the reset charge (about 50 fC in 0.5 ns at ff_cold). A first trial with a PMOS clamp (4/0.15 um) biased from a 0.26 uA PMOS diode, in a copy of the ff_cold flash_stress run (build/dev/clamp), held the outputs 219 mV below the supply at ff_cold, but its onset sat below the ff_cold common mode (1.55 V), so it clipped the saturated output at 1.47 V. The bias must be reworked so that the clamp stays off at the balanced output at every corner.
+- A reset that releases the channel charge only while the preamplifier is balanced (the top plates hold vcm from phi1e rise until phi1e falls), with the channel charge at the start of the decision no smaller than at the end of the reset, so the decision edge only pulls the gates down.
