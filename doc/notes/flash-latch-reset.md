@@ -38,3 +38,37 @@ The channel charge of the latch inputs changes once per cycle in any arrangement
 
 - A clamp on each preamplifier output that starts to conduct a little below the supply, sized to sink the reset charge (about 50 fC in 0.5 ns at ff_cold). A first trial with a PMOS clamp (4/0.15 um) biased from a 0.26 uA PMOS diode, in a copy of the ff_cold flash_stress run (build/dev/clamp), held the outputs 219 mV below the supply at ff_cold, but its onset sat below the ff_cold common mode (1.55 V), so it clipped the saturated output at 1.47 V. The bias must be reworked so that the clamp stays off at the balanced output at every corner.
 - A reset that releases the channel charge only while the preamplifier is balanced (the top plates hold vcm from phi1e rise until phi1e falls), with the channel charge at the start of the decision no smaller than at the end of the reset, so the decision edge only pulls the gates down.
+
+## Second attempt: reset in track, output clamp, latch without stacks
+
+The flash_stress bench now drives the slice's cmp2 from its own 4 ns pulse at CLK rise, which is the timing that the clock generator is being changed to, so the latch resets in track while the top switches hold the preamplifier inputs at vcm. The deck runs at reltol=1e-4. With the cells unchanged, the bench reads:
+
+| Corner | headroom_mv | peak_v | held_v | CPU (s) |
+|---|---|---|---|---|
+| tt | -636.5 | 2.437 | 2.208 | 17.2 |
+| ss_hot | -628.2 | 2.248 | 2.123 | 17.3 |
+| ss_cold | -595.7 | 2.216 | 2.113 | 16.6 |
+| ff_cold | -837.8 | 2.818 | 2.487 | 19.2 |
+
+Runs: `signoff sim signoff/joivane.toml flash_stress --corner CORNER`, CPU as user time of the command. The ss corners read worse than with the old timing because the reset now starts from the balanced common mode rather than from an output pulled low in amplify. The lift from the common mode is about 1.25 V at ff_cold.
+
+We then tried the following in scratch copies of the ff_cold run (build/dev/s1 to s4r, hand-edited netlists run by ngspice and read by joivane.stress with the same arguments as the bench):
+
+| Run | Change against the committed cells | headroom_mv | peak_v | held_v |
+|---|---|---|---|---|
+| s1 | clamp on each preamplifier output: PMOS 8/0.15 um to an NMOS enable on phi1, gate from a 0.42/0.15 um PMOS diode fed 1 uA from ibias | -64.6 | 2.236 | 2.163 |
+| s2 | s1, clamp body tied to its source, 136 fF NMOS decoupling on the clamp bias, tail pull-ups on clk, output NOR stacks in reverse order | -45.8 | 2.313 | 2.162 |
+| s3 | s2, output latch replaced by a weak keeper pair with set and reset devices (no series devices), first-stage reset released one inverter after the tails | -50.4 | 2.343 | 1.982 |
+| s4 | s3 without tail pull-ups and delayed reset, clamp 16/0.15 um | -18.7 | 2.252 | 1.983 |
+| s4r | s4 with load resistors four times longer and a quarter of the preamplifier tail | -0.2 | 2.259 | 1.982 |
+
+What each step showed:
+
+- The clamp works. A 0.42/0.15 um replica diode at 1 uA puts the clamp's 1 uA onset 0.19 to 0.33 V below the supply, and the clamp draws 8 to 170 nA at the balanced output across the four corners (DC sweep of the clamp alone). In s4 the reset peak at ff_cold is 1.85 V, and with the fourfold load 1.64 V. The clamp's gate couples the reset edge onto its bias, which rose by 0.23 V in s1, so the bias needs its decoupling.
+- The clamp's drain node floats when the phi1 enable opens, and the enable's charge takes it 20 to 110 mV below ground. With the clamp's body on the supply that holds more than 1.98 V across it. Tying the body to the clamp's source removes this and matches the replica's body bias.
+- The remaining headroom loss in s4 is not the reset. The cmp2 rising edge lifts a preamplifier output already at the supply in amplify by 19 mV (1.9987 V at 66.2 ns), where the clamp is gated off.
+- Reversing the NOR stacks moves the fault: the stack node is trapped at the supply after the latch flips and is pumped past it. The keeper latch has no series devices, and held_v fell from 2.16 to 1.98 V.
+- fn and fp still peak at 2.25 V when cmp2 rises. Tail pull-ups make it worse (2.31 V), because the input channels then form from fn and fp, and releasing the reset one inverter late did not help (2.34 V).
+- held_v ends 1.5 to 3 mV above the supply on fn while the reset holds it, when the residue steps at phi2 rise and couples through the input devices' gate-drain capacitance, and on a saturated preamplifier output in amplify, lifted by the latch's tail node drifting up through the reset.
+
+None of these cell changes was kept, because none closes the three rows and the comparator_speed, flash_load and comparator rows were not run on them. The next step is the fn and fp kick at cmp2 rise and the decision-edge lift of a saturated output.
