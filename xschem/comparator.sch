@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MRSTP
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 model=pfet_01v8
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 20 -870 0 1 {name=l12 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 20 -900 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 150 -900 0 0 {name=MRSTN
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 model=pfet_01v8
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 170 -930 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 130 -900 0 0 {name=l15 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 170 -870 0 1 {name=l16 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 170 -900 0 1 {name=l17 sig_type=std_logic lab=vdd}
-T {reset: 0.42 um precharges fn/fp well within the reset phase and adds little load} 350 -920 0 0 0.2 0.2 {}
+T {reset 1.26 um: still on while the tails switch on, so it takes back the charge that the forming input channels push onto fn/fp (0.42 um let fn reach 2.25 V at ff_cold)} 350 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -750 0 0 {name=MINP
 L=0.95
 W=2.4
@@ -224,7 +224,56 @@ C {devices/lab_pin.sym} 130 0 0 0 {name=l75 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 170 30 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 0 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {clkb inverter 3/1.5 um: drives the 8 um latch tail} 350 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MSP1
+C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MIVP1
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l202 sig_type=std_logic lab=latp}
+C {devices/lab_pin.sym} 20 180 0 1 {name=l203 sig_type=std_logic lab=latpb}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 150 150 0 0 {name=MIVN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 120 0 1 {name=l205 sig_type=std_logic lab=latpb}
+C {devices/lab_pin.sym} 130 150 0 0 {name=l206 sig_type=std_logic lab=latp}
+C {devices/lab_pin.sym} 170 180 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 170 150 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=MIVP2
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 120 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l210 sig_type=std_logic lab=latn}
+C {devices/lab_pin.sym} 320 180 0 1 {name=l211 sig_type=std_logic lab=latnb}
+C {devices/lab_pin.sym} 320 150 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 450 150 0 0 {name=MIVN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 470 120 0 1 {name=l213 sig_type=std_logic lab=latnb}
+C {devices/lab_pin.sym} 430 150 0 0 {name=l214 sig_type=std_logic lab=latn}
+C {devices/lab_pin.sym} 470 180 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 150 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {set drivers 0.84/0.42 um: latp and latn go high at the decision, and each set device needs a low gate, so each gets an inverter} 650 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MSETP
 L=0.15
 W=1.68
 nf=1
@@ -232,11 +281,23 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 120 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l79 sig_type=std_logic lab=latn}
-C {devices/lab_pin.sym} 20 180 0 1 {name=l80 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 150 150 0 0 {name=MSP2
+C {devices/lab_pin.sym} 20 270 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l218 sig_type=std_logic lab=latpb}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l219 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=MRSTOP
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 270 0 1 {name=l221 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 130 300 0 0 {name=l222 sig_type=std_logic lab=latn}
+C {devices/lab_pin.sym} 170 330 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 170 300 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MSETN
 L=0.15
 W=1.68
 nf=1
@@ -244,11 +305,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 170 120 0 1 {name=l82 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 130 150 0 0 {name=l83 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 170 180 0 1 {name=l84 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 170 150 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MSN1
+C {devices/lab_pin.sym} 320 270 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l226 sig_type=std_logic lab=latnb}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l227 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l228 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 450 300 0 0 {name=MRSTON
 L=0.15
 W=0.84
 nf=1
@@ -256,68 +317,64 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 120 0 1 {name=l86 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 280 150 0 0 {name=l87 sig_type=std_logic lab=latn}
-C {devices/lab_pin.sym} 320 180 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 150 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 450 150 0 0 {name=MSN2
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 470 120 0 1 {name=l90 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 430 150 0 0 {name=l91 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 470 180 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 470 150 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=MSP3
-L=0.15
-W=1.68
+C {devices/lab_pin.sym} 470 270 0 1 {name=l229 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 430 300 0 0 {name=l230 sig_type=std_logic lab=latp}
+C {devices/lab_pin.sym} 470 330 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 300 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {output latch, set and reset 1.68/0.84 um straight to the rails: no series device, so no stack node floats above the supply between decisions (the NOR latch's stack reached 2.2 V at ff_cold)} 650 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MKP1
+L=0.5
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 120 0 1 {name=l94 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 150 0 0 {name=l95 sig_type=std_logic lab=latp}
-C {devices/lab_pin.sym} 620 180 0 1 {name=l96 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 620 150 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 750 150 0 0 {name=MSP4
-L=0.15
-W=1.68
+C {devices/lab_pin.sym} 20 420 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l234 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l235 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l236 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 150 450 0 0 {name=MKN1
+L=0.5
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 420 0 1 {name=l237 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 130 450 0 0 {name=l238 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 170 480 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 170 450 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=MKP2
+L=0.5
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 770 120 0 1 {name=l98 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 730 150 0 0 {name=l99 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 770 180 0 1 {name=l100 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 770 150 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MSN3
-L=0.15
-W=0.84
+C {devices/lab_pin.sym} 320 420 0 1 {name=l241 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 450 0 0 {name=l242 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 320 480 0 1 {name=l243 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l244 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 450 450 0 0 {name=MKN2
+L=0.5
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 120 0 1 {name=l102 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l103 sig_type=std_logic lab=latp}
-C {devices/lab_pin.sym} 920 180 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 150 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 150 0 0 {name=MSN4
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1070 120 0 1 {name=l106 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1030 150 0 0 {name=l107 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1070 180 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1070 150 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {NOR SR latch: small gates keep the load on latp/latn low and equal} 1250 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 470 420 0 1 {name=l245 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 430 450 0 0 {name=l246 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 470 480 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 450 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {keeper 0.42/0.5 um: holds the decision through the reset, weak enough that the set and reset devices overturn it at once} 650 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CFN model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 570 0 1 {name=l301 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 0 630 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 600 0 0 {name=CFP model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 150 570 0 1 {name=l303 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 150 630 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {1.2 x 1.2 um MIM, about 3 fF on fn/fp: the pair on the lower input forms its channel after the reset is off, and its drain share lifted fp to 2.23 V at ff_cold} 350 580 0 0 0.2 0.2 {}

@@ -125,3 +125,91 @@ mult=1}
 C {devices/lab_pin.sym} 150 530 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 150 590 0 1 {name=l69 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 130 560 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {clamp bias: 1 uA from ibias (0.42/1 um against the 2/0.5 um diode) into a 0.42/0.15 um replica of the clamp, so the clamp's 1 uA onset sits 0.19 to 0.33 V below the supply and the clamp stays off at the balanced output at every corner} 300 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MCSINK
+L=1
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l301 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l302 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l303 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l304 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 150 720 0 0 {name=MCREP
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 690 0 1 {name=l305 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 130 720 0 0 {name=l306 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 170 750 0 1 {name=l307 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 170 720 0 1 {name=l308 sig_type=std_logic lab=vdd}
+T {4/4 um gate, about 136 fF on the clamp bias: the clamps' gates couple the reset edge onto it, which lifted it 0.23 V without} 300 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MCDEC
+L=4
+W=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l309 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l310 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l311 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {output clamps 16/0.15 um: sink the latch's reset charge, about 50 fC in 0.5 ns at ff_cold, so the reset does not lift the outputs beyond the supply. Body on the source: the enable's charge takes the drain below ground when phi1 falls} 300 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MCLP
+L=0.15
+W=16
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l313 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l314 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l315 sig_type=std_logic lab=clp}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l316 sig_type=std_logic lab=outp}
+C {sky130_fd_pr/pfet_01v8.sym} 150 1040 0 0 {name=MCLN
+L=0.15
+W=16
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 1010 0 1 {name=l317 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 130 1040 0 0 {name=l318 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 170 1070 0 1 {name=l319 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 170 1040 0 1 {name=l320 sig_type=std_logic lab=outn}
+T {clamp enables on phi1, 0.42/0.15 um: the clamps act only in track, where the reset falls, and never load the outputs in amplify} 300 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MCEP
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l321 sig_type=std_logic lab=clp}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l322 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l323 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l324 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 1200 0 0 {name=MCEN
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 1170 0 1 {name=l325 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 130 1200 0 0 {name=l326 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 170 1230 0 1 {name=l327 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 170 1200 0 1 {name=l328 sig_type=std_logic lab=vss}

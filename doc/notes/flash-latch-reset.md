@@ -72,3 +72,48 @@ What each step showed:
 - held_v ends 1.5 to 3 mV above the supply on fn while the reset holds it, when the residue steps at phi2 rise and couples through the input devices' gate-drain capacitance, and on a saturated preamplifier output in amplify, lifted by the latch's tail node drifting up through the reset.
 
 None of these cell changes was kept, because none closes the three rows and the comparator_speed, flash_load and comparator rows were not run on them. The next step is the fn and fp kick at cmp2 rise and the decision-edge lift of a saturated output.
+
+## Third attempt: s4 in the cells, reset device and fn/fp capacitance
+
+The s4 design is now in the schematics. flash_input has the output clamps (PMOS 16/0.15 um, body on the source, enabled by an NMOS on phi1), their 0.42/0.15 um replica diode fed 1 uA from ibias, and 136 fF of gate capacitance on that bias. The comparator's NOR latch is replaced by the set and reset devices with a weak keeper pair. Run as a schematic at ff_cold, it reproduces s4: headroom_mv -19.3, peak_v 2.250, held_v 1.9832.
+
+The waveforms of s4 show that fn and fp are not lifted by MIP and MIN. fn reaches 2.22 V at ff_cold while latp is still at 0.05 V. When the tails switch on, the input pairs form their channels, and the drain share of that charge leaves fn and fp, which only the reset devices hold. The side on the higher preamplifier output forms its channel first, while its 0.42 um reset device is still on. The side on the lower output forms it about 0.1 ns later, after the reset is off, and that side is the one that reached 2.23 V. We tried in scratch copies of the ff_cold run (build/dev/v):
+
+| Run | Change against s4 | peak_v |
+|---|---|---|
+| a | reset devices 1.26 um | 2.236 |
+| b | 5 fF on fn and fp | 2.153 |
+| c | reset devices driven one inverter after clkb | 2.268 |
+| d | a with 3 fF on fn and fp | 2.162 |
+| e | a with a 1.2 x 1.2 um MIM capacitor on fn and fp | 2.165 |
+| f | e with 0.84 um reset devices | 2.172 |
+
+The inverter in c releases the reset only about 30 ps later, which does not cover the late side. Run e is what the comparator now holds. The wider reset also removes the 1.5 mV that fn held above the supply when the residue steps.
+
+| Corner | headroom_mv | peak_v | held_v | CPU (s) |
+|---|---|---|---|---|
+| tt | -18.4 | 1.991 | 1.872 | 24.7 |
+| ss_hot | -315.0 | 1.935 | 1.703 | 23.3 |
+| ss_cold | -181.9 | 1.855 | 1.689 | 22.2 |
+| ff_cold | -19.7 | 2.162 | 1.9828 | 18.6 |
+
+Runs: `signoff sim signoff/joivane.toml flash_stress --corner CORNER` on the committed cells, CPU as user time of the command. peak_v now meets 2.18 V at every corner, and held_v meets 1.98 V except at ff_cold.
+
+The same cells give these figures on the other rows that use them, from `signoff sim signoff/joivane.toml BENCH --corner CORNER`:
+
+| Row | tt | ss_hot | ss_cold | ff_cold | Before |
+|---|---|---|---|---|---|
+| comparator decision time (ns) | 0.728 | 1.035 | 0.957 | 0.584 | 0.742, 1.205, 1.121, 0.565 |
+| flash load in amplify (fF) | 580.6 | 605.5 | 593.6 | 556.7 | unchanged |
+| flash load step (fF) | 0.007 | 0.010 | 0.006 | 0.006 | |
+| comparator offset sigma (mV) | 4.87 | | | | 4.33 |
+
+The output latch alone (s4 as ported) decided in 0.856 ns at ss_hot. The wider reset and the 3 fF take part of that back. The decision is faster than before at tt, ss_hot and ss_cold, but 18 ps slower at ff_cold, where the stage-1 wiring sets the figure (flash slice 0.393 ns, stage-1 0.584 ns). The flash slice sets it only at ss_hot (1.035 ns against 0.961 ns for stage-1). The offset sigma grew by 0.54 mV and is still within the 5 mV target.
+
+## Open after the third attempt
+
+- At ss_hot and ss_cold the reset now falls before phi1 rises, so the phi1 enable has not turned the clamp on and the outputs rise to 1.94 V and 1.80 V. Enabling the clamp on phi2b instead (on from phi2 fall to phi2 rise) gives headroom_mv -16.5 at ss_cold in a scratch copy (build/dev/e2b), where the only excursion left is the decision edge at 66.26 ns. This change is not yet in the cell, because the comparator, comparator_speed and flash_load rows have not been run on it.
+- At ff_cold a preamplifier output at the supply in amplify stays 2.8 mV above it for more than 1 ns (held_v 1.9828 across MINN of flash_input at 240.4 ns). Its source has not been found. The resistor model carries no current into the node at DC, and the kit's FET models have no gate current.
+- The decision edge still lifts a saturated output by about 19 mV at tt and ff_cold. Once the other two items are closed, headroom_mv can be read over the reset only.
+
+A scratch copy of the tt run with load resistors four times longer (0.35 x 300 um) and a quarter of the preamplifier tail (0.75/0.5 um) read headroom_mv 24.7, peak_v 2.003 and held_v 1.803 (build/dev/r4, 31.6 s CPU).
