@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 170 0 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {clkb inverter 3/1.5 um: drives the 8 um latch tail} 350 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MIVP1
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 170 180 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 150 0 1 {name=l208 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=MIVP2
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 470 120 0 1 {name=l213 sig_type=std_logic lab=latnb}
 C {devices/lab_pin.sym} 430 150 0 0 {name=l214 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} 470 180 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 150 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {set drivers 0.84/0.42 um: latp and latn go high at the decision, and each set device needs a low gate, so each gets an inverter} 650 130 0 0 0.2 0.2 {}
+T {set drivers 0.42/0.42 um: latp and latn go high at the decision, and each set device needs a low gate, so each gets an inverter. The weak pmos slows the rising edge at the reset, so it kicks the output less} 650 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MSETP
 L=0.15
 W=1.68
@@ -323,7 +323,7 @@ C {devices/lab_pin.sym} 470 330 0 1 {name=l231 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 300 0 1 {name=l232 sig_type=std_logic lab=vss}
 T {output latch, set and reset 1.68/0.84 um straight to the rails: no series device, so no stack node floats above the supply between decisions (the NOR latch's stack reached 2.2 V at ff_cold)} 650 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MKP1
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} -20 450 0 0 {name=l234 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l235 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l236 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 150 450 0 0 {name=MKN1
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -347,7 +347,7 @@ C {devices/lab_pin.sym} 130 450 0 0 {name=l238 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 170 480 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 450 0 1 {name=l240 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=MKP2
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 280 450 0 0 {name=l242 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 320 480 0 1 {name=l243 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 320 450 0 1 {name=l244 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 450 450 0 0 {name=MKN2
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -370,7 +370,7 @@ C {devices/lab_pin.sym} 470 420 0 1 {name=l245 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 430 450 0 0 {name=l246 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 470 480 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 450 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {keeper 0.42/0.5 um: holds the decision through the reset, weak enough that the set and reset devices overturn it at once} 650 430 0 0 0.2 0.2 {}
+T {keeper 0.42/0.15 um: holds the decision through the reset against the set drivers' edge, which kicked the output 46 mV past the supply at ff_cold and held it there behind a 0.42/0.5 um keeper, weak enough that the set and reset devices overturn it at once} 650 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CFN model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l301 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l302 sig_type=std_logic lab=vss}

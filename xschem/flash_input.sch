@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 20 850 0 1 {name=l309 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l310 sig_type=std_logic lab=vclamp}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l311 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l312 sig_type=std_logic lab=vss}
-T {output clamps 16/0.15 um: sink the latch's reset charge, about 50 fC in 0.5 ns at ff_cold, so the reset does not lift the outputs beyond the supply. Body on the source: the enable's charge takes the drain below ground when phi1 falls} 300 960 0 0 0.2 0.2 {}
+T {output clamps 16/0.15 um, drain on vss: sink the latch's reset charge, about 50 fC in 0.5 ns at ff_cold, so neither the reset nor the decision edge lifts an output beyond the supply. Always on, because cmp2 falls before phi1 rises at ss. A saturated output sits at the onset in amplify and draws its load current. Body on the source, as the replica's} 300 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MCLP
 L=0.15
 W=16
@@ -174,7 +174,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l313 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l314 sig_type=std_logic lab=vclamp}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l315 sig_type=std_logic lab=clp}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l315 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l316 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/pfet_01v8.sym} 150 1040 0 0 {name=MCLN
 L=0.15
@@ -186,30 +186,5 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 170 1010 0 1 {name=l317 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 130 1040 0 0 {name=l318 sig_type=std_logic lab=vclamp}
-C {devices/lab_pin.sym} 170 1070 0 1 {name=l319 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 170 1070 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 1040 0 1 {name=l320 sig_type=std_logic lab=outn}
-T {clamp enables on phi1, 0.42/0.15 um: the clamps act only in track, where the reset falls, and never load the outputs in amplify} 300 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MCEP
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l321 sig_type=std_logic lab=clp}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l322 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l323 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l324 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 1200 0 0 {name=MCEN
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 170 1170 0 1 {name=l325 sig_type=std_logic lab=cln}
-C {devices/lab_pin.sym} 130 1200 0 0 {name=l326 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 170 1230 0 1 {name=l327 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 170 1200 0 1 {name=l328 sig_type=std_logic lab=vss}
