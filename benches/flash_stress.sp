@@ -27,7 +27,7 @@ xctap31 tap31 vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1 m=1
 * CLOCKS
 vck clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n 31.5n 64n)
 rck clk_src clk 50
-xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b cmp1 cmp2_gen vdd vss clockgen
+xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b cmp1 cmp2 vdd vss clockgen
 cw_phi1 phi1 vss 400f
 cw_phi1b phi1b vss 450f
 cw_phi1e phi1e vss 202f
@@ -35,14 +35,8 @@ cw_phi1eb phi1eb vss 104f
 cw_phi2 phi2 vss 400f
 cw_phi2b phi2b vss 450f
 cw_cmp1 cmp1 vss 100f
-cw_cmp2_gen cmp2_gen vss 400f
-
-* LATCH CLOCK
-* The converter's clock generator makes cmp2 a 4 ns pulse from CLK rise, so the latch resets in track while
-* the top switches hold the preamplifier inputs at vcm. The slice takes that pulse from its own source.
-vcmp2 cmp2_src 0 pulse(0 {vdd} 2n 0.5n 0.5n 4n 64n)
-rcmp2 cmp2_src cmp2 50
 cw_cmp2 cmp2 vss 400f
+
 
 * RESIDUE
 * Mid-scale in track, as the reset OTA leaves it, and in amplify +full scale, -full scale, mid-scale and +full

@@ -371,10 +371,10 @@ C {devices/lab_pin.sym} 430 450 0 0 {name=l246 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 470 480 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 450 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {keeper 0.42/0.15 um: holds the decision through the reset against the set drivers' edge, which kicked the output 46 mV past the supply at ff_cold and held it there behind a 0.42/0.5 um keeper, weak enough that the set and reset devices overturn it at once} 650 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CFN model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CFN model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l301 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l302 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 600 0 0 {name=CFP model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 600 0 0 {name=CFP model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 570 0 1 {name=l303 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 150 630 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {1.2 x 1.2 um MIM, about 3 fF on fn/fp: the pair on the lower input forms its channel after the reset is off, and its drain share lifted fp to 2.23 V at ff_cold} 350 580 0 0 0.2 0.2 {}
+T {2.2 x 2.2 um MIM, about 10 fF on fn/fp: the reset device's channel and the drain share of the forming input channels lift fn/fp as cmp2 rises, to 2.21 V at ff_cold with 3 fF on the clock generator's cmp2 edge} 350 580 0 0 0.2 0.2 {}
