@@ -17,7 +17,8 @@ BOLTZMANN = 1.380649e-23
 UNIT_SIZE = 4.85          # MDAC capacitor unit, um square
 FLASH_CAP_SIZE = 4.35     # flash sampling capacitor, um square
 CAP_UNITS = 64
-FLASH_DRAWS = 8           # slices in the flash mismatch run, half on tap 1 and half on tap 31
+FLASH_DRAWS = 8           # slices in each flash mismatch run, half on tap 1 and half on tap 31
+FLASH_RUNS = 4            # flash mismatch runs, each with its own seed
 STAGE1_DRAWS = 12         # stage-1 comparators in their mismatch run, two per threshold
 SEARCH_STEPS = 9
 FLASH_WINDOW = 0.064      # trip-point search either side of the threshold, V at the residue
@@ -361,11 +362,15 @@ def threshold_lines(pairs):
     return lines
 
 
-def flash_deck(c, slices, mismatch):
+def flash_deck(c, slices, mismatch, seed=None):
     """Flash slices in pairs on taps 1 and 31, each with its own residue through the 2 kOhm and 0.5 pF of the
     comparator row's bench."""
-    lines = [head("Joivane flash slices on the edge taps, trip points at the residue", c, mismatch),
-             ".option klu", SUPPLY_LINES, CLOCK_LINES]
+    title, rest = head("Joivane flash slices on the edge taps, trip points at the residue", c, mismatch).split("\n", 1)
+
+    # A seed of its own per run, so that the runs draw separate samples of the slices. ngspice keeps the first seed
+    # it reads, so this one goes ahead of the header's.
+    seeded = [f".option seed={seed}"] if seed is not None else []
+    lines = [title, *seeded, rest, ".option klu", SUPPLY_LINES, CLOCK_LINES]
     names, outputs, taps_of = [], [], {}
     for index in range(slices):
         name, group = f"f{index}", index // 2
@@ -396,16 +401,27 @@ def trips(found, names, run):
     return np.array([found[f"trip_{name}"] for name in names]), np.array([found[f"threshold_{name}"] for name in names])
 
 
-def flash(c, folder, slices=FLASH_DRAWS, mismatch=True):
-    """Flash gain and offset at the residue from the mean trip points at taps 1 and 31, and the spread about them."""
+def flash(c, folder, slices=FLASH_DRAWS, mismatch=True, runs=FLASH_RUNS):
+    """Flash gain and offset at the residue from the mean trip points at taps 1 and 31, and the spread about them.
+
+    With mismatch the slices are drawn in several runs of their own seed, because one deck of many slices costs
+    far more than several small ones."""
     if slices < 2 or slices % 2:
         raise ValueError("the flash run takes slices in pairs, one on tap 1 and one on tap 31")
-    found = ngspice.measures(ngspice.run(flash_deck(c, slices, mismatch), folder, "flash"))
+    if not mismatch:
+        runs = 1
     names = [f"f{index}" for index in range(slices)]
-    searched, threshold = trips(found, names, "flash")
     vref = c["vrefp"] - c["vrefn"]
     level = np.array([-15 / 16 * vref if index % 2 == 0 else 15 / 16 * vref for index in range(slices)])
-    trip = level + searched
+    trips_found, thresholds = [], []
+    for run in range(runs):
+        seed = run + 1 if mismatch else None
+        name = "flash" if runs == 1 else f"flash{run + 1}"
+        found = ngspice.measures(ngspice.run(flash_deck(c, slices, mismatch, seed), folder, name))
+        searched, threshold = trips(found, names, name)
+        trips_found.append(level + searched)
+        thresholds.append(threshold)
+    trip, threshold = np.concatenate(trips_found), np.concatenate(thresholds)
     low, high = trip[0::2], trip[1::2]
     low_threshold, high_threshold = threshold[0::2].mean(), threshold[1::2].mean()
     result = {"flash_gain": float((high.mean() - low.mean()) / (high_threshold - low_threshold)),

@@ -67,8 +67,9 @@ def main(argv=None):
     worst = max(model_checks(parameters, found["mdac"]))
     print(f"note: model residue against the MDAC run at its {len(found['mdac']['checks'])} decisions: worst {worst:.3f} mV")
     print(f"note: {DRAWS} draws of {SAMPLES} samples at bin {TONE_BIN}, -1 dBFS; sndr_db is reached by {YIELD_SHARE} % of them")
-    print(f"note: mismatch from one process per block: {blocks.CAP_UNITS} capacitor units, {blocks.FLASH_DRAWS} flash slices "
-          f"(half on tap 1, half on tap 31) and {blocks.STAGE1_DRAWS} stage-1 comparators, with the kit's fixed seed")
+    print(f"note: mismatch from one process per block, with the kit's fixed seed: {blocks.CAP_UNITS} capacitor units and "
+          f"{blocks.STAGE1_DRAWS} stage-1 comparators; the flash slices from {blocks.FLASH_RUNS} processes of "
+          f"{blocks.FLASH_DRAWS} (half on tap 1, half on tap 31), seeds 1 to {blocks.FLASH_RUNS}")
     print("note: noise is an estimate from .noise (OTA and flash preamplifier) and kT/C; the stage-1 comparators are "
           "given the flash slice's noise, which is not simulated for them")
 

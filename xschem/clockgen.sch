@@ -15,7 +15,7 @@ C {opin.sym} -400 -390 0 0 {name=p8 lab=cmp1}
 C {opin.sym} -400 -360 0 0 {name=p9 lab=cmp2}
 C {iopin.sym} -400 -330 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -300 0 0 {name=p11 lab=vss}
-T {clock input and cmp2 driver: 8/16 um for 0.4 pF of flash clocks, taper 1:2:8. cmp2 is the buffered CLK and falls with it, because a pulse that ended 2 to 4 ns after CLK rise raised the flash offset sigma from 4.4 to 6.4 mV at tt} 0 -480 0 0 0.2 0.2 {}
+T {clock input and cmp2 driver: 8/16 um for 0.4 pF of flash clocks. cmp2_n is a NAND of clk_buf and clk_late_n, so cmp2 is a pulse from CLK rise to the end of the flash hold chain (1.9 ns at ff_cold, 3.7 ns at ss) and falls about 28 ns before phi1e. The pmos on cmp2_stack drives that node while clk_late_n is low} 0 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mclkinp L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=clk}
@@ -41,10 +41,10 @@ C {lab_pin.sym} 340 -330 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 -300 0 0 {name=l18 sig_type=std_logic lab=clk_buf}
 C {lab_pin.sym} 340 -270 0 0 {name=l19 sig_type=std_logic lab=cmp2_n}
 C {lab_pin.sym} 340 -300 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -200 0 0 {name=Mcmp2pren L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -200 0 0 {name=Mcmp2pren L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -230 0 0 {name=l21 sig_type=std_logic lab=cmp2_n}
 C {lab_pin.sym} 300 -200 0 0 {name=l22 sig_type=std_logic lab=clk_buf}
-C {lab_pin.sym} 340 -170 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -170 0 0 {name=l23 sig_type=std_logic lab=cmp2_stack}
 C {lab_pin.sym} 340 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -300 0 0 {name=Mcmp2drvp L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 -330 0 0 {name=l25 sig_type=std_logic lab=vdd}
@@ -514,6 +514,26 @@ C {lab_pin.sym} 5140 470 0 0 {name=l493 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5100 500 0 0 {name=l494 sig_type=std_logic lab=reset_wait}
 C {lab_pin.sym} 5140 530 0 0 {name=l495 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5140 500 0 0 {name=l496 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=Mcmp2prepb L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 0 {name=l497 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 0 0 0 {name=l498 sig_type=std_logic lab=clk_late_n}
+C {lab_pin.sym} 340 30 0 0 {name=l499 sig_type=std_logic lab=cmp2_n}
+C {lab_pin.sym} 340 0 0 0 {name=l500 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=Mcmp2prenb L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 70 0 0 {name=l501 sig_type=std_logic lab=cmp2_stack}
+C {lab_pin.sym} 300 100 0 0 {name=l502 sig_type=std_logic lab=clk_late_n}
+C {lab_pin.sym} 340 130 0 0 {name=l503 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 100 0 0 {name=l504 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 100 0 0 {name=Mlateinvp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 70 0 0 {name=l505 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2700 100 0 0 {name=l506 sig_type=std_logic lab=clk_late}
+C {lab_pin.sym} 2740 130 0 0 {name=l507 sig_type=std_logic lab=clk_late_n}
+C {lab_pin.sym} 2740 100 0 0 {name=l508 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 200 0 0 {name=Mlateinvn L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 170 0 0 {name=l509 sig_type=std_logic lab=clk_late_n}
+C {lab_pin.sym} 2700 200 0 0 {name=l510 sig_type=std_logic lab=clk_late}
+C {lab_pin.sym} 2740 230 0 0 {name=l511 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2740 200 0 0 {name=l512 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3840 -600 0 0 {name=Mtrackgatenm L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3860 -630 0 0 {name=l513 sig_type=std_logic lab=trackgate_mid}
 C {lab_pin.sym} 3820 -600 0 0 {name=l514 sig_type=std_logic lab=clk_n}
@@ -539,4 +559,9 @@ C {lab_pin.sym} 4820 -630 0 0 {name=l529 sig_type=std_logic lab=evalgate_low}
 C {lab_pin.sym} 4780 -600 0 0 {name=l530 sig_type=std_logic lab=clk_buf}
 C {lab_pin.sym} 4820 -570 0 0 {name=l531 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 -600 0 0 {name=l532 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=Mcmp2preps L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l533 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 0 0 0 {name=l534 sig_type=std_logic lab=clk_late_n}
+C {lab_pin.sym} 500 30 0 0 {name=l535 sig_type=std_logic lab=cmp2_stack}
+C {lab_pin.sym} 500 0 0 0 {name=l536 sig_type=std_logic lab=vdd}
 T {delay stages are minimum-length inverters on mos capacitors. Long-channel stages overshot the rails by up to 0.36 V at ff_cold, because the channel charge of the device turning off couples straight into its output} 2080 -960 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-# Clock generator: cmp2 pulse and device voltages
+# Clock generator: cmp2 timing and device voltages
 
 ## cmp2 as a pulse
 
@@ -55,3 +55,12 @@ Before the change the same deck gave gap_21_ns of 0.8136, 1.1125, 1.2045 and 0.6
 ## Open
 
 The flash decision time of the comparator_speed deck got longer with the pulse. At ss_cold, `signoff sim signoff/joivane.toml comparator_speed --corner ss_cold` gave t_flash_ns = 1.1206 with the committed clockgen netlist and 1.2433 with the new one (0.4986 at ff_cold with the new one). Doubling the NAND's nmos, which makes the cmp2 edge faster, left 1.2433 unchanged, so the cause lies in the latch or flash slice state before the decision, not in the clock edge. The comparator_decision_time row was already missed at ss_cold before this change.
+
+## The pulse and the flash offset
+
+After the flash input stage and the comparator were changed for the device voltage rule (the flash latch reset note), the comparator row read 6.43 mV at tt with the pulse and 4.43 mV with the clock generator as it was before this change, and the model bench read 39.91 and 41.89 dB at ff_cold. The pulse was taken out once for that. It is back, because the difference is not the pulse:
+
+- The comparator deck with its cmp2 from its own 50 ohm source, the clock generator's netlist unchanged, gave 6.44, 6.43 and 6.26 mV for pulses of 4, 16 and 29 ns from CLK rise, and with the same netlist and cmp2 falling with CLK 5.22 mV against 5.22 mV for a 4 ns pulse.
+- The mismatch draws follow the order of the devices in the deck, and the clock generator comes before the flash slices. Each change of its device count draws another set of samples for the slices. The model's flash run holds 8 slices, and five variants of the clock generator that differ only in one delay chain or in the stack clears gave flash_sigma of 6.6 to 6.9 mV at ff_cold, against 3.0 mV for the old cell and 9.6 mV for the new one.
+
+So the comparator row, at 30 samples, moves by about its own sampling error when the clock generator changes, and the model's 8-slice flash_sigma far more. The model bench note has the consequence for the model row.

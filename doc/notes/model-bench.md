@@ -34,3 +34,17 @@ With these settings the bench took 2.7, 3.4, 3.1 and 4.0 CPU-minutes at tt, ss_h
 | the searched offsets set by alter on DC sources instead of alterparam and reset | 62 s and 49 s, the same trip points within the search step |
 
 Each operating point of these decks needs gmin stepping, because every latch is bistable there, and that and the transient itself cost more than loading the circuit again. The open item stands in `signoff/pending` as model_bench_cpu.
+
+## Flash draws
+
+The model's flash_sigma came from one run of 8 slices. When the clock generator was changed for the device voltage rule, the same flash cells read flash_sigma of 3.0 mV at ff_cold with the old clock generator, 9.6 mV with one new version and 6.6 to 6.9 mV with five variants that differed in one delay chain or a few clears, and the model's sndr_db swung from 41.89 to 38.96 dB. The mismatch draws follow the order of the devices in the deck, and the clock generator comes ahead of the slices, so each change of its device count drew a new set of 8 slices. Eight samples give a sigma that is itself uncertain by about a quarter.
+
+The flash run is now 4 processes of 8 slices, each with its own seed (1 to 4), and flash_sigma comes from all 32. ngspice keeps the first seed it reads, so the deck puts `.option seed` ahead of the header's. A hand run of the flash block alone at ff_cold, under the start-up file that signoff gives its runs (build/dev in /tmp, the cells of each tree swapped in), gave:
+
+| Cells | flash_sigma from 32 slices (mV) |
+|---|---|
+| flash input stage and comparator before the device voltage work, old clock generator | 7.39 |
+| clamped flash input stage and comparator, old clock generator | 6.35 |
+| clamped flash input stage and comparator, clock generator with the cmp2 pulse | 6.72 |
+
+The clamped cells are better by about 0.7 to 1 mV, and the earlier 4.9 mV at tt (CI run of 3a6be1d) was a low draw of 8. With the 32 slices the model bench read sndr_db = 40.29 dB at ff_cold on this tree (`signoff sim signoff/joivane.toml model --corner ff_cold`, 7.0 CPU-minutes against about 4.5 with one run of 8), against 40 dB. The 30-sample comparator row at tt read 5.22 mV on the same cells.
