@@ -194,7 +194,9 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - cmp2 is a pulse that ends with the flash hold chain, 28 to 30 ns before phi1e. Every PMOS stack node of
        the clock generator and the DAC driver is driven, and the delay stages are minimum-length inverters
        loaded by MOS capacitors. The select inverters are 2/4 um. The bootstrap runs from an inner rail below
-       vdd with clipped clocks. The flash input stage and the comparator: see ``signoff/pending``.
+       vdd with clipped clocks. The flash preamplifier outputs have PMOS clamps whose onset tracks the supply,
+       and the comparator's output latch has no stacked devices. A flash latch node stays 0.7 mV past the
+       1.98 V supply for about 1 ns at ff_cold, pending.
      - ``clockgen`` deck (rows ``clock_cmp2_lead``, ``clock_cmp2_width``, ``clock_device_peak``,
        ``clock_device_held``), ``dac_driver`` deck (``dac_device_peak``, ``dac_device_held``), ``bootstrap`` deck
        (``bootstrap_device_stress`` over every device pair), ``flash_stress`` deck (``flash_reset_headroom``,

@@ -25,29 +25,35 @@ The datasheet, with pins, timing, the characteristics at every corner and the po
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 3a6be1d, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). With the whole flash, in the CI run of bd8fb13 on the same circuit, settling and the setup residue read up to 1.3 % (0.035 mV) more and memory within 0.0011 mV of these figures: memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, and the setup residue 2.11, 3.32, 2.24 and 2.48 mV, with the same 0 start-up cycles. The conversion, edge, ladder_taps, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit b227b9b, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). The conversion, edge, ladder_taps, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0133 | 0.0136 | 0.0166 | 0.0050 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.76 | 6.00 | 3.50 | 2.82 | yes |
-| Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
-| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.10 | 93.37 | 94.43 | 92.05 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0076 | 0.0078 | 0.0184 | 0.0032 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.81 | 6.31 | 3.71 | 2.69 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.68 | 83.85 | 82.17 | 85.22 | yes |
+| Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.94 | 93.22 | 94.29 | 91.87 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 4.33 | | | | yes |
+| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 6.43 | | | | yes |
 | SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.84 | 42.94 | 42.94 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.711 | | | | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.994 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.09 | 3.29 | 2.23 | 2.44 | yes |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.17 | 3.59 | 2.38 | 2.33 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.789 | 2.93 | 2.94 | 0.795 | no |
+| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.600 | 2.34 | 2.27 | 0.700 | no |
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
-| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.742 | 1.205 | 1.121 | 0.565 | no |
-| Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.8293 | 1.8076 | 1.8315 | 1.9886 | no |
-| Model SNDR reached by 90 % of 200 draws, 4096 samples at 2.4986 MHz, -1 dBFS (dB) | 40 min, 42 stretch | model | 41.12 | 41.29 | 41.38 | 41.11 | yes, stretch no |
-| Model draws with no missing code, of 200 (%) | 90 min, stretch | model | 100 | 100 | 100 | 100 | yes |
-| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | model, extracted core | 0.34 | | | | yes |
+| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.882 | 1.205 | 1.083 | 0.725 | no |
+| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 55.7 | 56.8 | 39.8 | 106.0 | yes |
+| Largest voltage across two terminals of a flash slice device (V) | 2.18 max | schematic | 1.937 | 1.739 | 1.774 | 2.141 | yes |
+| Largest voltage held for 1 ns across two terminals of a flash slice device (V) | 1.98 max | schematic | 1.856 | 1.675 | 1.664 | 1.9807 | no |
+| Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.773 | 1.794 | 1.807 | 1.9545 | yes |
+| Largest voltage across two terminals of a clock generator device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.905, 1.800 | 1.706, 1.622 | 1.714, 1.622 | 2.104, 1.980 | yes |
+| Largest voltage across two terminals of a DAC driver device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.981, 1.800 | 1.701, 1.620 | 1.730, 1.620 | 2.143, 1.980 | yes |
+| Flash latch clock fall before phi1e falls (ns) | 3 min | schematic | 29.48 | 28.30 | 28.28 | 30.13 | yes |
+| Model SNDR reached by 90 % of 200 draws, 4096 samples at 2.4986 MHz, -1 dBFS (dB) | 40 min, 42 stretch | model | 40.45 | 40.69 | 40.81 | 40.29 | yes, stretch no |
+| Model draws with no missing code, of 200 (%) | 90 min, stretch | model | 99.5 | 100 | 100 | 99 | yes |
+| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | model, extracted core | 0.22 | | | | yes |
 | Code pairs whose code differs from the model's correction (logic bench) | 0 max | RTL in Verilator | 0 | | | | yes |
 | Code pairs checked, 7 x 32 (logic bench) | 224 min | RTL in Verilator | 224 | | | | yes |
 | Unknown code bits in and after reset (reset test) | 0 max | RTL in Icarus | 0 | | | | yes |
@@ -57,11 +63,22 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Routing and antenna violations (flow) | 0 max | routed logic | 0 | | | | yes |
 | Clock period that the flow times (ns, flow) | 64 max | routed logic | 64 | | | | yes |
 
-The model's median and worst of its 200 draws are 41.52 and 40.82 dB at tt, 41.66 and 41.02 at ss_hot, 41.73 and 41.01 at ss_cold, and 41.51 and 40.82 at ff_cold. In the tt conversion the transistors gave 42.98 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.64 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
+The model's median and worst of its 200 draws are 41.08 and 39.99 dB at tt, 41.23 and 40.27 at ss_hot, 41.33 and 40.35 at ss_cold, and 40.95 and 39.75 at ff_cold. Its flash offset now comes from 32 slices drawn in four seeded runs. The earlier single run of 8 slices gave 41.1 dB and more at every corner (CI run of 3a6be1d) on a low draw, and the same cells as before this change give 7.39 mV of flash sigma at ff_cold from 32 slices (`doc/notes/model-bench.md`). In the tt conversion the transistors gave 42.98 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.76 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
 
-The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt includes the logic on kit cells (0.023 mW). The analog pins draw 1.689 mW at tt, 1.911 at ff_cold, 1.432 at ss_hot and 1.497 at ss_cold. The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The wider MDAC top-plate switches (`doc/notes/mdac-top-plate-switch.md`) closed the input-timing row at ss_cold, which read 9.56 mV on the drawn core before, and took the memory at ss_cold from 0.911 to 0.0162 mV.
+The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt includes the logic on kit cells (0.023 mW). The analog pins draw 1.971 mW at tt, 2.314 at ff_cold, 1.721 at ss_hot and 1.643 at ss_cold. That is 0.28 mW more at tt than before the device voltage work (1.689 mW in the CI run of 3a6be1d), most of it in the flash input stages, whose output clamps are always on and carry a saturated preamplifier's load current in amplify (`doc/datasheet.md`, Power by block). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. Its 30 samples move by about their own sampling error when a block ahead of the slices in the deck changes its device count, because the mismatch draws follow the device order: the same flash cells read 4.43 to 6.43 mV with three versions of the clock generator (`doc/notes/clockgen-cmp2-pulse.md`).
 
-Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 132 ohm, the clock generator gaps of at least 0.61 ns, a phi2 of at least 31.79 ns and a flash window of at least 1.52 ns, and the DAC decode no error. The flash load on each residue line changes by 0.012 fF or less when the latches fire.
+Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 134.8 ohm, the clock generator gaps of at least 0.64 ns, a phi2 of at least 31.78 ns and a flash window of at least 1.88 ns, and the DAC decode no error. The flash load on each residue line changes by 0.001 fF or less when the latches fire.
+
+### Device voltages
+
+No device may see more than 2.18 V across two terminals at any instant, nor more than 1.98 V held for longer than 1 ns, and the bootstrap keeps 1.98 V at any instant. `joivane/stress.py` flattens a deck to the kit's devices and reads both figures for every pair of terminals of every device from the run's raw file. The bootstrap, clock generator, DAC driver and flash slice decks run it at every corner, and `make stress` runs it over the whole converter at ff_cold and ss_cold (`doc/notes/device-voltage-scan.md`). The fixes were:
+
+- the flash input stage's outputs clamped by a PMOS whose onset tracks the supply, so the latch reset no longer lifts them from 1.55 V to 2.84 V at ff_cold, and the comparator's output latch rebuilt without stacked devices (`doc/notes/flash-latch-reset.md`)
+- cmp2 a pulse that ends with the flash hold chain, 28 to 30 ns before phi1e, and the clock generator's and DAC driver's delay stages and PMOS stack nodes kept inside the rails (`doc/notes/clockgen-cmp2-pulse.md`, `doc/notes/dac-driver-stack-nodes.md`)
+- the MDAC's select inverters at 2/4 um against their wiring coupling (`doc/notes/mdac-select-inverters.md`)
+- the bootstrap on an inner rail below vdd with clipped clocks (`doc/notes/bootstrap-attempt-4.md`)
+
+Every peak is now under 2.18 V in the whole-converter scan. At ff_cold, where the supply is 1.98 V, nodes held at a rail through an on device while a neighbour ramps sit 0.2 to 0.9 mV past it for a nanosecond, and the flash slice's held row (1.9807 V) stays in the pending list for that reason.
 
 Transistor noise is not simulated in transient. The conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 
@@ -79,30 +96,30 @@ The model (`joivane/model.py`) converts held inputs with the equations of the de
 
 The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs each block once at its corner, one ngspice process per block, fits the parameters, and converts a 4096-sample tone at bin 655 and a slow ramp of 64 samples per code for 200 draws with a fixed seed. Noise is an estimate from .noise and kT/C, and the bench says so. The conversion bench runs the same block decks at tt without mismatch and converts its own 64 held values, their noise draw included, with no noise of its own. Parameters at tt, from the model run of the results table:
 
-| Parameter | Source run | Value at tt, CI run of 3a6be1d |
+| Parameter | Source run | Value at tt, CI run of b227b9b |
 |---|---|---|
 | vref | MDAC run (whole analog core, 3 periods), on-chip vrefp - vrefn | 499.6 mV |
 | a0 | OTA open loop into 0.55 pF, .ac | 2688 (68.6 dB) |
-| beta, r_in, r_dac, offset | MDAC run, fit of the residue against the summing node from 4 ns after phi2 rises | 0.152, 3.987, 0.996, 0.51 mV |
-| tau | MDAC run, decay of the slope of the largest residue | 4.66 ns |
-| slew | MDAC run, largest change of the residue over 1 ns | 89.3 V/us |
-| t_amplify | MDAC run, phi2 rise to cmp2 rise | 29.95 ns |
+| beta, r_in, r_dac, offset | MDAC run, fit of the residue against the summing node from 4 ns after phi2 rises | 0.152, 3.986, 0.996, 0.49 mV |
+| tau | MDAC run, decay of the slope of the largest residue | 4.62 ns |
+| slew | MDAC run, largest change of the residue over 1 ns | 77.2 V/us |
+| t_amplify | MDAC run, phi2 rise to cmp2 rise | 29.61 ns |
 | cap_sigma | 64 units of 4.85 um, mismatch on, .ac | 0.10 % |
-| stage1_offsets, stage1_sigma | 12 stage-1 comparators, two per threshold, six on each ladder, trip points searched | +36.6, +13.5, +14.6, -4.4, -9.2, -29.8 mV; 9.35 mV |
-| flash_gain, flash_offset, flash_sigma | 8 flash slices in pairs on taps 1 and 31, trip points searched | 1.0028, -1.16 mV, 4.9 mV |
+| stage1_offsets, stage1_sigma | 12 stage-1 comparators, two per threshold, six on each ladder, trip points searched | +32.6, +10.8, +3.9, -10.1, -14.7, -28.5 mV; 8.79 mV |
+| flash_gain, flash_offset, flash_sigma | 32 flash slices in pairs on taps 1 and 31, from four runs of 8 with seeds 1 to 4, trip points searched | 0.9982, +0.50 mV, 6.35 mV |
 | input_noise | kT/C of the 4 units per side, OTA input density of 11.6 nV/rtHz from .noise over 1 / (4 tau) | 0.25 mV rms |
-| flash_noise | one flash slice in amplify, preamplifier .noise and top-plate kT/C | 1.00 mV rms at the residue |
-| stage1_noise | not simulated, taken as flash_noise | 1.00 mV rms |
+| flash_noise | one flash slice in amplify, preamplifier .noise and top-plate kT/C | 0.82 mV rms at the residue |
+| stage1_noise | not simulated, taken as flash_noise | 0.82 mV rms |
 
-The stage-1 comparators in this bench trip up to 37 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.16 and 0.21 LSB in the CI run of bd8fb13, no missing code), drawn by `make plots` from the last model run. The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
+The stage-1 comparators in this bench trip up to 33 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.094 and 0.123 LSB in the CI run of b227b9b, no missing code), drawn by `python3 -m joivane.plot dnl_inl` from that run's model folder (`make plots` draws it from the last model run). The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
 
-The model bench took 184, 194, 193 and 267 s at tt, ss_hot, ss_cold and ff_cold in the CI run of bd8fb13 (first to last file of each run, one thread each), and CI runs it twice at every corner, once more under its fault. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
+The model bench took 485, 482, 515 and 584 s at tt, ss_hot, ss_cold and ff_cold in the CI run of b227b9b (first to last file of each run, one thread each, on a machine that also ran the device voltage scan), against 184 to 267 s with one flash run of 8 slices in the CI run of bd8fb13, and CI runs it twice at every corner, once more under its fault. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
 
 ## Layout
 
 The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic, and `make layout` writes build/layout/mdac_core.gds. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies (unit map in `doc/notes/mdac-core-unit-map.md`), the OTA input pair is common-centroid, and the cascodes are matched. The cell has separate OTA-output pins (otap, otan) and array-output pins (outp, outn), so the loop probes sit between them, and stage1 joins them. A plot is in `doc/mdac_core_layout.png` (`make plots`).
 
-In the CI run of commit bd8fb13, `signoff run signoff/mdac_core.toml` found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1960 fF of wiring on a cell of 34254 um2, ending SIGNOFF PASS. Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
+In the CI run of commit b227b9b, `signoff run signoff/mdac_core.toml` found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1964 fF of wiring on a cell of 34254 um2, ending SIGNOFF PASS. The select inverters of the array are 2/4 um since that run's tree (1960 fF with the 0.5/1 um inverters in the CI run of bd8fb13). Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
 
 ## Interface
 
@@ -164,6 +181,7 @@ The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 
 - `make test` runs CI (`.ci/run`), whose test command is `make check`: pytest on the measurement code and the model, `signoff run signoff/mdac_core.toml`, then `signoff run signoff/joivane.toml` whole, at tt, ss_hot, ss_cold and ff_cold.
 - `make crossed` runs the block benches at three crossed corners outside CI (`doc/notes/crossed-corners.md`).
 - `make trtol` repeats the trtol comparison of the conversion deck at tt (`doc/notes/cpu-time.md`).
+- `make stress` scans every device of the converter for the voltage rule at ff_cold and ss_cold outside CI, about 12 CPU-minutes a corner (`doc/notes/device-voltage-scan.md`).
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -176,9 +194,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | layout/ | the Magic script of the MDAC core |
 | rtl/ | joivane_logic.sv, the redundancy correction and alignment |
 | benches/ | ngspice decks of the sign-off benches, the flash slice without its latch that the residue decks load the MDAC with, and the SystemVerilog testbenches of the logic |
-| joivane/ | Python measurements (SNDR, DNL, residue), the conversion bench, the error-and-noise model with its block runs and bench, the plots, the logic netlist writer, the logic benches and the reader of the flow's report |
+| joivane/ | Python measurements (SNDR, DNL, residue, device voltages), the conversion bench and the whole-converter voltage scan, the error-and-noise model with its block runs and bench, the plots, the logic netlist writer, the logic benches and the reader of the flow's report |
 | flow/ | the script, configuration, constraints and timing report of the OpenROAD flow of the correction logic |
-| signoff/ | the sign-off configuration, the equal copy of the locked limits, and the pending list |
-| sweeps/ | configurations of design runs outside CI: crossed corners, and the short tone and trtol comparison at tt |
+| signoff/ | the sign-off configurations, the equal copies of the locked limits (those of the comparator, flash input stage, bootstrap and ladder drawn alone are not used yet), and the pending list |
+| sweeps/ | configurations of design runs outside CI: crossed corners, the device voltage scan, and the short tone and trtol comparison at tt |
 | tests/ | pytest on the measurements, and the planted faults under tests/faults |
 | doc/ | design review, failure notes and plots |

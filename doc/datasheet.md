@@ -3,9 +3,10 @@
 Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-probe 3-D ultrasound receiver. One instance digitizes the held output of one micro-beamformer. A 2.5-bit first stage resolves the top bits with one bit of redundancy, and its gain-of-4 MDAC passes the residue to a 5-bit flash. The MDAC resets its amplifier in every track phase, which bounds the memory from one sample to the next inside the converter. Nothing is trimmed or calibrated, so every offset and gain figure below is untrimmed.
 
 - 7 bits at 15.625 MS/s, 1 Vpp differential full scale, one period of latency
-- Inter-sample memory 0.014 mV at tt and 0.016 mV at worst (limit 4 mV), on the extracted MDAC core
+- Inter-sample memory 0.0076 mV at tt and 0.018 mV at worst (limit 4 mV), on the extracted MDAC core
 - Transistor SNDR 42.98 dB at tt and at least 42.84 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS
-- 1.71 mW at tt from every supply, reference and bias pin, the correction logic included
+- 1.99 mW at tt from every supply, reference and bias pin, the correction logic included
+- Every device within 2.18 V at any instant at every corner, and within 1.98 V held for 1 ns except a flash latch node 0.7 mV past the supply at ff_cold
 - Bootstrapped bottom-plate sampling, flip-around MDAC on a folded-cascode OTA with switched-capacitor CMFB, one double-tail comparator cell in both flashes, each flash comparator behind its own input stage
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
 
@@ -61,16 +62,16 @@ The clock generator makes every phase from clk. The phases follow each other in 
 | Event | Rule | Worst figure over the four corners |
 |---|---|---|
 | clk rises, cmp2 rises and the flash latches fire on their preamplifier outputs | | |
-| phi2 falls, amplify ends | at least 1.0 ns after cmp2 rises | 1.52 ns |
-| phi1 rises, the OTA outputs reset and the flash bottom plates return to the taps | at least 0.3 ns after phi2 falls | 0.61 ns or more |
-| clk falls, then cmp2 and phi1e fall and the MDAC and flash top plates open | cmp2 follows clk through a buffer chain, and no row times its fall against phi1e | not timed |
+| phi2 falls, amplify ends, and cmp2 falls with it, the flash latches resetting while their SR latches hold the bits | phi2 at least 1.0 ns after cmp2 rises, cmp2 high for at least 1.0 ns | 1.88 ns, 1.92 ns |
+| phi1 rises, the OTA outputs reset and the flash bottom plates return to the taps | at least 0.3 ns after phi2 falls | 0.64 ns |
+| clk falls, then phi1e falls and the MDAC and flash top plates open | cmp2 has fallen at least 3 ns before phi1e | 28.28 ns |
 | cmp1 rises, the stage-1 comparators decide | at least 0.1 ns after phi1e falls | met |
 | phi1 falls, the bottom plates open | at least 0.1 ns after phi1e falls | met |
-| phi2 rises, the DAC switches connect | at least 0.3 ns after phi1 falls, and at least 1.5 ns after cmp1 rises at ss_hot and ss_cold | 0.61 ns or more, met |
+| phi2 rises, the DAC switches connect | at least 0.3 ns after phi1 falls, and at least 1.5 ns after cmp1 rises at ss_hot and ss_cold | 1.68 ns, 3.20 ns |
 | cmp1 falls two gates after phi2 rises, the stage-1 comparators reset while their SR latches hold the bits | cmp1 high for at least 1.0 ns | met |
-| the settling and memory rows judge the residue 28 ns after phi2 rises | phi2 at least 28.5 ns wide | 31.79 ns |
+| the settling and memory rows judge the residue 28 ns after phi2 rises | phi2 at least 28.5 ns wide | 31.78 ns |
 
-Clock figures: run CI-3a6be1d, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
+Clock figures: run CI-b227b9b, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
 
 ## Operating conditions
 
@@ -88,35 +89,40 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
 | SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.84 | 42.94 | 42.94 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.711 | | | | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.994 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0133 | 0.0136 | 0.0166 | 0.0050 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.76 | 6.00 | 3.50 | 2.82 | yes |
-| Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
-| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.10 | 93.37 | 94.43 | 92.05 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0076 | 0.0078 | 0.0184 | 0.0032 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.81 | 6.31 | 3.71 | 2.69 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.68 | 83.85 | 82.17 | 85.22 | yes |
+| Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.94 | 93.22 | 94.29 | 91.87 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.09 | 3.29 | 2.23 | 2.44 | yes |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.17 | 3.59 | 2.38 | 2.33 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.789 | 2.93 | 2.94 | 0.795 | no |
-| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 4.33 | | | | yes |
-| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.742 | 1.205 | 1.121 | 0.565 | no |
+| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.600 | 2.34 | 2.27 | 0.700 | no |
+| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 6.43 | | | | yes |
+| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.882 | 1.205 | 1.083 | 0.725 | no |
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
-| Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.8293 | 1.8076 | 1.8315 | 1.9886 | no |
+| Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.773 | 1.794 | 1.807 | 1.9545 | yes |
+| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 55.7 | 56.8 | 39.8 | 106.0 | yes |
+| Largest voltage across two terminals of a flash slice device, at any instant (V) | 2.18 max | schematic | 1.937 | 1.739 | 1.774 | 2.141 | yes |
+| The same, held for 1 ns (V) | 1.98 max | schematic | 1.856 | 1.675 | 1.664 | 1.9807 | no |
+| Clock generator devices, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.905, 1.800 | 1.706, 1.622 | 1.714, 1.622 | 2.104, 1.980 | yes |
+| DAC driver devices, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.981, 1.800 | 1.701, 1.620 | 1.730, 1.620 | 2.143, 1.980 | yes |
 | On-chip Vref during the conversion (mV) | | extracted core | 499.5 to 499.6 at every corner | | | | |
 | Input noise drawn for the conversion (mV rms) | | estimate | 0.24 to 0.27 over the corners | | | | |
 
-Figures: run CI-3a6be1d. "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the same circuit) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
+Figures: run CI-b227b9b. "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the circuit before the device voltage work) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
 
 | Block figure | Limit | Range over the four corners | View |
 |---|---|---|---|
 | OTA open-loop DC gain (dB) | 60 min | 65.7 to 70.1 | schematic |
 | OTA unity-gain bandwidth into 0.55 pF (MHz) | 200 min | 289 to 355 | schematic |
-| Bootstrapped switch on-resistance, vin 0.65 to 1.15 V (ohm) | 150 max | 68.6 to 132 | schematic |
+| Bootstrapped switch on-resistance, vin 0.65 to 1.15 V (ohm) | 150 max | 68.6 to 134.8 | schematic |
 | DAC decode conditions in error | 0 max | 0 | schematic |
-| Change of the flash load when the latches fire (fF) | 20 max | 0.012 or less | schematic |
+| Change of the flash load when the latches fire (fF) | 20 max | 0.001 or less | schematic |
 
-Block figures: run CI-3a6be1d.
+Block figures: run CI-b227b9b.
 
 ## Power by block
 
@@ -139,7 +145,7 @@ The correction logic draws 0.023 mW at tt on its Yosys netlist of sky130_fd_sc_h
 
 ## Gain error from the reference
 
-The full scale of the converter is the on-chip Vref, vrefp - vrefn at the pins, because the DAC and both flashes take it from the same nets. The ladder current (20.2 uA at tt in run power-125804e) drops across the 10 ohm source resistance of each reference, so the on-chip Vref sits below the 0.5 V set at the sources. During the conversion it read 499.5 to 499.6 mV at every corner (run CI-3a6be1d), which is a gain error of +0.08 to +0.10 % of the whole converter, about 0.06 LSB at full scale. SNDR does not see it, and nothing trims it. A source with a different impedance moves it in proportion.
+The full scale of the converter is the on-chip Vref, vrefp - vrefn at the pins, because the DAC and both flashes take it from the same nets. The ladder current (20.2 uA at tt in run power-125804e) drops across the 10 ohm source resistance of each reference, so the on-chip Vref sits below the 0.5 V set at the sources. During the conversion it read 499.5 to 499.6 mV at every corner (run CI-b227b9b), which is a gain error of +0.08 to +0.10 % of the whole converter, about 0.06 LSB at full scale. SNDR does not see it, and nothing trims it. A source with a different impedance moves it in proportion.
 
 ## Noise
 
@@ -148,7 +154,7 @@ ngspice simulates no device noise in transient, so the conversion bench adds an 
 - The sampled kT/C of both sides, 2 kT / 200 fF in differential voltage squared, at the corner's temperature (0.19 mV rms at 0 C to 0.22 mV rms at 85 C).
 - The OTA in amplify, from a `.noise` run of the OTA in open loop with 0.55 pF per output. Its mean input-referred density from 1 to 100 MHz is integrated over the closed-loop noise bandwidth (pi/2) beta GBW, with beta = 0.2 and GBW from an `.ac` run of the same OTA. It reaches the residue with the noise gain 1/beta and is referred to the input through the stage gain of 4.
 
-This gives 0.24 to 0.27 mV rms over the four corners (run CI-3a6be1d), against 2.25 mV rms of quantization noise for 7 bits at this full scale. The comparator noise, the ladder and reference noise and the clock jitter are not in the estimate.
+This gives 0.24 to 0.27 mV rms over the four corners (run CI-b227b9b), against 2.25 mV rms of quantization noise for 7 bits at this full scale. The comparator noise, the ladder and reference noise and the clock jitter are not in the estimate.
 
 ## Residue transfer
 
@@ -178,20 +184,20 @@ The two outer stage-1 thresholds sit between 320.3 and 335.9 mV in magnitude, 8 
 
 ![Spectrum of the tt conversion](spectrum_tt.png)
 
-The plot is the spectrum of the tt conversion of run CI-3a6be1d (64 samples at bin 11, 2.686 MHz, -1 dBFS, on transistors with the extracted core and the RTL of the correction logic). `python3 -m joivane.plot spectrum` drew it from that run's codes, and its title gives the SNDR.
+The plot is the spectrum of the tt conversion of run CI-b227b9b (64 samples at bin 11, 2.686 MHz, -1 dBFS, on transistors with the extracted core and the RTL of the correction logic). `python3 -m joivane.plot spectrum` drew it from that run's codes, and its title gives the SNDR.
 
 ## Model figures
 
-The Python error-and-noise model (`joivane/model.py`) takes its parameters from the same corner's block runs: OTA gain, the closed-loop time constant and slew rate and the capacitor ratios from a 3-period run of the analog core, capacitor mismatch from 64 units, the flash trip points and their spread from 8 flash slices, the stage-1 offsets from 12 comparators, and noise from `.noise`. It converts 4096 samples at bin 655 (2.4986 MHz, -1 dBFS) for 200 mismatch draws, and a slow ramp for the same draws.
+The Python error-and-noise model (`joivane/model.py`) takes its parameters from the same corner's block runs: OTA gain, the closed-loop time constant and slew rate and the capacitor ratios from a 3-period run of the analog core, capacitor mismatch from 64 units, the flash trip points and their spread from 32 flash slices in four runs with seeds 1 to 4, the stage-1 offsets from 12 comparators, and noise from `.noise`. It converts 4096 samples at bin 655 (2.4986 MHz, -1 dBFS) for 200 mismatch draws, and a slow ramp for the same draws.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Model SNDR reached by 90 % of 200 draws (dB) | 40 min, 42 stretch | 41.12 | 41.29 | 41.38 | 41.11 |
-| Median and worst draw (dB) | | 41.52, 40.82 | 41.66, 41.02 | 41.73, 41.01 | 41.51, 40.82 |
-| Draws with no missing code, of 200 (%) | 90 min, stretch | 100 | 100 | 100 | 100 |
-| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max | 0.34 | | | |
+| Model SNDR reached by 90 % of 200 draws (dB) | 40 min, 42 stretch | 40.45 | 40.69 | 40.81 | 40.29 |
+| Median and worst draw (dB) | | 41.08, 39.99 | 41.23, 40.27 | 41.33, 40.35 | 40.95, 39.75 |
+| Draws with no missing code, of 200 (%) | 90 min, stretch | 99.5 | 100 | 100 | 99 |
+| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max | 0.22 | | | |
 
-Figures: run CI-3a6be1d, model (the agreement also from the transistors with the extracted core). The 42 dB stretch goal is missed by 0.6 to 0.9 dB at every corner. The random offset of the flash slices (4.9 mV sigma at the residue) costs most of it, since the tt parameters without it reach 42.35 dB (doc/notes/model-bench.md). The model's noise is an estimate from `.noise` and kT/C, and the stage-1 comparators are given the flash slice's noise, which is not simulated for them.
+Figures: run CI-b227b9b, model (the agreement also from the transistors with the extracted core). The 42 dB stretch goal is missed by 1.2 to 1.7 dB at every corner. The random offset of the flash slices (5.7 to 6.7 mV sigma at the residue over the corners, from 32 slices) costs most of it. The earlier figures of 41.1 dB and more came from one run of 8 slices, whose 4.9 mV at tt was a low draw (doc/notes/model-bench.md). The model's noise is an estimate from `.noise` and kT/C, and the stage-1 comparators are given the flash slice's noise, which is not simulated for them.
 
 ![Model DNL and INL at tt](model_dnl_inl.png)
 
@@ -212,30 +218,31 @@ The correction logic (`rtl/joivane_logic.sv`) registers the stage-1 bits at the 
 | Routing and antenna violations | 0 max | 0 |
 | Clock period timed by the flow (ns) | 64 max | 64 |
 
-Figures: run CI-3a6be1d, RTL (logic and reset) and the routed block (flow). The routed block holds 147 cells, against the 112 of the Yosys netlist from which the conversion takes the logic power.
+Figures: run CI-b227b9b, RTL (logic and reset) and the routed block (flow). The routed block holds 147 cells, against the 112 of the Yosys netlist from which the conversion takes the logic power.
 
 ## Layout
 
 ![MDAC core layout](mdac_core_layout.png)
 
-The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies, the OTA input pair is common-centroid, and the cascodes are matched. In run CI-3a6be1d the cell had no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports in LVS, and extracted 1960 fF of wiring on 34254 um2. The plot is made by `make plots` from the GDS that `make layout` writes. The other blocks are not drawn yet.
+The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies, the OTA input pair is common-centroid, and the cascodes are matched. In run CI-b227b9b the cell had no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports in LVS, and extracted 1964 fF of wiring on 34254 um2. The plot is made by `make plots` from the GDS that `make layout` writes. The other blocks are not drawn yet.
 
 ## Not met in this revision
 
 | Row | Limit | Figure at the worst corner | Corner | View |
 |---|---|---|---|---|
-| Ladder tap recovery before phi1e falls | 0.5 mV max | 2.94 mV | ss_cold | extracted core |
+| Ladder tap recovery before phi1e falls | 0.5 mV max | 2.34 mV | ss_hot | extracted core |
 | Comparator decision time for 1 mV | 1 ns max | 1.205 ns (flash slice) | ss_hot | schematic |
-| Bootstrap device stress | 1.98 V max | 1.9886 V | ff_cold | schematic |
+| Flash slice device voltage held for 1 ns | 1.98 V max | 1.9807 V | ff_cold | schematic |
 
-Figures: run CI-3a6be1d. The tap recovery, the decision time and the bootstrap stress each miss after three recorded attempts, which the notes under doc/notes describe. The input-timing row missed at ss_cold on the drawn core (9.56 mV) until the MDAC top-plate switches were widened to 2/0.15 and 4/0.35 um (doc/notes/mdac-top-plate-switch.md). The edge bench still reads all 16 edge codes correctly at every corner, since a common error on tap i and tap 32 - i cancels in every threshold. At the crossed corners outside CI (`make crossed`) the same two schematic rows miss, with 1.9885 V at ff_cold_rc_high and 1.006 ns at ss_cold_rc_low.
+Figures: run CI-b227b9b. The tap recovery and the decision time each miss after three recorded attempts, and the flash slice's held voltage after four, which the notes under doc/notes describe. The held figure is a node 0.7 mV past the 1.98 V supply of ff_cold for about a nanosecond. The bootstrap stress, which missed with 1.9886 V in run CI-3a6be1d, is met on an inner rail (doc/notes/bootstrap-attempt-4.md). The input-timing row missed at ss_cold on the drawn core (9.56 mV) until the MDAC top-plate switches were widened to 2/0.15 and 4/0.35 um (doc/notes/mdac-top-plate-switch.md). The edge bench still reads all 16 edge codes correctly at every corner, since a common error on tap i and tap 32 - i cancels in every threshold. At the crossed corners outside CI (`make crossed`) the stage-1 decision time missed with 1.006 ns at ss_cold_rc_low before this revision, and the comparator benches have not been run there since. The bootstrap, clock generator and DAC driver meet every row at the crossings.
 
-The model's SNDR misses its 42 dB stretch goal at every corner (41.11 dB at ff_cold), which gates nothing. Not built in this revision: the interleaving of two instances. The whole CI run took 309 CPU-minutes (run CI-3a6be1d), against the 180 that it must stay under.
+The model's SNDR misses its 42 dB stretch goal at every corner (40.29 dB at ff_cold), which gates nothing. Not built in this revision: the interleaving of two instances, and the four blocks whose locked rows judge them drawn alone. The whole CI run took 387 CPU-minutes (run CI-b227b9b, on a machine that also ran the device voltage scan), against the 180 that it must stay under.
 
 ## Runs
 
 | Run | What was run | Commit | Corners |
 |---|---|---|---|
+| CI-b227b9b | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | b227b9b | tt, ss_hot, ss_cold, ff_cold |
 | CI-3a6be1d | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 3a6be1d | tt, ss_hot, ss_cold, ff_cold |
 | CI-bd8fb13 | the same, with the whole flash in the memory, settling, start-up and setup decks | bd8fb13 | tt, ss_hot, ss_cold, ff_cold |
 | transfer-125804e | `make residue_transfer`, that is `signoff sim sweeps/typical.toml residue_transfer --corner tt` | 125804e | tt |

@@ -234,3 +234,17 @@ The rest of the 309 CPU-minutes is the planted faults (373 s of wall time), the 
 ## Why 180 is out of reach
 
 The rows of the specification's locked file alone need the four conversions, the 30 comparator samples, memory, settling, start-up, the loop and the model. In the run of 3a6be1d they took 216 CPU-minutes (247 in bd8fb13), and 176 in the faster hour of 3678d78, before the planted faults and the build. The four conversions are 45 % of that, and they must hold the whole flash, which is 1240 of the core's 1730 devices, because they read its codes. So no tolerance or deck length that keeps the figures can bring the whole run under 180 CPU-minutes; that would take a flash that costs less to simulate, which is a change of the design. The attempts so far, each recorded above: xtrtol and the edge split, the shorter start-up deck, the logic power at tt alone and the comparator search, the charge tolerance and bypass (both rejected), and the unlatched slice in the residue decks. cpu_budget stays on the pending list with the run of 3a6be1d as its figure. On a 2-core machine the run would take about 155 minutes, over CI's 120.
+
+## Device voltage decks and the 32-slice flash run
+
+The clean-clone CI run of b227b9b took 387 CPU-minutes and 3924 s of wall time on 8 cores (`times` at the end of .ci/run), on a machine that also ran `make stress` for part of the hour. The new and changed decks cost, from the first to the last file of each run folder (wall time of one thread each):
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| flash_stress (one flash slice behind the clock generator, 4 periods at reltol 1e-4, device scan) | 29 s | 26 s | 23 s | 24 s |
+| clockgen (with the device scan) | 16 s | 20 s | 19 s | 20 s |
+| dac_driver (480 ns instead of 360 ns, with the device scan) | 7 s | 9 s | 8 s | 9 s |
+| bootstrap (with the device scan) | 2 s | 2 s | 2 s | 2 s |
+| model (flash slices from four runs of 8) | 485 s | 482 s | 515 s | 584 s |
+
+The model bench took 184 to 267 s per corner with one run of 8 slices (CI run of bd8fb13). The four flash runs add about 2.5 CPU-minutes to each of its eight runs in CI (four corners, and four more under its fault), about 20 CPU-minutes in all, and the device voltage decks add about 2. The rest of the rise from 309 CPU-minutes is the load of the hour, which the timepoints of the conversion do not show (23500 to 24431 at the four corners).

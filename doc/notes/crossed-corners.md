@@ -46,10 +46,28 @@ Figures in bold miss their bar. The comparator bench is the flash slice (flash_i
 
 ## Findings
 
-- The bootstrap stress at ff_cold_rc_high is the same excess as at the locked ff_cold (1.9886 V), because both sit at 1.98 V and 0 C. The res and cap corner does not move it. It stays on the pending list under bootstrap_device_stress.
+- The bootstrap stress at ff_cold_rc_high was the same excess as at the locked ff_cold (1.9886 V), because both sit at 1.98 V and 0 C. The res and cap corner did not move it. The redesigned bootstrap meets it (see below).
 - The bare comparator in stage-1 wiring misses 1 ns at ss_cold_rc_low by 6 ps, about as at the locked ss_cold. Low res and cap do not help the latch, whose load is mostly gate capacitance. The flash slice meets 1 ns here. It stays on the pending list under comparator_decision_time.
 - The stage-1 decision window at ff_cold_rc_high (1.33 ns) is below 1.5 ns, but that bar covers the stage-1 decision and decode at the slow corners only, and the comparator decides in 0.56 ns at this crossing. The decode time at this crossing was not simulated on its own.
 - The settling error on the extracted core is largest at ff_hot_low_vdd (5.51 mV), above the 3.4 mV or less of the locked corners, and still within 8 mV. Heat at the low supply leaves the OTA with its lowest gain and bandwidth of the set (66.0 dB, 302 MHz).
 - Everything else meets its bar at all three crossings.
 
 The first `make crossed`, on the schematic before the flash input stages and the drawn core, gave the same two misses (1.9885 V and 1.0015 ns) and settling errors of 1.54, 1.06 and 0.47 mV.
+
+## After the device voltage work
+
+The bootstrap on its inner rail, the clock generator with the cmp2 pulse and driven stack nodes, and the DAC driver with driven stack nodes were run again at the three crossings, `signoff sim sweeps/crossed.toml BENCH --corner CORNER`, with the device voltage scan as each deck's post script. The other benches of the table above were not run again.
+
+| Block | Figure | Bar | ff_hot_low_vdd | ss_cold_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| bootstrap | ron_max_ohm | 150 max | 131.4 | 113.1 | 68.2 |
+| bootstrap | peak_v, every device pair (V) | 1.98 max | 1.7035 | 1.797 | 1.9487 |
+| clockgen | cmp2_lead_ns | 3 min | 29.59 | 28.28 | 30.13 |
+| clockgen | cmp2_width_ns | 1.0 min | 2.44 | 3.74 | 1.92 |
+| clockgen | flash_window_ns | 1.0 min | 2.39 | 3.63 | 1.88 |
+| clockgen | gap_21_ns, gap_12_ns | 0.3 min | 0.833, 2.06 | 1.170, 3.38 | 0.636, 1.68 |
+| clockgen | peak_v, held_v (V) | 2.18, 1.98 max | 1.7079, 1.62 | 1.7137, 1.622 | 2.1044, 1.98 |
+| dac_driver | errors (of 58 conditions) | 0 max | 0 | 0 | 0 |
+| dac_driver | peak_v, held_v (V) | 2.18, 1.98 max | 1.7813, 1.62 | 1.7296, 1.6203 | 2.1434, 1.98 |
+
+Every row of these three benches is met at the three crossings.

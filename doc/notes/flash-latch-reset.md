@@ -117,3 +117,38 @@ The output latch alone (s4 as ported) decided in 0.856 ns at ss_hot. The wider r
 - The decision edge still lifts a saturated output by about 19 mV at tt and ff_cold. Once the other two items are closed, headroom_mv can be read over the reset only.
 
 A scratch copy of the tt run with load resistors four times longer (0.35 x 300 um) and a quarter of the preamplifier tail (0.75/0.5 um) read headroom_mv 24.7, peak_v 2.003 and held_v 1.803 (build/dev/r4, 31.6 s CPU).
+
+## Fourth attempt: clamps always on, a firmer output latch, 10 fF on fn/fp
+
+The third attempt's cells were changed in scratch copies of flash_stress (hand-edited netlists read by joivane.stress, at ff_cold first) and then in the schematics:
+
+- The clamps lost their phi1 enables, and their drains go to vss. At ss the reset falls before phi1 rises, so the enabled clamp was still off. Always on, a clamp also catches the decision edge's lift and the slow creep of a saturated output, which the latch's tail node drives up through its input devices in reset (40 nA into a saturated output at ff_cold held it 2.8 mV above the supply). A saturated output in amplify now sits at the clamp's onset and draws its load current, 3 to 4 uA at most per slice while saturated.
+- The output latch's keeper went from 0.42/0.5 um to 0.42/0.15 um, and the set drivers' PMOS from 0.84 to 0.42 um. The set driver's rising edge at the reset had kicked the output 46 mV above the supply, and the long keeper held it there for more than 1 ns.
+- The MIM on fn and fp went from 1.2 x 1.2 um to 2.2 x 2.2 um (about 10 fF). With the clock generator's own cmp2 edge, slower than the deck's 50 ohm pulse, fn reached 2.21 V at ff_cold with 3 fF.
+
+| Variant at ff_cold (scratch) | headroom_mv | peak_v | held_v |
+|---|---|---|---|
+| third attempt | -19.0 | 2.165 | 1.9826 |
+| clamps always on, through their enables | 12.5 | 2.172 | 1.9814 |
+| clamps always on, drains on vss | 51.3 | 2.172 | 1.9814 |
+| and the firmer output latch | 51.4 | 2.172 | 1.9806 |
+| and 2.52 um reset devices | 25.8 | 2.172 | 1.9803 |
+| the firmer latch with 10 fF on fn/fp, clock generator's cmp2 | 106.0 | 2.141 | 1.9807 |
+
+The 2.52 um reset devices left the ss_cold headroom at -18.1 mV and were not kept.
+
+Runs on the committed cells, `signoff sim signoff/joivane.toml BENCH --corner CORNER`:
+
+| Row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| flash_stress headroom_mv | 55.7 | 56.8 | 39.8 | 106.0 |
+| flash_stress peak_v (V) | 1.9373 | 1.7392 | 1.7735 | 2.1409 |
+| flash_stress held_v (V) | 1.856 | 1.6753 | 1.6644 | **1.9807** |
+| flash_load load_amplify_ff, load_track_ff, load_step_ff (fF) | 580.6, 100.8, 0.001 | 605.5, 104.4, 0 | 593.6, 103.7, 0 | 556.7, 97.4, 0 |
+| comparator offset sigma, 30 samples (mV) | 5.22 | | | |
+
+flash_stress took 34 to 38 s of CPU per corner. The held figure at ff_cold is fn of the latch, 0.4 to 0.7 mV above the supply for about 1 ns while the preamplifier outputs ramp at the start of amplify and couple through the latch inputs' overlap capacitance into the reset device. A stronger reset device lowers it (1.9803 V at 2.52 um) but never to the rail, and raises the reset lift at ss_cold. It stays in the pending list as flash_device_held.
+
+With 10 fF on fn and fp the comparator decides more slowly in stage-1 wiring (0.882 ns at tt against 0.742 ns), and the flash slice more quickly at ss_hot and ss_cold. The decision time row stays in the pending list with the figures of the CI run in the README.
+
+A scratch copy of the third attempt's tt run with load resistors four times longer (0.35 x 300 um) and a quarter of the preamplifier tail (0.75/0.5 um) read headroom_mv 24.7, peak_v 2.003 and held_v 1.803 (build/dev/r4 of that tree, 31.6 s CPU). The always-on clamps then draw about 1 uA per saturated output.

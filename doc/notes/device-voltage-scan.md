@@ -1,0 +1,46 @@
+# Device voltages of the whole converter
+
+No device may see more than 2.18 V across any two of its terminals at any instant, nor more than 1.98 V held for longer than 1 ns. The bootstrap keeps 1.98 V at any instant. ngspice checks neither, so `joivane/stress.py` flattens a deck down to the kit's devices, reads every node from the run's raw file and gives, for every pair of terminals of every device, the peak and the largest voltage held for 1 ns. The block decks of the bootstrap, the clock generator, the DAC driver and the flash slice (flash_stress) run it as their post script at every corner. `make stress` runs it over the whole converter (bench scan of sweeps/stress.toml): 2 settling periods and 8 scanned periods of held inputs at +0.49 V, 0, -0.49 V, +0.49 V, -0.49 V, 0, +0.3125 V and -0.3125 V differential, with every device node saved and the correction logic as RTL, at reltol 1e-4 so that a node a fraction of a millivolt past a rail is resolved.
+
+## First scan
+
+The converter as it stood before this work (commit ae1ff0a, reltol 1e-3, the drawn core extracted), worst device of each block:
+
+| Block | ff_cold peak (V) | ff_cold held (V) | ss_cold peak (V) | ss_cold held (V) |
+|---|---|---|---|---|
+| flash slices | 2.854 | 2.527 | 1.840 | 1.831 |
+| stage-1 comparators | 2.314 | 2.167 | 1.894 | 1.847 |
+| clock generator | 2.323 | 2.078 | 1.902 | 1.704 |
+| DAC driver | 2.222 | 2.146 | 1.915 | 1.794 |
+| MDAC core | 2.206 | 1.995 | 1.896 | 1.641 |
+| bootstrap (its own limit 1.98 V at any instant) | 2.011 | 1.984 | 1.842 | 1.620 |
+| ladder | 1.150 | 1.150 | 1.150 | 1.150 |
+
+Each block's cause and fix has its own note:
+
+- flash slices and stage-1 comparators: the latch reset lifted the preamplifier outputs, fn and fp were kicked past the supply at each clock edge, and the output NOR latch's stack nodes floated above it (flash latch reset note)
+- clock generator and DAC driver: long-channel delay stages overshot the rails, and nodes between series PMOS floated and were pumped above vdd (clock generator cmp2 and DAC driver stack node notes)
+- MDAC core: the select inverters were too weak for their wiring coupling (MDAC select inverter note)
+- bootstrap: devices rested across both rails at ff_cold, where vdd is the limit itself (bootstrap attempt 4 note)
+
+## Scan of this tree
+
+`make stress` on the tree that the README's CI run names, worst device of each block:
+
+| Block | ff_cold peak (V) | ff_cold held (V) | ss_cold peak (V) | ss_cold held (V) |
+|---|---|---|---|---|
+| flash slices | 2.1235 | 1.9804 | 1.7342 | 1.6806 |
+| stage-1 comparators | 2.1518 | 1.9807 | 1.7441 | 1.6498 |
+| clock generator | 2.0450 | 1.9802 | 1.7125 | 1.6217 |
+| DAC driver | 2.0605 | 1.9803 | 1.7082 | 1.6215 |
+| MDAC core | 2.0708 | 1.9809 | 1.7516 | 1.6213 |
+| bootstrap (its own limit 1.98 V at any instant) | 1.9825 | 1.9467 | 1.8151 | 1.5927 |
+| ladder | 1.1502 | 1.1498 | 1.1501 | 1.1499 |
+
+Every peak is now under 2.18 V. At ss_cold every figure meets the rule with 0.36 V or more to spare.
+
+At ff_cold the held figures of five blocks sit 0.2 to 0.9 mV above 1.98 V, which is the supply itself at that corner. Each is a node held at a rail through an on device while a neighbour ramps for more than a nanosecond: fn and fp of the comparators behind their reset devices while the preamplifier outputs or the input move at the start of amplify, the MDAC's select lines behind their inverters, and the clock generator's and the DAC driver's outputs after an edge. Any node held through a finite resistance goes past the rail by the coupled current times that resistance, so these can be made smaller with stronger holding devices but not zero. The flash slice's row (flash_device_held, 1.9807 V in its own deck) stays in the pending list for this reason. The block decks of the clock generator and the DAC driver read exactly 1.98 V at ff_cold, because their decks do not ramp a neighbour for that long.
+
+In the converter the bootstrap reads 1.9825 V at ff_cold against its own 1.98 V, where its deck reads 1.9545 V. The largest pair is Mtop's drain to gate as the gate boosts, which in the converter follows the clock generator's phi1 and phi1b edges and the MDAC's bottom plates instead of the deck's 50 ohm sources. Its row is judged in its deck, and this excess is recorded here only.
+
+The scan took about 8 CPU-minutes at ff_cold and 7 at ss_cold, one thread each, on a machine shared with a CI run. It is not part of CI.
