@@ -25,7 +25,7 @@ Each block's cause and fix has its own note:
 
 ## Scan of this tree
 
-`make stress` on the tree that the README's CI run names, worst device of each block:
+`make stress` on commit b227b9b, the tree of the CI run that the README names, worst device of each block:
 
 | Block | ff_cold peak (V) | ff_cold held (V) | ss_cold peak (V) | ss_cold held (V) |
 |---|---|---|---|---|
@@ -43,4 +43,4 @@ At ff_cold the held figures of five blocks sit 0.2 to 0.9 mV above 1.98 V, which
 
 In the converter the bootstrap reads 1.9825 V at ff_cold against its own 1.98 V, where its deck reads 1.9545 V. The largest pair is Mtop's drain to gate as the gate boosts, which in the converter follows the clock generator's phi1 and phi1b edges and the MDAC's bottom plates instead of the deck's 50 ohm sources. Its row is judged in its deck, and this excess is recorded here only.
 
-The scan took about 8 CPU-minutes at ff_cold and 7 at ss_cold, one thread each, on a machine shared with a CI run. It is not part of CI.
+The scan took 12.3 CPU-minutes at ff_cold and 12.8 at ss_cold (user and system time of `signoff sim sweeps/stress.toml scan`), one thread each, on a machine shared with a CI run. It is not part of CI.

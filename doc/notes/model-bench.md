@@ -39,7 +39,7 @@ Each operating point of these decks needs gmin stepping, because every latch is 
 
 The model's flash_sigma came from one run of 8 slices. When the clock generator was changed for the device voltage rule, the same flash cells read flash_sigma of 3.0 mV at ff_cold with the old clock generator, 9.6 mV with one new version and 6.6 to 6.9 mV with five variants that differed in one delay chain or a few clears, and the model's sndr_db swung from 41.89 to 38.96 dB. The mismatch draws follow the order of the devices in the deck, and the clock generator comes ahead of the slices, so each change of its device count drew a new set of 8 slices. Eight samples give a sigma that is itself uncertain by about a quarter.
 
-The flash run is now 4 processes of 8 slices, each with its own seed (1 to 4), and flash_sigma comes from all 32. ngspice keeps the first seed it reads, so the deck puts `.option seed` ahead of the header's. A hand run of the flash block alone at ff_cold, under the start-up file that signoff gives its runs (build/dev in /tmp, the cells of each tree swapped in), gave:
+The flash run is now 4 processes of 8 slices, each with its own seed (1 to 4), and flash_sigma comes from all 32. ngspice keeps the first seed it reads, so the deck puts `.option seed` ahead of the header's. A hand run of the flash block alone at ff_cold, in a scratch folder outside the tree with the cells of each version swapped in and under the start-up file that signoff gives its runs, gave:
 
 | Cells | flash_sigma from 32 slices (mV) |
 |---|---|
