@@ -29,18 +29,20 @@ Each block's cause and fix has its own note:
 
 | Block | ff_cold peak (V) | ff_cold held (V) | ss_cold peak (V) | ss_cold held (V) |
 |---|---|---|---|---|
-| flash slices | 2.1235 | 1.9804 | 1.7342 | 1.6806 |
-| stage-1 comparators | 2.1518 | 1.9807 | 1.7441 | 1.6498 |
-| clock generator | 2.0450 | 1.9802 | 1.7125 | 1.6217 |
-| DAC driver | 2.0605 | 1.9803 | 1.7082 | 1.6215 |
-| MDAC core | 2.0708 | 1.9809 | 1.7516 | 1.6213 |
-| bootstrap (its own limit 1.98 V at any instant) | 1.9825 | 1.9467 | 1.8151 | 1.5927 |
+| flash slices | 2.1258, latch MLN1 at 194.70 ns | 1.9807, latch input drain at 162.61 ns | 1.7358 | 1.6736 |
+| stage-1 comparators | 2.1516, input drain at 416.93 ns | 1.9807, reset device at 324.09 ns | 1.7446 | 1.6510 |
+| clock generator | 2.1120, clk_buf driver at 578.41 ns | 1.9802, phi1eb driver at 739.03 ns | 1.7132 | 1.6217 |
+| DAC driver | 2.0596, mid0 stack at 226.53 ns | 1.9803, mid2 stack at 228.36 ns | 1.7083 | 1.6215 |
+| MDAC core | 2.0709, up2 inverter at 578.71 ns | 1.9809, select switch at 324.07 ns | 1.7517 | 1.6213 |
+| bootstrap (its own limit 1.98 V at any instant) | 1.9839, Mtop at 130.88 ns | 1.9467 | 1.8175 | 1.5927 |
 | ladder | 1.1502 | 1.1498 | 1.1501 | 1.1499 |
+
+The times run from the start of the deck, whose scanned periods begin at 128 ns. Over all 2397 devices the scan reads peak_v = 2.1516 V and held_v = 1.9809 V at ff_cold, and 1.8175 V and 1.6736 V at ss_cold.
 
 Every peak is now under 2.18 V. At ss_cold every figure meets the rule with 0.36 V or more to spare.
 
-At ff_cold the held figures of five blocks sit 0.2 to 0.9 mV above 1.98 V, which is the supply itself at that corner. Each is a node held at a rail through an on device while a neighbour ramps for more than a nanosecond: fn and fp of the comparators behind their reset devices while the preamplifier outputs or the input move at the start of amplify, the MDAC's select lines behind their inverters, and the clock generator's and the DAC driver's outputs after an edge. Any node held through a finite resistance goes past the rail by the coupled current times that resistance, so these can be made smaller with stronger holding devices but not zero. The flash slice's row (flash_device_held, 1.9807 V in its own deck) stays in the pending list for this reason. The block decks of the clock generator and the DAC driver read exactly 1.98 V at ff_cold, because their decks do not ramp a neighbour for that long.
+At ff_cold the held figures of five blocks sit 0.2 to 0.9 mV above 1.98 V, which is the supply itself at that corner. Each is a node held at a rail through an on device while a neighbour ramps for more than a nanosecond: fn and fp of the comparators behind their reset devices while the preamplifier outputs or the input move at the start of amplify, the MDAC's select lines behind their inverters, and the clock generator's and the DAC driver's outputs after an edge. Any node held through a finite resistance goes past the rail by the coupled current times that resistance, so these can be made smaller with stronger holding devices but not zero. The flash slice's row (flash_device_held, 1.9807 V in its own deck) stays in the pending list for this reason, and the scan's held excursions and the bootstrap's figure below stand there under device_voltage_scan. The block decks of the clock generator and the DAC driver read exactly 1.98 V at ff_cold, because their decks do not ramp a neighbour for that long.
 
-In the converter the bootstrap reads 1.9825 V at ff_cold against its own 1.98 V, where its deck reads 1.9545 V. The largest pair is Mtop's drain to gate as the gate boosts, which in the converter follows the clock generator's phi1 and phi1b edges and the MDAC's bottom plates instead of the deck's 50 ohm sources. Its row is judged in its deck, and this excess is recorded here only.
+In the converter the bootstrap reads 1.9839 V at ff_cold against its own 1.98 V, where its deck reads 1.9545 V. The largest pair is Mtop's drain to gate as the gate boosts, which in the converter follows the clock generator's phi1 and phi1b edges and the MDAC's bottom plates instead of the deck's 50 ohm sources. Its row is judged in its deck, and this excess is recorded here only.
 
 The scan took 12.3 CPU-minutes at ff_cold and 12.8 at ss_cold (user and system time of `signoff sim sweeps/stress.toml scan`), one thread each, on a machine shared with a CI run. It is not part of CI.
