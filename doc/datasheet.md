@@ -128,20 +128,22 @@ Block figures: run CI-b227b9b.
 
 | Block | Pins | Power at tt (mW) |
 |---|---|---|
-| Flash input stages (31 preamplifiers and their switches) | vdda, vcm | 0.750 |
-| MDAC core (OTA, array switches and CMFB), of which 0.0015 mW from vrefp, vrefn and vcm | vdda, vrefp, vrefn, vcm | 0.525 |
-| Flash comparators (31) | vdda | 0.209 |
-| Clock generator | vdda | 0.110 |
-| Stage-1 comparators (6) | vdda | 0.041 |
-| Bootstrapped switches (2) | vdda | 0.024 |
-| DAC driver | vdda | 0.011 |
-| Ladder (20.2 uA) | vrefp, vrefn | 0.010 |
+| Flash input stages (31 preamplifiers, their switches and output clamps) | vdda, vcm | 0.922 |
+| MDAC core (OTA, array switches and CMFB) | vdda, vrefp, vrefn, vcm | 0.526 |
+| Flash comparators (31) | vdda | 0.246 |
+| Clock generator | vdda | 0.138 |
+| Stage-1 comparators (6) | vdda | 0.063 |
+| Bootstrapped switches (2) | vdda | 0.044 |
+| DAC driver | vdda | 0.014 |
+| Ladder | vrefp, vrefn | 0.010 |
 | Bias current into the OTA's diode | ibias | 0.008 |
-| Analog core, sum of the pins | | 1.688 |
+| Analog core, sum of the pins | | 1.970 |
 
-Block figures: run power-125804e (`make block_power`), extracted core. It runs the analog core alone for 2 settling periods and 16 periods of a -1 dBFS tone at bin 3 of 16, with a 0 V source in series with every supply and reference pin of every block, and averages over the 16 periods. The sources sit in copies of the SPICE levels that the run writes into its own folder, so the product netlists stay as they are. The decoupling capacitors and wire loads drew less than 0.0001 mW, so every block is accounted for. The run took 5.2 CPU-minutes on one thread (user and system time of `make block_power` under `/usr/bin/time`).
+Block figures: run power-b227b9b (`make block_power`), extracted core. It runs the analog core alone for 2 settling periods and 16 periods of a -1 dBFS tone at bin 3 of 16, with a 0 V source in series with every supply and reference pin of every block, and averages over the 16 periods. The sources sit in copies of the SPICE levels that the run writes into its own folder, so the product netlists stay as they are. Nothing was left unassigned. The run took 499 s on one thread, from the first to the last file of its folder.
 
-The correction logic draws 0.023 mW at tt on its Yosys netlist of sky130_fd_sc_hd cells, replaying 16 periods of the bits of the tt conversion (run CI-3a6be1d). The same conversion gives 1.711 mW in all, that is 1.689 mW for the analog pins, against 1.688 mW in the block run on a shorter tone with the narrower top-plate switches of commit 125804e.
+The device voltage work added 0.28 mW at tt against run power-125804e (1.688 mW). The flash input stages gained 0.17 mW: their output clamps are always on, so a preamplifier that a full-scale residue saturates carries its load current through the clamp in amplify, and each slice's clamp bias draws 1 uA. The comparators gained 0.06 mW with 10 fF and a wider reset device on each first-stage node, the clock generator 0.03 mW with its delay stages on MOS capacitors, and the bootstraps 0.02 mW with the bleed of their inner rail.
+
+The correction logic draws 0.023 mW at tt on its Yosys netlist of sky130_fd_sc_hd cells, replaying 16 periods of the bits of the tt conversion (run CI-b227b9b). The same conversion gives 1.994 mW in all, that is 1.971 mW for the analog pins, against 1.970 mW in the block run.
 
 ## Gain error from the reference
 
@@ -246,6 +248,7 @@ The model's SNDR misses its 42 dB stretch goal at every corner (40.29 dB at ff_c
 | CI-3a6be1d | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 3a6be1d | tt, ss_hot, ss_cold, ff_cold |
 | CI-bd8fb13 | the same, with the whole flash in the memory, settling, start-up and setup decks | bd8fb13 | tt, ss_hot, ss_cold, ff_cold |
 | transfer-125804e | `make residue_transfer`, that is `signoff sim sweeps/typical.toml residue_transfer --corner tt` | 125804e | tt |
+| power-b227b9b | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | b227b9b | tt |
 | power-125804e | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 125804e | tt |
 
 The transfer and power runs simulate the circuit of commit 125804e, before the MDAC top-plate switches were widened (commit 08350a4). Every other circuit file is the same in both commits.
