@@ -37,7 +37,6 @@ cw_phi2b phi2b vss 450f
 cw_cmp1 cmp1 vss 100f
 cw_cmp2 cmp2 vss 400f
 
-
 * RESIDUE
 * Mid-scale in track, as the reset OTA leaves it, and in amplify +full scale, -full scale, mid-scale and +full
 * scale again, 2.5 ns after CLK falls. 2 kOhm and 0.5 pF stand for the OTA's closed-loop output and its load.

@@ -63,7 +63,7 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Routing and antenna violations (flow) | 0 max | routed logic | 0 | | | | yes |
 | Clock period that the flow times (ns, flow) | 64 max | routed logic | 64 | | | | yes |
 
-The model's median and worst of its 200 draws are 41.08 and 39.99 dB at tt, 41.23 and 40.27 at ss_hot, 41.33 and 40.35 at ss_cold, and 40.95 and 39.75 at ff_cold. Its flash offset now comes from 32 slices drawn in four seeded runs. The earlier single run of 8 slices gave 41.1 dB and more at every corner (CI run of 3a6be1d) on a low draw, and the same cells as before this change give 7.39 mV of flash sigma at ff_cold from 32 slices (`doc/notes/model-bench.md`). In the tt conversion the transistors gave 42.98 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.76 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
+The model's median and worst of its 200 draws are 41.08 and 39.99 dB at tt, 41.23 and 40.27 at ss_hot, 41.33 and 40.35 at ss_cold, and 40.95 and 39.75 at ff_cold. Its flash offset now comes from 32 slices drawn in four seeded runs. The earlier single run of 8 slices gave 41.1 dB and more at every corner (CI run of 3a6be1d) on a low draw, and the cells as they were before this change gave 7.39 mV of flash sigma at ff_cold from 32 slices in a hand run of the flash block (`doc/notes/model-bench.md`). In the tt conversion the transistors gave 42.98 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.76 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
 
 The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt includes the logic on kit cells (0.023 mW). The analog pins draw 1.971 mW at tt, 2.314 at ff_cold, 1.721 at ss_hot and 1.643 at ss_cold. That is 0.28 mW more at tt than before the device voltage work (1.689 mW in the CI run of 3a6be1d), most of it in the flash input stages, whose output clamps are always on and carry a saturated preamplifier's load current in amplify (`doc/datasheet.md`, Power by block). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. Its 30 samples move by about their own sampling error when a block ahead of the slices in the deck changes its device count, because the mismatch draws follow the device order: the same flash cells read 4.43 to 6.43 mV with three versions of the clock generator (`doc/notes/clockgen-cmp2-pulse.md`).
 
@@ -73,12 +73,12 @@ Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB
 
 No device may see more than 2.18 V across two terminals at any instant, nor more than 1.98 V held for longer than 1 ns, and the bootstrap keeps 1.98 V at any instant. `joivane/stress.py` flattens a deck to the kit's devices and reads both figures for every pair of terminals of every device from the run's raw file. The bootstrap, clock generator, DAC driver and flash slice decks run it at every corner, and `make stress` runs it over the whole converter at ff_cold and ss_cold (`doc/notes/device-voltage-scan.md`). The fixes were:
 
-- the flash input stage's outputs clamped by a PMOS whose onset tracks the supply, so the latch reset no longer lifts them from 1.55 V to 2.84 V at ff_cold, and the comparator's output latch rebuilt without stacked devices (`doc/notes/flash-latch-reset.md`)
+- the flash input stage's outputs clamped by a PMOS whose onset tracks the supply, so the latch reset no longer lifts them from 1.55 V to 2.84 V at ff_cold as it did in the first scan (commit ae1ff0a), and the comparator's output latch rebuilt without stacked devices (`doc/notes/flash-latch-reset.md`)
 - cmp2 a pulse that ends with the flash hold chain, 28 to 30 ns before phi1e, and the clock generator's and DAC driver's delay stages and PMOS stack nodes kept inside the rails (`doc/notes/clockgen-cmp2-pulse.md`, `doc/notes/dac-driver-stack-nodes.md`)
 - the MDAC's select inverters at 2/4 um against their wiring coupling (`doc/notes/mdac-select-inverters.md`)
 - the bootstrap on an inner rail below vdd with clipped clocks (`doc/notes/bootstrap-attempt-4.md`)
 
-Every peak is now under 2.18 V in the whole-converter scan. At ff_cold, where the supply is 1.98 V, nodes held at a rail through an on device while a neighbour ramps sit 0.2 to 0.9 mV past it for a nanosecond, and the flash slice's held row (1.9807 V) stays in the pending list for that reason.
+In `make stress` on commit b227b9b every peak is under 2.18 V at ff_cold and ss_cold. At ff_cold, where the supply is 1.98 V, nodes of five blocks sit 0.2 to 0.9 mV past it for about a nanosecond, and the bootstrap reads 1.9839 V in the converter against its own 1.98 V. The flash slice's held row (1.9807 V) and these excursions stay in the pending list.
 
 Transistor noise is not simulated in transient. The conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 

@@ -6,7 +6,7 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 - Inter-sample memory 0.0076 mV at tt and 0.018 mV at worst (limit 4 mV), on the extracted MDAC core
 - Transistor SNDR 42.98 dB at tt and at least 42.84 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS
 - 1.99 mW at tt from every supply, reference and bias pin, the correction logic included
-- Every device within 2.18 V at any instant at every corner, and within 1.98 V held for 1 ns except a flash latch node 0.7 mV past the supply at ff_cold
+- In the block decks at every corner (run CI-b227b9b), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 0.7 mV past the supply at ff_cold; the whole-converter scan at ff_cold finds sub-millivolt held excursions in four more blocks
 - Bootstrapped bottom-plate sampling, flip-around MDAC on a folded-cascode OTA with switched-capacitor CMFB, one double-tail comparator cell in both flashes, each flash comparator behind its own input stage
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
 
@@ -141,7 +141,7 @@ Block figures: run CI-b227b9b.
 
 Block figures: run power-b227b9b (`make block_power`), extracted core. It runs the analog core alone for 2 settling periods and 16 periods of a -1 dBFS tone at bin 3 of 16, with a 0 V source in series with every supply and reference pin of every block, and averages over the 16 periods. The sources sit in copies of the SPICE levels that the run writes into its own folder, so the product netlists stay as they are. Nothing was left unassigned. The run took 499 s on one thread, from the first to the last file of its folder.
 
-The device voltage work added 0.28 mW at tt against run power-125804e (1.688 mW). The flash input stages gained 0.17 mW: their output clamps are always on, so a preamplifier that a full-scale residue saturates carries its load current through the clamp in amplify, and each slice's clamp bias draws 1 uA. The comparators gained 0.06 mW with 10 fF and a wider reset device on each first-stage node, the clock generator 0.03 mW with its delay stages on MOS capacitors, and the bootstraps 0.02 mW with the bleed of their inner rail.
+The device voltage work added 0.28 mW at tt against run power-125804e (1.688 mW). The flash input stages gained 0.17 mW. The run does not split it further, but their output clamps are always on, so a preamplifier that a full-scale residue saturates carries its load current through the clamp in amplify, and each slice's clamp bias draws 1 uA. The comparators gained 0.06 mW with 10 fF and a wider reset device on each first-stage node, the clock generator 0.03 mW with its delay stages on MOS capacitors, and the bootstraps 0.02 mW with the bleed of their inner rail.
 
 The correction logic draws 0.023 mW at tt on its Yosys netlist of sky130_fd_sc_hd cells, replaying 16 periods of the bits of the tt conversion (run CI-b227b9b). The same conversion gives 1.994 mW in all, that is 1.971 mW for the analog pins, against 1.970 mW in the block run.
 

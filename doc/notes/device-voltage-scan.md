@@ -41,7 +41,7 @@ The times run from the start of the deck, whose scanned periods begin at 128 ns.
 
 Every peak is now under 2.18 V. At ss_cold every figure meets the rule with 0.36 V or more to spare.
 
-At ff_cold the held figures of five blocks sit 0.2 to 0.9 mV above 1.98 V, which is the supply itself at that corner. Each is a node held at a rail through an on device while a neighbour ramps for more than a nanosecond: fn and fp of the comparators behind their reset devices while the preamplifier outputs or the input move at the start of amplify, the MDAC's select lines behind their inverters, and the clock generator's and the DAC driver's outputs after an edge. Any node held through a finite resistance goes past the rail by the coupled current times that resistance, so these can be made smaller with stronger holding devices but not zero. The flash slice's row (flash_device_held, 1.9807 V in its own deck) stays in the pending list for this reason, and the scan's held excursions and the bootstrap's figure below stand there under device_voltage_scan. The block decks of the clock generator and the DAC driver read exactly 1.98 V at ff_cold, because their decks do not ramp a neighbour for that long.
+At ff_cold the held figures of five blocks sit 0.2 to 0.9 mV above 1.98 V, which is the supply itself at that corner. One of them was traced, in the flash slice's own deck: fn of the flash latch is held at the rail by its reset device while the preamplifier outputs ramp at the start of amplify, and it goes past the rail by the coupled current times that device's resistance, so a stronger reset device makes it smaller but not zero (flash latch reset note). The excursions in the stage-1 comparators, the clock generator, the DAC driver and the MDAC core were not traced in this scan. The flash slice's row (flash_device_held, 1.9807 V in its own deck) stays in the pending list for this reason, and the scan's held excursions and the bootstrap's figure below stand there under device_voltage_scan. The block decks of the clock generator and the DAC driver read exactly 1.98 V at ff_cold (CI run of b227b9b).
 
 In the converter the bootstrap reads 1.9839 V at ff_cold against its own 1.98 V, where its deck reads 1.9545 V. The largest pair is Mtop's drain to gate as the gate boosts, which in the converter follows the clock generator's phi1 and phi1b edges and the MDAC's bottom plates instead of the deck's 50 ohm sources. Its row is judged in its deck, and this excess is recorded here only.
 
