@@ -66,3 +66,12 @@ def test_residue_that_does_not_move_fails():
 def test_missing_figure_is_named():
     with pytest.raises(RecordError, match="trip_f1"):
         blocks.need({"trip_f0": 0.001}, ["trip_f0", "trip_f1"], "flash")
+
+
+def test_flash_seed_goes_ahead_of_the_header():
+    # ngspice keeps the first seed it reads, and the header carries signoff's own
+    corner = {"header": "header.spice", "netlist": "cells.spice", "vrefp": 1.15, "vrefn": 0.65}
+    lines = blocks.flash_deck(corner, 2, True, seed=3).split("\n")
+    assert lines[1] == ".option seed=3"
+    assert lines.index(".option seed=3") < lines.index(".include header.spice")
+    assert ".option seed" not in blocks.flash_deck(corner, 2, True)
