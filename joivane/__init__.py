@@ -1,1 +1,0 @@
-"""Measurements and benches of the Joivane converter."""

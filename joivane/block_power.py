@@ -1,5 +1,3 @@
-"""Power of each block of the analog core, from one transient with an ammeter on every supply and reference pin."""
-
 import argparse
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Block runs that give the error-and-noise model its parameters, each block in one ngspice process."""
-
 import json
 import math
 import os

@@ -1,5 +1,3 @@
-"""Whole-converter conversion benches: a coherent held tone, or the edge-code centres, through the transistors and the RTL."""
-
 import argparse
 import json
 import math

@@ -1,5 +1,3 @@
-"""Figures of the routed correction logic, from the flow's timing report and the router's DRC check."""
-
 import math
 import re
 import sys

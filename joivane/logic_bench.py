@@ -1,5 +1,3 @@
-"""Benches of the correction logic: every code pair in Verilator against the model, and the reset test in Icarus."""
-
 import argparse
 import os
 import re

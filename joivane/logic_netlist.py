@@ -1,8 +1,3 @@
-"""SPICE netlist of the synthesised correction logic on the kit's sky130_fd_sc_hd cells.
-
-Yosys writes instance pins by name, and the kit's subcircuits list their ports in their own order, so each
-instance line is written in the order of its cell's .subckt line."""
-
 import json
 import re
 import sys
@@ -12,6 +7,8 @@ SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
 def kit_ports(path):
+    # Yosys writes instance pins by name, and the kit's subcircuits list their ports in their own order,
+    # so each instance line follows the order of its cell's .subckt line.
     return {name: ports.split() for name, ports in re.findall(r"(?m)^\.subckt (sky130_fd_sc_hd__\w+) (.*)$", Path(path).read_text())}
 
 

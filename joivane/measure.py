@@ -1,5 +1,3 @@
-"""SNDR, DNL and residue figures from converter records."""
-
 import numpy as np
 
 CODES = 128

@@ -1,5 +1,3 @@
-"""Error-and-noise model of Joivane: stage-1 decisions, the MDAC residue, the back-end flash and the correction."""
-
 import math
 from dataclasses import dataclass, fields
 

@@ -1,5 +1,3 @@
-"""Model bench: parameters from this corner's block runs, then the long-record SNDR and missing codes over draws."""
-
 import argparse
 import sys
 

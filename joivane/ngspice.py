@@ -1,5 +1,3 @@
-"""Running ngspice in batch from the project's command benches."""
-
 import os
 import re
 import subprocess

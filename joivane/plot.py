@@ -1,5 +1,3 @@
-"""Plots for the datasheet, from the runs that made their figures."""
-
 import json
 import sys
 from pathlib import Path

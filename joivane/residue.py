@@ -1,5 +1,3 @@
-"""Residue figures of the settling, memory and start-up decks, from the waveforms they write."""
-
 import os
 import sys
 from pathlib import Path

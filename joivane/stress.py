@@ -1,9 +1,3 @@
-"""Voltage across the terminals of every kit device of a deck, from an ngspice raw file.
-
-A device may not see more than 2.18 V across two terminals at any instant (peak_v), nor more than 1.98 V
-held for longer than 1 ns (held_v). The deck is flattened here down to the kit's devices, so every pair
-of terminals of every device counts, not a list of pairs chosen by hand."""
-
 import argparse
 import itertools
 import os
@@ -369,7 +363,7 @@ def report(deck, raw, start=0.0, stop=None, within=None, depth=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m joivane.stress", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m joivane.stress", description="Voltage across the terminals of every kit device of a deck, from an ngspice raw file.")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--deck", default=folder / "run.sp", type=Path, help="deck as it ran (default: run.sp of the run)")
     parser.add_argument("--raw", default=folder / "stress.raw", type=Path, help="raw file that the deck wrote")

@@ -1,5 +1,3 @@
-"""Stage-1 residue transfer: the held input stepped over the input range, one level a period, on transistors."""
-
 import argparse
 import json
 import sys
