@@ -46,3 +46,22 @@ At ff_cold the held figures of five blocks sit 0.2 to 0.9 mV above 1.98 V, which
 In the converter the bootstrap reads 1.9839 V at ff_cold against its own 1.98 V, where its deck reads 1.9545 V. The largest pair is Mtop's drain to gate as the gate boosts, which in the converter follows the clock generator's phi1 and phi1b edges and the MDAC's bottom plates instead of the deck's 50 ohm sources. Its row is judged in its deck, and this excess is recorded here only.
 
 The scan took 12.3 CPU-minutes at ff_cold and 12.8 at ss_cold (user and system time of `signoff sim sweeps/stress.toml scan`), one thread each, on a machine shared with a CI run. It is not part of CI.
+
+## Held excursions traced, node by node
+
+We reran the ff_cold scan on commit 07eb395, whose circuits are those of b227b9b (`signoff sim sweeps/stress.toml scan --corner ff_cold`, 12.7 CPU-minutes), and read every saved node of its raw file against the rails instead of every device pair: the largest value that a node holds above 1.98 V, or below 0 V, for 1 ns after the two settling periods. The figures are the same as the scan's (held_v 1.9809 V).
+
+| Nodes | Count | Worst held (V) | Where and when |
+|---|---|---|---|
+| MDAC select inverter outputs (down0b and the like, extracted core) | 15 | 1.9809 | down0b, 324.07 ns, 2 ns after CLK rise |
+| stage-1 comparator fn and fp | 12 | 1.9807 | xcmp2 fn, 324.09 ns |
+| flash latch fn and fp | 62 | 1.9807 | slice 1 fn, 162.61 ns |
+| stage-1 comparator latn and latp, below ground | 12 | 1.9803 | 161.78 ns |
+| DAC driver outputs and stack nodes | 50 | 1.9803 | mid2, 228.36 ns |
+| clock lines and clock generator nodes | 32 | 1.9802 | phi1eb, 739.03 ns |
+| flash latch latn and latp, below ground | 51 | 1.9802 | 193.02 ns |
+| comparator outputs t0 to t5, d1 to d31 | 36 | 1.9801 | t4, 547.26 ns |
+
+Every one of the 290 nodes is a node that a conducting device holds at a rail. Between 324 and 325.3 ns, for example, down0b sits 1.85 mV above the supply while the bootstrap turns on and the bottom plates slew to the input, and returns to the rail as the plates settle. The slewing plates couple a current through the select switches' gate overlap into down0b, and the inverter's PMOS holds the node at the rail plus that current times its own on-resistance. fn and fp of the comparators, the DAC lines and the clock lines behave in the same way on their own neighbours' edges.
+
+A stronger holding device lowers such an excursion in proportion to its resistance but never removes it, and the flash latch's reset device shows this (1.9807 V at 1.26 um, 1.9803 V at 2.52 um, flash latch reset note). At ff_cold the supply is 1.98 V, which is also the held limit, so every node that a device holds at a rail while a neighbour moves ends a fraction of a millivolt past it. We did not find a way to close this by sizing. device_voltage_scan stays in the pending list with these figures.
