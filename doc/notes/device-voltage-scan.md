@@ -53,15 +53,18 @@ We reran the ff_cold scan on commit 07eb395, whose circuits are those of b227b9b
 
 | Nodes | Count | Worst held (V) | Where and when |
 |---|---|---|---|
-| MDAC select inverter outputs (down0b and the like, extracted core) | 15 | 1.9809 | down0b, 324.07 ns, 2 ns after CLK rise |
+| MDAC select inverter outputs (down0b and the like, extracted core) | 6 | 1.9809 | down0b, 324.07 ns, 2 ns after CLK rise |
 | stage-1 comparator fn and fp | 12 | 1.9807 | xcmp2 fn, 324.09 ns |
 | flash latch fn and fp | 62 | 1.9807 | slice 1 fn, 162.61 ns |
-| stage-1 comparator latn and latp, below ground | 12 | 1.9803 | 161.78 ns |
-| DAC driver outputs and stack nodes | 50 | 1.9803 | mid2, 228.36 ns |
-| clock lines and clock generator nodes | 32 | 1.9802 | phi1eb, 739.03 ns |
-| flash latch latn and latp, below ground | 51 | 1.9802 | 193.02 ns |
-| comparator outputs t0 to t5, d1 to d31 | 36 | 1.9801 | t4, 547.26 ns |
+| stage-1 comparator latn and latp, below ground | 10 | 1.9803 | 609.85 ns |
+| DAC driver outputs and stack nodes | 19 | 1.9803 | mid2, 228.36 ns |
+| clock lines and clock generator nodes | 10 | 1.9802 | phi1eb, 739.03 ns |
+| flash latch latn and latp, below ground | 41 | 1.9802 | 193.02 ns |
+| comparator outputs t0 to t5, d1 to d31 | 35 | 1.9801 | t4, 547.26 ns |
+| bootstrap hold nodes, below ground | 2 | 1.9801 | 388.04 ns |
 
-Every one of the 290 nodes is a node that a conducting device holds at a rail. Between 324 and 325.3 ns, for example, down0b sits 1.85 mV above the supply while the bootstrap turns on and the bottom plates slew to the input, and returns to the rail as the plates settle. The slewing plates couple a current through the select switches' gate overlap into down0b, and the inverter's PMOS holds the node at the rail plus that current times its own on-resistance. fn and fp of the comparators, the DAC lines and the clock lines behave in the same way on their own neighbours' edges.
+The table counts the 197 nodes that hold more than 0.01 mV past a rail. The bootstrap's boosted nodes rise well above the supply by design and are judged across its devices' terminals, as in the scan.
+
+Every one of them is a node that a conducting device holds at a rail. Between 324 and 325.3 ns, for example, down0b sits 1.85 mV above the supply while the bootstrap turns on and the bottom plates slew to the input, and returns to the rail as the plates settle. The slewing plates couple a current through the select switches' gate overlap into down0b, and the inverter's PMOS holds the node at the rail plus that current times its own on-resistance. fn and fp of the comparators, the DAC lines and the clock lines behave in the same way on their own neighbours' edges.
 
 A stronger holding device lowers such an excursion in proportion to its resistance but never removes it, and the flash latch's reset device shows this (1.9807 V at 1.26 um, 1.9803 V at 2.52 um, flash latch reset note). At ff_cold the supply is 1.98 V, which is also the held limit, so every node that a device holds at a rail while a neighbour moves ends a fraction of a millivolt past it. We did not find a way to close this by sizing. device_voltage_scan stays in the pending list with these figures.
