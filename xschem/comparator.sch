@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 170 -870 0 1 {name=l16 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 170 -900 0 1 {name=l17 sig_type=std_logic lab=vdd}
 T {reset 1.26 um: still on while the tails switch on, so it takes back the charge that the forming input channels push onto fn/fp (0.42 um let fn reach 2.25 V at ff_cold)} 350 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -750 0 0 {name=MINP
-L=0.95
+L=0.5
 W=2.4
 nf=1
 mult=1
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} -20 -750 0 0 {name=l19 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 -720 0 1 {name=l20 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 20 -750 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -750 0 0 {name=MREFN
-L=0.95
+L=0.5
 W=2.4
 nf=1
 mult=1
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 130 -750 0 0 {name=l23 sig_type=std_logic lab=refn}
 C {devices/lab_pin.sym} 170 -720 0 1 {name=l24 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 170 -750 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -750 0 0 {name=MINN
-L=0.95
+L=0.5
 W=2.4
 nf=1
 mult=1
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 280 -750 0 0 {name=l27 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 320 -720 0 1 {name=l28 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 320 -750 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -750 0 0 {name=MREFP
-L=0.95
+L=0.5
 W=2.4
 nf=1
 mult=1
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 470 -780 0 1 {name=l30 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 430 -750 0 0 {name=l31 sig_type=std_logic lab=refp}
 C {devices/lab_pin.sym} 470 -720 0 1 {name=l32 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 470 -750 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {input pairs: 2.28 um2 each, about 2.3 mV Vth sigma, keeps cin under 20 fF with the channel formed. Separate instances for separate mismatch draws} 650 -770 0 0 0.2 0.2 {}
+T {input pairs 2.4/0.5 um: the drain share of the channel they form at the clock edge lifts fn/fp, and with 0.95 um it took fn to 2.27 V at ff_cold once fn/fp carried no capacitor. 1.2 um2 gives about 3.5 mV Vth sigma, which the preamplifier divides in the flash. Separate instances for separate mismatch draws} 650 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MTAILA
 L=0.5
 W=1.2
@@ -371,10 +371,3 @@ C {devices/lab_pin.sym} 430 450 0 0 {name=l246 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 470 480 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 450 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {keeper 0.42/0.15 um: holds the decision through the reset against the set drivers' edge, which kicked the output 46 mV past the supply at ff_cold and held it there behind a 0.42/0.5 um keeper, weak enough that the set and reset devices overturn it at once} 650 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CFN model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l301 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l302 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 600 0 0 {name=CFP model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 150 570 0 1 {name=l303 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 150 630 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {2.2 x 2.2 um MIM, about 10 fF on fn/fp: the reset device's channel and the drain share of the forming input channels lift fn/fp as cmp2 rises, to 2.21 V at ff_cold with 3 fF on the clock generator's cmp2 edge} 350 580 0 0 0.2 0.2 {}
