@@ -152,3 +152,27 @@ flash_stress took 34 to 38 s of CPU per corner. The held figure at ff_cold is fn
 With 10 fF on fn and fp the comparator decides more slowly in stage-1 wiring (0.882 ns at tt against 0.742 ns), and the flash slice more quickly at ss_hot and ss_cold. The decision time row stays in the pending list with the figures of the CI run in the README.
 
 A scratch copy of the third attempt's tt run with load resistors four times longer (0.35 x 300 um) and a quarter of the preamplifier tail (0.75/0.5 um) read headroom_mv 24.7, peak_v 2.003 and held_v 1.803 (build/dev/r4 of that tree, 31.6 s CPU). The always-on clamps then draw about 1 uA per saturated output.
+
+## Fifth attempt: a slower preamplifier ramp
+
+The quarter-current preamplifier (see the note on it, commit 88c8b82) drives the latch inputs through 260 kOhm, so its outputs ramp about four times more slowly. flash_stress at ff_cold (`signoff sim signoff/joivane.toml flash_stress --corner ff_cold`, 29.7 s CPU) now reads headroom_mv 195.7, peak_v 2.1433 and held_v 1.9805. The other corners meet every row (held_v 1.811, 1.6857 and 1.6737 V at tt, ss_hot and ss_cold).
+
+Two excursions are left at ff_cold, both in the comparator:
+
+| Node | Cells of b227b9b | Cells of 88c8b82 | When |
+|---|---|---|---|
+| fn held by MRSTP in reset | 1.9807 V | 1.9805 V | start of amplify (164.88 ns now), as the rising preamplifier output couples in |
+| latn below ground, held by the latch (MRSTOP and MIVP2 d-g, MLP1 g-b) | 1.9802 V | 1.9804 V | through the decision (67.05 and 259.06 ns now), as fp falls and couples through MIN |
+
+The second figure comes from a scan of the same scratch runs restricted to the output stage and the latch (build/dev/heldby.py on build/dev/st). The falling fp pulls latn below ground through MIN's gate-drain capacitance while MLN2 holds it. With 260 kOhm the preamplifier outputs recover more slowly from the sag at cmp2 rise, fp falls more slowly, and the undershoot lasts longer at a smaller depth.
+
+For the first, we drove the comparator alone at ff_cold in reset (cmp2 low) with prep rising by 0.12 V and pren falling by 0.07 V in linear ramps (build/dev/kick):
+
+| Ramp of prep | fn above the supply, peak (mV) | fn above the supply, held for 1 ns (mV) |
+|---|---|---|
+| 60 mV/ns | 0.296 | 0.263 |
+| 20 mV/ns | 0.099 | 0.095 |
+| 10 mV/ns | 0.049 | 0.048 |
+| 5 mV/ns | 0.038 | 0.024 |
+
+fn rises by about 5 uV per mV/ns, which is the gate-drain capacitance of MINP and MREFN (about 1.6 fF together) against the reset device. For held_v to read 1.9800 V, a rising preamplifier output must stay under about 10 mV/ns for the whole of its rise. A saturated output rises at its branch current over its node capacitance, about 60 mV/ns at ff_cold with the quarter current. The output time constant would have to be about 35 ns at ff_cold, longer than amplify at the slow corners, so the preamplifier cannot close this row by its ramp. A lower resistance on fn in reset, or less overlap between the latch inputs and fn, is needed in the comparator, and the latch undershoot needs its own fix there as well.
