@@ -49,7 +49,9 @@ We put an ammeter in the vdd pin of the flash_input cell in a scratch copy of th
 | same, balanced in track, 12 to 30 ns (uA) | 15.22 | 3.29 |
 | 31 slices at 1.8 V, from the average (mW) | 0.940 | 0.216 |
 
-The before figure agrees with the 0.922 mW of the block power run, and the 31 slices now come within the plan's 0.25 mW. The old 0.42/1 um sink alone would have cost 95 uW of it. The same deck at ff_cold gives 4.43 uA against 17.91 uA.
+The before figure agrees with the 0.922 mW of the block power run. The old 0.42/1 um sink alone would have cost 95 uW of the new budget. The same deck at ff_cold gives 4.43 uA against 17.91 uA.
+
+`make block_power` on 88c8b82 (491 s CPU) gives the flash input stages 0.214 mW against 0.922 mW in the run of b227b9b, within the plan's 0.25 mW. The flash comparators read 0.238 against 0.246 mW, every other block is unchanged to 0.001 mW, and the analog core sums to 1.254 against 1.970 mW.
 
 ## Rows on the committed cells
 
@@ -83,6 +85,16 @@ The 30-sample offset run at tt (`signoff sim signoff/joivane.toml comparator --c
 
 The locked row (8 mV) is met, and the plan's 5 mV is missed as before. The sigma of 30 samples is itself uncertain by about 13 %, and the six resistor segments added to each flash_input shift the mismatch draws of every device that follows them in the deck, so the two runs do not share their latch draws. The input pair, which sets most of the offset, keeps its size and its draws. Its offset from threshold mismatch does not depend on the current, and the larger gain divides the latch's share further, so we see no cause for a rise in the cells.
 
+The residue decks hold each slice's input stage without its latch. We ran two of them at the corners where their CI figures are worst, each beside a copy of the same run with the old flash_input (build/dev/settle_base, build/dev/memory_base):
+
+| Row | Corner | Now | Old flash_input | CPU now (s) |
+|---|---|---|---|---|
+| residue_settling (mV) | ss_hot | 5.08 | 6.31 | 221 |
+| residue_settling (mV) | ss_cold | 2.99 | 3.71 in the CI run of b227b9b | 252 |
+| inter_sample_memory (mV) | ss_cold | 0.0247 | 0.0184 | 369 |
+
+The settling error falls with the lighter flash load described below. The memory rises by 0.006 mV against its 4 mV limit, which fits the slower preamplifier outputs carrying some of the last sample back to the top plates through the pair's gate-drain capacitance.
+
 ## Flash load with the preamplifiers biased
 
 The flash_load figures did not move by more than 0.01 fF with a quarter of the tail current. In that deck the top plates float in amplify, and its operating point leaves them at 84 mV (tt), where the input pairs draw 1.6 pA, so the load it reports is that of preamplifiers that are off. In the converter the top plates sit near vcm in amplify. A scratch copy of the deck with 1 GOhm from each top plate to vcm inside flash_input (build/dev/fl, about 400 kOhm of capacitive reactance at 10 MHz against it) gives:
@@ -94,7 +106,7 @@ The flash_load figures did not move by more than 0.01 fF with a quarter of the t
 | ss_cold | 672.0 | 2.05 | 642.0 | 13.0 |
 | ff_cold | 616.3 | 0.27 | 612.8 | 6.6 |
 
-With the pairs on, the load in amplify misses 620 fF at three corners before and after the change, and the quarter current takes 3 to 31 fF off it. The step when cmp2 rises grows to 6.6 to 13 fF, within its 20 fF, because the latch's larger input capacitance at the decision now lowers the preamplifier's gain at 10 MHz, where the output pole (16 to 27 MHz) is near. We did not change the bench.
+With the pairs on, the load in amplify misses 620 fF at three corners before and after the change, and the quarter current takes 3 to 31 fF off it. The residue decks, whose top plates do sit at vcm, see the difference: `signoff sim signoff/joivane.toml settling --corner ss_hot` reads 5.08 mV on 88c8b82 (221 s CPU), and a copy of that run with the old flash_input (build/dev/settle_base) reads 6.31 mV, the figure of the CI run of b227b9b. The step when cmp2 rises grows to 6.6 to 13 fF, within its 20 fF, because the latch's larger input capacitance at the decision now lowers the preamplifier's gain at 10 MHz, where the output pole (16 to 27 MHz) is near. We did not change the bench.
 
 ## Failures met
 
