@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 0 -2670 0 1 {name=l134 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 0 -2610 0 1 {name=l135 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} -20 -2640 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {dummies at both ends, shorted to the end reference, one strip each: the outer strip of the array needs only one neighbour} 60 -2680 0 0 0.2 0.2 {}
-T {segments: three 2.85 x 5.8 um strips in parallel (mult=3), 8.4 kOhm in all at tt and 7.3 to 9.7 kOhm over the corners. A third of the former 25 kOhm, so the flash kick at phi1 rise dies within track even with 0.46 pF on each tap, and the ladder still draws under 0.05 mW at ff_cold. Parallel strips keep the 2-square unit, since a single strip of 0.7 square would be mostly head resistance, and the threefold area matches each segment to about 0.5 %} 60 -1280 0 0 0.2 0.2 {}
+T {segments: three 2.85 x 5.8 um strips in parallel (mult=3), 8.6 kOhm in all at tt and 7.3 to 10.0 kOhm over the corners. A third of the former 25 kOhm, so the flash kick at phi1 rise dies within track even with 0.46 pF on each tap, and the ladder still draws under 0.05 mW at ff_cold. Parallel strips keep the 2-square unit, since a single strip of 0.7 square would be mostly head resistance, and the threefold area matches each segment to about 0.5 %} 60 -1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -80 0 0 {name=C1
 model=cap_mim_m3_1
 W=15.0
@@ -594,4 +594,4 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -2510 0 1 {name=l197 sig_type=std_logic lab=tap31}
 C {devices/lab_pin.sym} 300 -2450 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {tap decoupling: 15 x 15 um, 0.46 pF. As phi1eb rises ahead of phi1e, the flash input stages put a common-mode step on every tap within 0.2 ns, which no ladder within its power line can remove, so only the tap capacitance holds it down (ladder_taps at ss_hot with 8.4 kOhm: 2.03 mV at 5 x 5 um, 0.81 mV at 10 x 10 um, 0.47 mV at 15 x 15 um). The kick at phi1 rise is antisymmetric about tap 16 and dies with the second mode of the ladder, about 5 ns at ss_hot} 360 -2520 0 0 0.2 0.2 {}
+T {tap decoupling: 15 x 15 um, 0.46 pF. As phi1eb rises ahead of phi1e, the flash input stages put a common-mode step on every tap within 0.2 ns, which no ladder within its power line can remove, so only the tap capacitance holds it down (ladder_taps at ss_hot with the 8.6 kOhm ladder: 2.03 mV at 5 x 5 um, 0.81 mV at 10 x 10 um, 0.47 mV at 15 x 15 um). The kick at phi1 rise is antisymmetric about tap 16 and dies with the second mode of the ladder, about 5 ns at ss_hot} 360 -2520 0 0 0.2 0.2 {}
