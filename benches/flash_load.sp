@@ -2,8 +2,11 @@ flash load on each residue line in track, amplify and decision
 .include ../spice/flash_slice.spice
 .include ../spice/flash.spice
 
-.param track = 0 decide = 0
 .option klu
+* The line current is a few tens of nA against a 2 mV sine, so read it with reltol well below the default.
+.options reltol=1e-5
+* Keep the output on the 50 ps grid, so a period is 2000 points from a fixed index.
+.options interp
 
 * SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
@@ -21,16 +24,18 @@ xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.5
 xlad vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vss ladder
 
-* PHASES HELD AT ONE STATE
-* Track is CLK high (phi1, phi1e and cmp2 high). Amplify is CLK low, and the decision is the
-* moment after CLK rise when cmp2 is already high and phi2 has not yet fallen.
-vphi1 phi1_src 0 {track*vdd}
-vphi1b phi1b_src 0 {(1 - track)*vdd}
-vphi1e phi1e_src 0 {track*vdd}
-vphi1eb phi1eb_src 0 {(1 - track)*vdd}
-vphi2 phi2_src 0 {(1 - track)*vdd}
-vphi2b phi2b_src 0 {track*vdd}
-vcmp2 cmp2_src 0 {max(track, decide)*vdd}
+* PHASES
+* Track (CLK high) until 125 ns, then the clock generator's order into amplify: phi1eb leads phi1e by one
+* inverter, phi1 follows phi1e by 0.3 ns and phi2 rises 2.2 ns after phi1 (its tt spacing). cmp2 is low in
+* track and amplify, as the clock generator leaves it after its pulse, and rises at 335 ns for the decision.
+* The decision state is then held with phi2 high, far longer than the clock's 2 ns, so it can be read at 10 MHz.
+vphi1 phi1_src 0 pwl(0 {vdd} 125.3n {vdd} 125.5n 0)
+vphi1b phi1b_src 0 pwl(0 0 125.3n 0 125.5n {vdd})
+vphi1e phi1e_src 0 pwl(0 {vdd} 125n {vdd} 125.2n 0)
+vphi1eb phi1eb_src 0 pwl(0 0 124.9n 0 125.1n {vdd})
+vphi2 phi2_src 0 pwl(0 0 127.7n 0 127.9n {vdd})
+vphi2b phi2b_src 0 pwl(0 {vdd} 127.7n {vdd} 127.9n 0)
+vcmp2 cmp2_src 0 pwl(0 0 335n 0 335.2n {vdd})
 rphi1 phi1_src phi1 50
 rphi1b phi1b_src phi1b 50
 rphi1e phi1e_src phi1e 50
@@ -40,7 +45,8 @@ rphi2b phi2b_src phi2b 50
 rcmp2 cmp2_src cmp2 50
 
 * RESIDUE AT MID-SCALE
-vresp resp_src 0 dc {vcm} ac 1
+* A 2 mV sine at 10 MHz from t = 0, so no state begins with a step
+vresp resp_src 0 dc {vcm} sin({vcm} 2m 10meg 0)
 vresn resn_src 0 {vcm}
 rresp resp_src resp 100
 rresn resn_src resn 100
@@ -93,31 +99,41 @@ x31 d31 vdd vss logic_load
 .ends logic_loads
 
 .control
-* Capacitance from the current in the 100 ohm source resistor at 10 MHz
-ac lin 1 10meg 10meg
-let amplify = imag((v(resp_src) - v(resp)) / 100 / v(resp)) / (2 * pi * 10e6)
-set amplify = "$&amplify"
+tran 50p 540n 0 50p
 
-alterparam decide = 1
-reset
-ac lin 1 10meg 10meg
-let decision = imag((v(resp_src) - v(resp)) / 100 / v(resp)) / (2 * pi * 10e6)
-set decision = "$&decision"
+* LOAD FROM THE 10 MHZ COMPONENTS
+* Each state is read over one whole period. Amplify and the decision start their period about 100 ns after
+* their last edge, because the preamplifier outputs settle for 40 to 80 ns at tt and a period read earlier
+* takes their tail for load (445 and 648 fF instead of 590 and 589 fF). The capacitance is the imaginary
+* part of the line's admittance, current over voltage, divided by omega.
+let omega = 2 * pi * 10e6
+let line = v(resp) - v(vcm_src)
+let feed = -i(vresp)
+let phase = omega * time
+let load = vector(3)
+let state = 0
+foreach start 20e-9 230e-9 440e-9
+  let first = $start / 50e-12
+  let last = first + 1999
+  let c = cos(phase[$&first,$&last])
+  let s = sin(phase[$&first,$&last])
+  let vc = mean(line[$&first,$&last] * c)
+  let vs = mean(line[$&first,$&last] * s)
+  let ic = mean(feed[$&first,$&last] * c)
+  let is = mean(feed[$&first,$&last] * s)
+  let load[state] = 1e15 * (ic * vs - is * vc) / (vc * vc + vs * vs) / omega
+  let state = state + 1
+end
 
-alterparam decide = 0
-alterparam track = 1
-reset
-ac lin 1 10meg 10meg
-let tracking = imag((v(resp_src) - v(resp)) / 100 / v(resp)) / (2 * pi * 10e6)
-
-let amplify_ff = 1e15 * $amplify
-let decide_ff = 1e15 * $decision
-let track_ff = 1e15 * tracking
+let track_ff = load[0]
+let amplify_ff = load[1]
+let decide_ff = load[2]
 let step_ff = abs(decide_ff - amplify_ff)
 echo "load_amplify_ff = $&amplify_ff"
 echo "load_decide_ff = $&decide_ff"
 echo "load_track_ff = $&track_ff"
 echo "load_step_ff = $&step_ff"
+rusage time tranpoints traniter
 .endc
 
 .end
