@@ -106,7 +106,7 @@ The flash_load figures did not move by more than 0.01 fF with a quarter of the t
 | ss_cold | 672.0 | 2.05 | 642.0 | 13.0 |
 | ff_cold | 616.3 | 0.27 | 612.8 | 6.6 |
 
-With the pairs on, the load in amplify misses 620 fF at three corners before and after the change, and the quarter current takes 3 to 31 fF off it. The residue decks, whose top plates do sit at vcm, see the difference: `signoff sim signoff/joivane.toml settling --corner ss_hot` reads 5.08 mV on 88c8b82 (221 s CPU), and a copy of that run with the old flash_input (build/dev/settle_base) reads 6.31 mV, the figure of the CI run of b227b9b. The step when cmp2 rises grows to 6.6 to 13 fF, within its 20 fF, because the latch's larger input capacitance at the decision now lowers the preamplifier's gain at 10 MHz, where the output pole (16 to 27 MHz) is near. We did not change the bench.
+With the pairs on, the load in amplify misses 620 fF at three corners before and after the change, and the quarter current takes 3 to 31 fF off it. The residue decks, whose top plates do sit at vcm, see the difference: `signoff sim signoff/joivane.toml settling --corner ss_hot` reads 5.08 mV on 88c8b82 (221 s CPU), and a copy of that run with the old flash_input (build/dev/settle_base) reads 6.31 mV, the figure of the CI run of b227b9b. The step when cmp2 rises grows to 6.6 to 13 fF, within its 20 fF, because the latch's larger input capacitance at the decision now lowers the preamplifier's gain at 10 MHz, where the output pole (16 to 27 MHz) is near. We did not change the bench. The bench was later changed to read each state on the sampled top-plate bias, which gives 572 to 606 fF in amplify and a step of about 2 fF, because at mid-scale most pairs are driven to one side rather than balanced as the 1 GOhm tie holds them (see flash-load-bias.md).
 
 ## Failures met
 
