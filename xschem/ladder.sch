@@ -52,7 +52,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -110 0 1 {name=l38 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l39 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l40 sig_type=std_logic lab=vss}
@@ -61,7 +61,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -190 0 1 {name=l41 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l42 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l43 sig_type=std_logic lab=vss}
@@ -70,7 +70,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l44 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} 0 -210 0 1 {name=l45 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l46 sig_type=std_logic lab=vss}
@@ -79,7 +79,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -350 0 1 {name=l47 sig_type=std_logic lab=tap4}
 C {devices/lab_pin.sym} 0 -290 0 1 {name=l48 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l49 sig_type=std_logic lab=vss}
@@ -88,7 +88,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -430 0 1 {name=l50 sig_type=std_logic lab=tap5}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l51 sig_type=std_logic lab=tap4}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l52 sig_type=std_logic lab=vss}
@@ -97,7 +97,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -510 0 1 {name=l53 sig_type=std_logic lab=tap6}
 C {devices/lab_pin.sym} 0 -450 0 1 {name=l54 sig_type=std_logic lab=tap5}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l55 sig_type=std_logic lab=vss}
@@ -106,7 +106,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -590 0 1 {name=l56 sig_type=std_logic lab=tap7}
 C {devices/lab_pin.sym} 0 -530 0 1 {name=l57 sig_type=std_logic lab=tap6}
 C {devices/lab_pin.sym} -20 -560 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -115,7 +115,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -670 0 1 {name=l59 sig_type=std_logic lab=tap8}
 C {devices/lab_pin.sym} 0 -610 0 1 {name=l60 sig_type=std_logic lab=tap7}
 C {devices/lab_pin.sym} -20 -640 0 0 {name=l61 sig_type=std_logic lab=vss}
@@ -124,7 +124,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -750 0 1 {name=l62 sig_type=std_logic lab=tap9}
 C {devices/lab_pin.sym} 0 -690 0 1 {name=l63 sig_type=std_logic lab=tap8}
 C {devices/lab_pin.sym} -20 -720 0 0 {name=l64 sig_type=std_logic lab=vss}
@@ -133,7 +133,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -830 0 1 {name=l65 sig_type=std_logic lab=tap10}
 C {devices/lab_pin.sym} 0 -770 0 1 {name=l66 sig_type=std_logic lab=tap9}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l67 sig_type=std_logic lab=vss}
@@ -142,7 +142,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -910 0 1 {name=l68 sig_type=std_logic lab=tap11}
 C {devices/lab_pin.sym} 0 -850 0 1 {name=l69 sig_type=std_logic lab=tap10}
 C {devices/lab_pin.sym} -20 -880 0 0 {name=l70 sig_type=std_logic lab=vss}
@@ -151,7 +151,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -990 0 1 {name=l71 sig_type=std_logic lab=tap12}
 C {devices/lab_pin.sym} 0 -930 0 1 {name=l72 sig_type=std_logic lab=tap11}
 C {devices/lab_pin.sym} -20 -960 0 0 {name=l73 sig_type=std_logic lab=vss}
@@ -160,7 +160,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1070 0 1 {name=l74 sig_type=std_logic lab=tap13}
 C {devices/lab_pin.sym} 0 -1010 0 1 {name=l75 sig_type=std_logic lab=tap12}
 C {devices/lab_pin.sym} -20 -1040 0 0 {name=l76 sig_type=std_logic lab=vss}
@@ -169,7 +169,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1150 0 1 {name=l77 sig_type=std_logic lab=tap14}
 C {devices/lab_pin.sym} 0 -1090 0 1 {name=l78 sig_type=std_logic lab=tap13}
 C {devices/lab_pin.sym} -20 -1120 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -178,7 +178,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1230 0 1 {name=l80 sig_type=std_logic lab=tap15}
 C {devices/lab_pin.sym} 0 -1170 0 1 {name=l81 sig_type=std_logic lab=tap14}
 C {devices/lab_pin.sym} -20 -1200 0 0 {name=l82 sig_type=std_logic lab=vss}
@@ -187,7 +187,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1310 0 1 {name=l83 sig_type=std_logic lab=tap16}
 C {devices/lab_pin.sym} 0 -1250 0 1 {name=l84 sig_type=std_logic lab=tap15}
 C {devices/lab_pin.sym} -20 -1280 0 0 {name=l85 sig_type=std_logic lab=vss}
@@ -196,7 +196,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1390 0 1 {name=l86 sig_type=std_logic lab=tap17}
 C {devices/lab_pin.sym} 0 -1330 0 1 {name=l87 sig_type=std_logic lab=tap16}
 C {devices/lab_pin.sym} -20 -1360 0 0 {name=l88 sig_type=std_logic lab=vss}
@@ -205,7 +205,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1470 0 1 {name=l89 sig_type=std_logic lab=tap18}
 C {devices/lab_pin.sym} 0 -1410 0 1 {name=l90 sig_type=std_logic lab=tap17}
 C {devices/lab_pin.sym} -20 -1440 0 0 {name=l91 sig_type=std_logic lab=vss}
@@ -214,7 +214,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1550 0 1 {name=l92 sig_type=std_logic lab=tap19}
 C {devices/lab_pin.sym} 0 -1490 0 1 {name=l93 sig_type=std_logic lab=tap18}
 C {devices/lab_pin.sym} -20 -1520 0 0 {name=l94 sig_type=std_logic lab=vss}
@@ -223,7 +223,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1630 0 1 {name=l95 sig_type=std_logic lab=tap20}
 C {devices/lab_pin.sym} 0 -1570 0 1 {name=l96 sig_type=std_logic lab=tap19}
 C {devices/lab_pin.sym} -20 -1600 0 0 {name=l97 sig_type=std_logic lab=vss}
@@ -232,7 +232,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1710 0 1 {name=l98 sig_type=std_logic lab=tap21}
 C {devices/lab_pin.sym} 0 -1650 0 1 {name=l99 sig_type=std_logic lab=tap20}
 C {devices/lab_pin.sym} -20 -1680 0 0 {name=l100 sig_type=std_logic lab=vss}
@@ -241,7 +241,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1790 0 1 {name=l101 sig_type=std_logic lab=tap22}
 C {devices/lab_pin.sym} 0 -1730 0 1 {name=l102 sig_type=std_logic lab=tap21}
 C {devices/lab_pin.sym} -20 -1760 0 0 {name=l103 sig_type=std_logic lab=vss}
@@ -250,7 +250,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1870 0 1 {name=l104 sig_type=std_logic lab=tap23}
 C {devices/lab_pin.sym} 0 -1810 0 1 {name=l105 sig_type=std_logic lab=tap22}
 C {devices/lab_pin.sym} -20 -1840 0 0 {name=l106 sig_type=std_logic lab=vss}
@@ -259,7 +259,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -1950 0 1 {name=l107 sig_type=std_logic lab=tap24}
 C {devices/lab_pin.sym} 0 -1890 0 1 {name=l108 sig_type=std_logic lab=tap23}
 C {devices/lab_pin.sym} -20 -1920 0 0 {name=l109 sig_type=std_logic lab=vss}
@@ -268,7 +268,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -2030 0 1 {name=l110 sig_type=std_logic lab=tap25}
 C {devices/lab_pin.sym} 0 -1970 0 1 {name=l111 sig_type=std_logic lab=tap24}
 C {devices/lab_pin.sym} -20 -2000 0 0 {name=l112 sig_type=std_logic lab=vss}
@@ -277,7 +277,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -2110 0 1 {name=l113 sig_type=std_logic lab=tap26}
 C {devices/lab_pin.sym} 0 -2050 0 1 {name=l114 sig_type=std_logic lab=tap25}
 C {devices/lab_pin.sym} -20 -2080 0 0 {name=l115 sig_type=std_logic lab=vss}
@@ -286,7 +286,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -2190 0 1 {name=l116 sig_type=std_logic lab=tap27}
 C {devices/lab_pin.sym} 0 -2130 0 1 {name=l117 sig_type=std_logic lab=tap26}
 C {devices/lab_pin.sym} -20 -2160 0 0 {name=l118 sig_type=std_logic lab=vss}
@@ -295,7 +295,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -2270 0 1 {name=l119 sig_type=std_logic lab=tap28}
 C {devices/lab_pin.sym} 0 -2210 0 1 {name=l120 sig_type=std_logic lab=tap27}
 C {devices/lab_pin.sym} -20 -2240 0 0 {name=l121 sig_type=std_logic lab=vss}
@@ -304,7 +304,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -2350 0 1 {name=l122 sig_type=std_logic lab=tap29}
 C {devices/lab_pin.sym} 0 -2290 0 1 {name=l123 sig_type=std_logic lab=tap28}
 C {devices/lab_pin.sym} -20 -2320 0 0 {name=l124 sig_type=std_logic lab=vss}
@@ -313,7 +313,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -2430 0 1 {name=l125 sig_type=std_logic lab=tap30}
 C {devices/lab_pin.sym} 0 -2370 0 1 {name=l126 sig_type=std_logic lab=tap29}
 C {devices/lab_pin.sym} -20 -2400 0 0 {name=l127 sig_type=std_logic lab=vss}
@@ -322,7 +322,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -2510 0 1 {name=l128 sig_type=std_logic lab=tap31}
 C {devices/lab_pin.sym} 0 -2450 0 1 {name=l129 sig_type=std_logic lab=tap30}
 C {devices/lab_pin.sym} -20 -2480 0 0 {name=l130 sig_type=std_logic lab=vss}
@@ -331,7 +331,7 @@ W=2.85
 L=5.8
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 0 -2590 0 1 {name=l131 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 0 -2530 0 1 {name=l132 sig_type=std_logic lab=tap31}
 C {devices/lab_pin.sym} -20 -2560 0 0 {name=l133 sig_type=std_logic lab=vss}
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 0 -2670 0 1 {name=l134 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 0 -2610 0 1 {name=l135 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} -20 -2640 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {dummies at both ends, shorted to the end reference, one strip each: the outer strip of the array needs only one neighbour} 60 -2680 0 0 0.2 0.2 {}
-T {segments: three 2.85 x 5.8 um strips in parallel (mult=3), 8.6 kOhm in all at tt and 7.3 to 10.0 kOhm over the corners. A third of the former 25 kOhm, so the flash kick at phi1 rise dies within track even with 0.46 pF on each tap, and the ladder still draws under 0.05 mW at ff_cold. Parallel strips keep the 2-square unit, since a single strip of 0.7 square would be mostly head resistance, and the threefold area matches each segment to about 0.5 %} 60 -1280 0 0 0.2 0.2 {}
+T {segments: four 2.85 x 5.8 um strips in parallel (mult=4), 6.4 kOhm in all at tt and 5.5 to 7.5 kOhm over the corners. A quarter of the former 25 kOhm, so the flash kick at phi1 rise dies within track with 0.46 pF on each tap, and the ladder still draws under 0.05 mW at ff_cold (45 uW). Three strips (8.6 kOhm) left 0.47 to 0.49 mV at ss_hot, too close to the 0.5 mV row. Parallel strips keep the 2-square unit, since a single strip of half a square would be mostly head resistance, and the fourfold area matches each segment to about 0.45 %} 60 -1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -80 0 0 {name=C1
 model=cap_mim_m3_1
 W=15.0
@@ -594,4 +594,4 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -2510 0 1 {name=l197 sig_type=std_logic lab=tap31}
 C {devices/lab_pin.sym} 300 -2450 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {tap decoupling: 15 x 15 um, 0.46 pF. As phi1eb rises ahead of phi1e, the flash input stages put a common-mode step on every tap within 0.2 ns, which no ladder within its power line can remove, so only the tap capacitance holds it down (ladder_taps at ss_hot with the 8.6 kOhm ladder: 2.03 mV at 5 x 5 um, 0.81 mV at 10 x 10 um, 0.47 mV at 15 x 15 um). The kick at phi1 rise is antisymmetric about tap 16 and dies with the second mode of the ladder, about 5 ns at ss_hot} 360 -2520 0 0 0.2 0.2 {}
+T {tap decoupling: 15 x 15 um, 0.46 pF. As phi1eb rises ahead of phi1e, the flash input stages put a common-mode step on every tap within 0.2 ns, which no ladder within its power line can remove, so only the tap capacitance holds it down (ladder_taps at ss_hot with an 8.6 kOhm ladder: 2.03 mV at 5 x 5 um, 0.81 mV at 10 x 10 um, 0.47 mV at 15 x 15 um). The kick at phi1 rise is antisymmetric about tap 16 and dies with the second mode of the ladder} 360 -2520 0 0 0.2 0.2 {}
