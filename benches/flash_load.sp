@@ -5,7 +5,7 @@ flash load on each residue line in track, amplify and decision
 .option klu
 * The line current is a few tens of nA against a 2 mV sine, so read it with reltol well below the default.
 .options reltol=1e-5
-* Keep the output on the 50 ps grid, so a period is 2000 points from a fixed index.
+* Keep the output on the 100 ps grid, so a period is 1000 points from a fixed index.
 .options interp
 
 * SUPPLY, REFERENCES AND BIAS
@@ -99,7 +99,7 @@ x31 d31 vdd vss logic_load
 .ends logic_loads
 
 .control
-tran 50p 540n 0 50p
+tran 100p 540n 0 100p
 
 * LOAD FROM THE 10 MHZ COMPONENTS
 * Each state is read over one whole period. Amplify and the decision start their period about 100 ns after
@@ -113,8 +113,8 @@ let phase = omega * time
 let load = vector(3)
 let state = 0
 foreach start 20e-9 230e-9 440e-9
-  let first = $start / 50e-12
-  let last = first + 1999
+  let first = $start / 100e-12
+  let last = first + 999
   let c = cos(phase[$&first,$&last])
   let s = sin(phase[$&first,$&last])
   let vc = mean(line[$&first,$&last] * c)

@@ -64,3 +64,14 @@ Before is the AC deck. Its tt column is `signoff sim signoff/joivane.toml flash_
 | timepoints, after | 11110 | 11116 | 11084 | 11139 |
 
 Every row is met at every corner with the cells as they are, the closest being amplify at ss_hot, 14.2 fF under 620 fF, so the flash input stage was not changed. The biased load in amplify lies between 7 fF below (ss_cold) and 15 fF above (ff_cold) the off-pair figure, and 40 to 55 fF below the balanced figures of the 1 GOhm scratch deck. The step when the latches fire rises from less than 0.01 fF to 1.5 to 2.1 fF.
+
+## Step of 100 ps
+
+The 50 ps grid cost 6 to 7 CPU-minutes a corner. With `tran 100p 540n 0 100p` and a period of 1000 points the deck reads the same figures at tt within 0.05 fF in 0.6 times the CPU. Both runs are `signoff sim signoff/joivane.toml flash_load --corner tt` in the same hour, the 50 ps deck on the tree with the three-strip ladder and the 100 ps deck on the four-strip ladder that replaced it, so part of the difference may be the ladder's.
+
+| Step | amplify (fF) | decide (fF) | track (fF) | step (fF) | timepoints | CPU (s) |
+|---|---|---|---|---|---|---|
+| 50 ps | 590.469 | 588.54 | 100.774 | 1.926 | 11110 | 403.6 |
+| 100 ps | 590.519 | 588.59 | 100.774 | 1.929 | 5758 | 238.7 |
+
+The deck now uses 100 ps.
