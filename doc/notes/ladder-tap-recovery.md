@@ -108,3 +108,27 @@ The single-slice side is build/dev/span15/CORNER/one.sp: the circuit of benches/
 | inter_sample_memory | tt | 0.0085 mV | `signoff sim signoff/joivane.toml memory --corner tt -j 1` | 5.4 min |
 
 All of them ran on the netlist of 0bb43e4. We did not run settling, timing, conversion or edge, nor the comparator rows at other corners.
+
+## Four strips, and phi1eb after phi1e
+
+With the quarter-current flash preamplifier and the faster comparator merged, the three-strip ladder read 0.488 mV at ss_hot and 0.487 mV at ss_cold (`signoff sim signoff/joivane.toml ladder_taps --corner ss_hot,ss_cold -j 2` on 82bd54c), too close to the 0.5 mV row. Two changes were tried on that tree:
+
+| Change | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|
+| phi1eb driven from phi1e, so it rises 0.15 to 0.31 ns after phi1e falls (clockgen) | 1.063 mV (tap 16) | | |
+| four strips per segment (6.4 kOhm at tt) | 0.328 mV (tap 3) | 0.361 mV (tap 3) | 0.184 mV (tap 27) |
+
+Runs: `signoff sim signoff/joivane.toml ladder_taps --corner CORNER`, the clockgen change on 82bd54c by hand, the four strips on 3acf387.
+
+Letting phi1eb rise after phi1e falls made the row twice as bad, so the clock generator keeps its order. The dummies then take their charge from top plates that already float, and the step reaches the taps through Cs while the bottom plates are still on them. We did not look further.
+
+The ladder has four strips per segment. Its operating point under each corner's model header (the ladder alone, each reference through 10 ohm, scratch copies of benches/ladder.sp on 3acf387):
+
+| Corner | Ladder | Current | Ladder power | Gain error from the 10 ohm sources |
+|---|---|---|---|---|
+| tt | 6.43 kOhm | 77.5 uA | 38.6 uW | 0.31 % |
+| ss_hot | 7.49 kOhm | 66.6 uA | 33.2 uW | 0.27 % |
+| ss_cold | 7.20 kOhm | 69.2 uA | 34.5 uW | 0.28 % |
+| ff_cold | 5.46 kOhm | 91.2 uA | 45.4 uW | 0.37 % |
+
+The ladder falls below 6 kOhm only at ff_cold, where it still draws less than its 0.05 mW line.
