@@ -49,7 +49,7 @@ Runs: `signoff sim signoff/joivane.toml ladder_taps --corner tt` and `--corner t
 
 ## A ladder of a third of the impedance
 
-Each segment is now three res_high_po strips of 2.85 x 5.8 um in parallel (mult=3), the same 2-square strip as before, and one dummy strip at each end is shorted to its reference. Every tap carries 15 x 15 um of cap_mim_m3_1 (0.46 pF). The ports are unchanged.
+Each segment first became three res_high_po strips of 2.85 x 5.8 um in parallel (mult=3), the same 2-square strip as before, and one dummy strip at each end is shorted to its reference. Every tap carries 15 x 15 um of cap_mim_m3_1 (0.46 pF). The ports are unchanged.
 
 A single strip of the same resistance would be about 0.7 square, where the head resistance and the kit's short-length terms dominate. Three strips keep the unit that the first ladder used, and the threefold area brings the body mismatch of a segment to about 0.5 % in the kit model (0.0355 / sqrt(W L mult)).
 
