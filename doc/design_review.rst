@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by readers who worked concre
 requirements and the plan and had no part in either. A second reading of the plan raised three more cases
 (11 to 13), and a reading of the change of the back-end flash raised four (14 to 17). Cases 18 to 21 cover the
 correction logic and were worked through when its benches were written. Case 22 came from reading the waveforms
-of the first drawn converter at ff_cold and ss_cold. Each case below held for
+of the first drawn converter at ff_cold and ss_cold, and cases 23 and 24 from a reading of the plan for the
+lower-power converter. Each case below held for
 the plan. We keep it here with its fix and with the test or run that covers it
 now. "Pending" names a part that is not built yet and stands in ``signoff/pending``.
 
@@ -202,3 +203,25 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
        (``bootstrap_device_stress`` over every device pair), ``flash_stress`` deck (``flash_reset_headroom``,
        ``flash_device_peak``, ``flash_device_held``), all at every corner; ``make stress`` scans every device of
        the converter at ff_cold and ss_cold.
+   * - 23
+     - A tail switch on phi2 would halve the flash preamplifier power only to about 0.36 mW, so the power
+       table would come to 1.29 mW against the 1.2 mW target, and 31 switched tails would move the shared
+       ibias line by about 45 mV at each edge, with the OTA's mirrors 64 to 73 % high at the start of amplify.
+       A 4 kOhm ladder would draw 0.0625 mW against its 0.05 mW line.
+     - medium
+     - The preamplifiers run at a quarter of the current (tail 0.75/0.5 um) into four times the load
+       (260 kOhm), with no switched tail, and their clamp bias falls with them (0.42/6 um sink). The
+       comparator lost the capacitors on fn and fp. The ladder is 6.4 kOhm at tt (5.5 kOhm and 45 uW at
+       ff_cold).
+     - ``power_target`` row on ``conversion.power_mw`` at tt (1.2 mW max, 1.171 mW in run CI-e4345a1);
+       ``make block_power`` (run power-e4345a1); ``ladder_taps`` deck, row ``ladder_tap_recovery``, at every
+       corner.
+   * - 24
+     - The comparator decided 1 mV in 0.936 to 0.993 ns at ss, 1.62 V and 0 C on the schematic (1.006 ns in
+       the stage-1 wiring), so the drawn cell's locked 1 ns row would fail once extraction adds capacitance
+       to fn, fp and the latch nodes.
+     - high
+     - The 10 fF capacitors on fn and fp are gone and the four input devices are 2.4/0.5 um, whose smaller
+       channel keeps fn and fp within 2.18 V at the clock edge without them. The schematic row is 0.85 ns.
+     - ``comparator_speed`` deck at every corner, row ``comparator_decision_time`` (0.85 ns max,
+       0.760 ns worst in run CI-e4345a1); ``comparator_drawn_decision_time`` on the drawn cell, pending.

@@ -25,35 +25,35 @@ The datasheet, with pins, timing, the characteristics at every corner and the po
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit b227b9b, with an empty HOME, ending SIGNOFF OPEN for joivane and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). The conversion, edge, ladder_taps, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit e4345a1, with an empty HOME, ending SIGNOFF OPEN for joivane on the one row flash_device_held and SIGNOFF PASS for mdac_core), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). The conversion, edge, ladder_taps, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0076 | 0.0078 | 0.0184 | 0.0032 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.81 | 6.31 | 3.71 | 2.69 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0173 | 0.0289 | 0.0263 | 0.0082 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.99 | 5.15 | 3.01 | 2.91 | yes |
 | Differential-loop phase margin (deg) | 60 min | extracted core | 84.68 | 83.85 | 82.17 | 85.22 | yes |
 | Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.94 | 93.22 | 94.29 | 91.87 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 6.43 | | | | yes |
-| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.84 | 42.94 | 42.94 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.994 | | | | yes |
+| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 5.58 | | | | yes |
+| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 41.42 | 39.24 | 40.25 | 42.57 | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.171 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.17 | 3.59 | 2.38 | 2.33 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.600 | 2.34 | 2.27 | 0.700 | no |
-| Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
-| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.882 | 1.205 | 1.083 | 0.725 | no |
-| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 55.7 | 56.8 | 39.8 | 106.0 | yes |
-| Largest voltage across two terminals of a flash slice device (V) | 2.18 max | schematic | 1.937 | 1.739 | 1.774 | 2.141 | yes |
-| Largest voltage held for 1 ns across two terminals of a flash slice device (V) | 1.98 max | schematic | 1.856 | 1.675 | 1.664 | 1.9807 | no |
+| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.159 | 0.328 | 0.361 | 0.184 | yes |
+| Flash load on each residue line in amplify (fF) | 620 max | schematic | 590.5 | 605.8 | 586.8 | 572.1 | yes |
+| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 0.85 max | schematic | 0.515 | 0.703 | 0.760 | 0.404 | yes |
+| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 133.9 | 125.2 | 82.4 | 187.1 | yes |
+| Largest voltage across two terminals of a flash slice device (V) | 2.18 max | schematic | 1.966 | 1.781 | 1.770 | 2.141 | yes |
+| Largest voltage held for 1 ns across two terminals of a flash slice device (V) | 1.98 max | schematic | 1.800 | 1.664 | 1.668 | 1.9803 | no |
 | Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.773 | 1.794 | 1.807 | 1.9545 | yes |
 | Largest voltage across two terminals of a clock generator device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.905, 1.800 | 1.706, 1.622 | 1.714, 1.622 | 2.104, 1.980 | yes |
 | Largest voltage across two terminals of a DAC driver device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.981, 1.800 | 1.701, 1.620 | 1.730, 1.620 | 2.143, 1.980 | yes |
 | Flash latch clock fall before phi1e falls (ns) | 3 min | schematic | 29.48 | 28.30 | 28.28 | 30.13 | yes |
-| Model SNDR reached by 90 % of 200 draws, 4096 samples at 2.4986 MHz, -1 dBFS (dB) | 40 min, 42 stretch | model | 40.45 | 40.69 | 40.81 | 40.29 | yes, stretch no |
-| Model draws with no missing code, of 200 (%) | 90 min, stretch | model | 99.5 | 100 | 100 | 99 | yes |
-| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | model, extracted core | 0.22 | | | | yes |
+| Model SNDR reached by 90 % of 200 draws, 4096 samples at 2.4986 MHz, -1 dBFS (dB) | 40 min, 42 stretch | model | 41.57 | 41.69 | 41.76 | 41.52 | yes, stretch no |
+| Model draws with no missing code, of 200 (%) | 90 min, stretch | model | 100 | 100 | 100 | 100 | yes |
+| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | model, extracted core | 1.20 | | | | yes |
 | Code pairs whose code differs from the model's correction (logic bench) | 0 max | RTL in Verilator | 0 | | | | yes |
 | Code pairs checked, 7 x 32 (logic bench) | 224 min | RTL in Verilator | 224 | | | | yes |
 | Unknown code bits in and after reset (reset test) | 0 max | RTL in Icarus | 0 | | | | yes |
@@ -65,9 +65,9 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 
 The model's median and worst of its 200 draws are 41.08 and 39.99 dB at tt, 41.23 and 40.27 at ss_hot, 41.33 and 40.35 at ss_cold, and 40.95 and 39.75 at ff_cold. Its flash offset now comes from 32 slices drawn in four seeded runs. The earlier single run of 8 slices gave 41.1 dB and more at every corner (CI run of 3a6be1d) on a low draw, and the cells as they were before this change gave 7.39 mV of flash sigma at ff_cold from 32 slices in a hand run of the flash block (`doc/notes/model-bench.md`). In the tt conversion the transistors gave 42.98 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.76 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
 
-The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt includes the logic on kit cells (0.023 mW). The analog pins draw 1.971 mW at tt, 2.314 at ff_cold, 1.721 at ss_hot and 1.643 at ss_cold. That is 0.28 mW more at tt than before the device voltage work (1.689 mW in the CI run of 3a6be1d), most of it in the flash input stages, whose output clamps are always on and carry a saturated preamplifier's load current in amplify (`doc/datasheet.md`, Power by block). The on-chip Vref during the conversion is 499.5 to 499.6 mV at every corner, and the input noise drawn for it is 0.24 to 0.27 mV rms. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. Its 30 samples move by about their own sampling error when a block ahead of the slices in the deck changes its device count, because the mismatch draws follow the device order: the same flash cells read 4.43 to 6.43 mV with three versions of the clock generator (`doc/notes/clockgen-cmp2-pulse.md`).
+The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.171 mW, includes the logic on kit cells. `make block_power` on the same commit gives 1.149 mW for the analog pins: flash input stages 0.214, MDAC core 0.526, flash comparators 0.133, clock generator 0.138, stage-1 comparators 0.033, bootstraps 0.044, ladder 0.040, DAC driver 0.014 and ibias 0.008 mW (run power-e4345a1, 485 s of CPU). The quarter-current flash preamplifiers, the comparator without fn/fp capacitors and the 6.4 kOhm ladder took 0.82 mW off the 1.97 mW of run power-b227b9b (doc/notes/flash-preamp-quarter-current.md, comparator-attempt-4.md, ladder-tap-recovery.md). The transistor SNDR fell by 0.4 to 3.6 dB against the CI run of b227b9b, most at ss_hot, and the model now sits 1.20 dB above it at tt. Both rows are met, and the cause is not traced yet (doc/notes/conversion-sndr-lower-power.md). The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
 
-Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 134.8 ohm, the clock generator gaps of at least 0.64 ns, a phi2 of at least 31.78 ns and a flash window of at least 1.88 ns, and the DAC decode no error. The flash load on each residue line changes by 0.001 fF or less when the latches fire.
+Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 134.8 ohm, the clock generator gaps of at least 0.64 ns, a phi2 of at least 31.78 ns and a flash window of at least 1.88 ns, and the DAC decode no error. The flash load on each residue line changes by 1.5 to 2.1 fF when the latches fire, read on the top-plate bias sampled in track (doc/notes/flash-load-bias.md).
 
 ### Device voltages
 

@@ -3,9 +3,9 @@
 Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-probe 3-D ultrasound receiver. One instance digitizes the held output of one micro-beamformer. A 2.5-bit first stage resolves the top bits with one bit of redundancy, and its gain-of-4 MDAC passes the residue to a 5-bit flash. The MDAC resets its amplifier in every track phase, which bounds the memory from one sample to the next inside the converter. Nothing is trimmed or calibrated, so every offset and gain figure below is untrimmed.
 
 - 7 bits at 15.625 MS/s, 1 Vpp differential full scale, one period of latency
-- Inter-sample memory 0.0076 mV at tt and 0.018 mV at worst (limit 4 mV), on the extracted MDAC core
-- Transistor SNDR 42.98 dB at tt and at least 42.84 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS
-- 1.99 mW at tt from every supply, reference and bias pin, the correction logic included
+- Inter-sample memory 0.017 mV at tt and 0.029 mV at worst (limit 4 mV), on the extracted MDAC core
+- Transistor SNDR 41.42 dB at tt and at least 39.24 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS
+- 1.17 mW at tt from every supply, reference and bias pin, the correction logic included
 - In the block decks at every corner (run CI-b227b9b), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 0.7 mV past the supply at ff_cold; the whole-converter scan at ff_cold finds sub-millivolt held excursions in four more blocks
 - Bootstrapped bottom-plate sampling, flip-around MDAC on a folded-cascode OTA with switched-capacitor CMFB, one double-tail comparator cell in both flashes, each flash comparator behind its own input stage
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
@@ -88,25 +88,25 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.98 | 42.84 | 42.94 | 42.94 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt | extracted core | 1.994 | | | | yes |
+| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 41.42 | 39.24 | 40.25 | 42.57 | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.171 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0076 | 0.0078 | 0.0184 | 0.0032 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.81 | 6.31 | 3.71 | 2.69 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0173 | 0.0289 | 0.0263 | 0.0082 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.99 | 5.15 | 3.01 | 2.91 | yes |
 | Differential-loop phase margin (deg) | 60 min | extracted core | 84.68 | 83.85 | 82.17 | 85.22 | yes |
 | Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.94 | 93.22 | 94.29 | 91.87 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.17 | 3.59 | 2.38 | 2.33 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.600 | 2.34 | 2.27 | 0.700 | no |
-| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 6.43 | | | | yes |
-| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 1 max | schematic | 0.882 | 1.205 | 1.083 | 0.725 | no |
-| Flash load on each residue line in amplify (fF) | 620 max | schematic | 580.6 | 605.5 | 593.6 | 556.7 | yes |
+| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.159 | 0.328 | 0.361 | 0.184 | yes |
+| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 5.58 | | | | yes |
+| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 0.85 max | schematic | 0.515 | 0.703 | 0.760 | 0.404 | yes |
+| Flash load on each residue line in amplify (fF) | 620 max | schematic | 590.5 | 605.8 | 586.8 | 572.1 | yes |
 | Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.773 | 1.794 | 1.807 | 1.9545 | yes |
-| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 55.7 | 56.8 | 39.8 | 106.0 | yes |
-| Largest voltage across two terminals of a flash slice device, at any instant (V) | 2.18 max | schematic | 1.937 | 1.739 | 1.774 | 2.141 | yes |
-| The same, held for 1 ns (V) | 1.98 max | schematic | 1.856 | 1.675 | 1.664 | 1.9807 | no |
+| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 133.9 | 125.2 | 82.4 | 187.1 | yes |
+| Largest voltage across two terminals of a flash slice device, at any instant (V) | 2.18 max | schematic | 1.966 | 1.781 | 1.770 | 2.141 | yes |
+| The same, held for 1 ns (V) | 1.98 max | schematic | 1.800 | 1.664 | 1.668 | 1.9803 | no |
 | Clock generator devices, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.905, 1.800 | 1.706, 1.622 | 1.714, 1.622 | 2.104, 1.980 | yes |
 | DAC driver devices, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.981, 1.800 | 1.701, 1.620 | 1.730, 1.620 | 2.143, 1.980 | yes |
 | On-chip Vref during the conversion (mV) | | extracted core | 499.5 to 499.6 at every corner | | | | |
@@ -120,7 +120,7 @@ Figures: run CI-b227b9b. "Extracted core" means that the MDAC core (mdac_array a
 | OTA unity-gain bandwidth into 0.55 pF (MHz) | 200 min | 289 to 355 | schematic |
 | Bootstrapped switch on-resistance, vin 0.65 to 1.15 V (ohm) | 150 max | 68.6 to 134.8 | schematic |
 | DAC decode conditions in error | 0 max | 0 | schematic |
-| Change of the flash load when the latches fire (fF) | 20 max | 0.001 or less | schematic |
+| Change of the flash load when the latches fire (fF) | 20 max | 1.47 to 2.08 | schematic |
 
 Block figures: run CI-b227b9b.
 
@@ -128,18 +128,18 @@ Block figures: run CI-b227b9b.
 
 | Block | Pins | Power at tt (mW) |
 |---|---|---|
-| Flash input stages (31 preamplifiers, their switches and output clamps) | vdda, vcm | 0.922 |
+| Flash input stages (31 preamplifiers, their switches and output clamps) | vdda, vcm | 0.214 |
 | MDAC core (OTA, array switches and CMFB) | vdda, vrefp, vrefn, vcm | 0.526 |
-| Flash comparators (31) | vdda | 0.246 |
+| Flash comparators (31) | vdda | 0.133 |
 | Clock generator | vdda | 0.138 |
-| Stage-1 comparators (6) | vdda | 0.063 |
+| Stage-1 comparators (6) | vdda | 0.033 |
 | Bootstrapped switches (2) | vdda | 0.044 |
 | DAC driver | vdda | 0.014 |
-| Ladder | vrefp, vrefn | 0.010 |
+| Ladder | vrefp, vrefn | 0.040 |
 | Bias current into the OTA's diode | ibias | 0.008 |
-| Analog core, sum of the pins | | 1.970 |
+| Analog core, sum of the pins | | 1.149 |
 
-Block figures: run power-b227b9b (`make block_power`), extracted core. It runs the analog core alone for 2 settling periods and 16 periods of a -1 dBFS tone at bin 3 of 16, with a 0 V source in series with every supply and reference pin of every block, and averages over the 16 periods. The sources sit in copies of the SPICE levels that the run writes into its own folder, so the product netlists stay as they are. Nothing was left unassigned. The run took 499 s on one thread, from the first to the last file of its folder.
+Block figures: run power-e4345a1 (`make block_power`, 485 s of CPU), extracted core. The lines not restated (MDAC core 0.526, clock generator 0.138, bootstraps 0.044, DAC driver 0.014, ibias 0.008 mW) read the same as in run power-b227b9b to the third decimal. It runs the analog core alone for 2 settling periods and 16 periods of a -1 dBFS tone at bin 3 of 16, with a 0 V source in series with every supply and reference pin of every block, and averages over the 16 periods. The sources sit in copies of the SPICE levels that the run writes into its own folder, so the product netlists stay as they are. Nothing was left unassigned. The run took 499 s on one thread, from the first to the last file of its folder.
 
 The device voltage work added 0.28 mW at tt against run power-125804e (1.688 mW). The flash input stages gained 0.17 mW. The run does not split it further, but their output clamps are always on, so a preamplifier that a full-scale residue saturates carries its load current through the clamp in amplify, and each slice's clamp bias draws 1 uA. The comparators gained 0.06 mW with 10 fF and a wider reset device on each first-stage node, the clock generator 0.03 mW with its delay stages on MOS capacitors, and the bootstraps 0.02 mW with the bleed of their inner rail.
 
@@ -232,11 +232,9 @@ The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/md
 
 | Row | Limit | Figure at the worst corner | Corner | View |
 |---|---|---|---|---|
-| Ladder tap recovery before phi1e falls | 0.5 mV max | 2.34 mV | ss_hot | extracted core |
-| Comparator decision time for 1 mV | 1 ns max | 1.205 ns (flash slice) | ss_hot | schematic |
-| Flash slice device voltage held for 1 ns | 1.98 V max | 1.9807 V | ff_cold | schematic |
+| Flash slice device voltage held for 1 ns | 1.98 V max | 1.9803 V | ff_cold | schematic |
 
-Figures: run CI-b227b9b. The tap recovery and the decision time each miss after three recorded attempts, and the flash slice's held voltage after four, which the notes under doc/notes describe. The held figure is a node 0.7 mV past the 1.98 V supply of ff_cold for about a nanosecond. The bootstrap stress, which missed with 1.9886 V in run CI-3a6be1d, is met on an inner rail (doc/notes/bootstrap-attempt-4.md). The input-timing row missed at ss_cold on the drawn core (9.56 mV) until the MDAC top-plate switches were widened to 2/0.15 and 4/0.35 um (doc/notes/mdac-top-plate-switch.md). The edge bench still reads all 16 edge codes correctly at every corner, since a common error on tap i and tap 32 - i cancels in every threshold. At the crossed corners outside CI (`make crossed`) the stage-1 decision time missed with 1.006 ns at ss_cold_rc_low before this revision, and the comparator benches have not been run there since. The bootstrap, clock generator and DAC driver meet every row at the crossings.
+Figures: run CI-e4345a1. The held figure misses after five recorded attempts (doc/notes/flash-latch-reset.md): a latch node a fraction of a millivolt past the 1.98 V supply of ff_cold for about a nanosecond. The ladder tap recovery and the decision time are met since the four-strip ladder and the comparator without fn/fp capacitors. The electrical characteristics above that are not restated from run CI-e4345a1 still read as in run CI-b227b9b, and the sections on the gain error from the reference, noise and model figures were not brought up to date in this revision. With the four-strip ladder the ladder draws 77.5 uA at tt, which is a gain error of 0.31 % from the 10 ohm sources (0.27 to 0.37 % over the corners, doc/notes/ladder-tap-recovery.md).
 
 The model's SNDR misses its 42 dB stretch goal at every corner (40.29 dB at ff_cold), which gates nothing. Not built in this revision: the interleaving of two instances, and the four blocks whose locked rows judge them drawn alone. The whole CI run took 387 CPU-minutes (run CI-b227b9b, on a machine that also ran the device voltage scan), against the 180 that it must stay under.
 

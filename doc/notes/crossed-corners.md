@@ -71,3 +71,16 @@ The bootstrap on its inner rail, the clock generator with the cmp2 pulse and dri
 | dac_driver | peak_v, held_v (V) | 2.18, 1.98 max | 1.7813, 1.62 | 1.7296, 1.6203 | 2.1434, 1.98 |
 
 Every row of these three benches is met at the three crossings.
+
+## After the lower-power flash, comparator and ladder
+
+On commit e4345a1 the benches whose cells changed ran at the three crossings, one at a time as `make crossed` runs them (`signoff sim sweeps/crossed.toml BENCH --corner CORNER`), beside the CI run of the same commit. The crossed decision time row now has the project's 0.85 ns.
+
+| Bench | Figure | Limit | ff_hot_low_vdd | ss_cold_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| comparator_speed | t_decide_ns | 0.85 max | 0.506 | 0.760 | 0.403 |
+| flash_load | load_amplify_ff, load_track_ff, load_step_ff | 620, 620, 20 max | 601.6, 99.1, 1.43 | 564.7, 103.7, 1.10 | 595.8, 97.4, 2.55 |
+| ladder | ladder_kohm | | 6.64 | 5.42 | 7.26 |
+| settling | error_mv | 8 max | 7.32 | 3.10 | 2.87 |
+
+The loop bench met both phase margins at every crossing. The settling error at ff_hot_low_vdd grew from 5.51 mV in the first crossed run to 7.32 mV, within 8 mV but with less margin than at any locked corner (5.15 mV at ss_hot). That run predates the flash input stages' own changes, and we did not trace which change moved it. The 30-sample comparator bench was not run at the crossings. The bootstrap, clock generator and DAC driver cells did not change, so their figures above stand. A first comparator_speed run at ff_hot_low_vdd ran out of its 30 minutes under a niced, loaded machine and was run again.
