@@ -236,7 +236,7 @@ The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/md
 
 Figures: run CI-e4345a1. The held figure misses after five recorded attempts (doc/notes/flash-latch-reset.md): a latch node a fraction of a millivolt past the 1.98 V supply of ff_cold for about a nanosecond. The ladder tap recovery and the decision time are met since the four-strip ladder and the comparator without fn/fp capacitors. The electrical characteristics above that are not restated from run CI-e4345a1 still read as in run CI-b227b9b, and the sections on the gain error from the reference, noise and model figures were not brought up to date in this revision. With the four-strip ladder the ladder draws 77.5 uA at tt, which is a gain error of 0.31 % from the 10 ohm sources (0.27 to 0.37 % over the corners, doc/notes/ladder-tap-recovery.md).
 
-The model's SNDR misses its 42 dB stretch goal at every corner (40.29 dB at ff_cold), which gates nothing. Not built in this revision: the interleaving of two instances, and the four blocks whose locked rows judge them drawn alone. The whole CI run took 387 CPU-minutes (run CI-b227b9b, on a machine that also ran the device voltage scan), against the 180 that it must stay under.
+The model's SNDR misses its 42 dB stretch goal at every corner (41.52 dB at ff_cold in run CI-e4345a1), which gates nothing. Not built in this revision: the interleaving of two instances, and the four blocks whose locked rows judge them drawn alone. The whole CI run took 387 CPU-minutes (run CI-b227b9b, on a machine that also ran the device voltage scan), against the 180 that it must stay under.
 
 ## Runs
 

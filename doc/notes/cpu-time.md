@@ -248,3 +248,5 @@ The clean-clone CI run of b227b9b took 387 CPU-minutes and 3924 s of wall time o
 | model (flash slices from four runs of 8) | 485 s | 482 s | 515 s | 584 s |
 
 The model bench took 184 to 267 s per corner with one run of 8 slices (CI run of bd8fb13). The four flash runs add about 2.5 CPU-minutes to each of its eight runs in CI (four corners, and four more under its fault), about 20 CPU-minutes in all, and the device voltage decks add about 2. The rest of the rise from 309 CPU-minutes is the load of the hour, which the timepoints of the conversion do not show (23500 to 24431 at the four corners).
+
+The clean-clone CI run of e4345a1 took 400 CPU-minutes (396.6 user and 3.8 system) and 4249 s of wall time on 8 cores. Crossed-corner benches and `make block_power` ran beside it for most of the hour, at first under nice 19. The flash_load deck is now a transient on the sampled top-plate bias and takes about 4 CPU-minutes a corner instead of 15 s (doc/notes/flash-load-bias.md).
