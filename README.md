@@ -31,15 +31,15 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 |---|---|---|---|---|---|---|---|
 | Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0173 | 0.0289 | 0.0263 | 0.0082 | yes |
 | Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.99 | 5.15 | 3.01 | 2.91 | yes |
-| Differential-loop phase margin (deg) | 60 min | extracted core | 84.68 | 83.85 | 82.17 | 85.22 | yes |
-| Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.94 | 93.22 | 94.29 | 91.87 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
+| Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.83 | 93.12 | 94.17 | 91.75 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 5.58 | | | | yes |
 | SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 41.42 | 39.24 | 40.25 | 42.57 | yes |
 | Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.171 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.17 | 3.59 | 2.38 | 2.33 | yes |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.31 | 3.28 | 2.20 | 2.48 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.159 | 0.328 | 0.361 | 0.184 | yes |
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 590.5 | 605.8 | 586.8 | 572.1 | yes |

@@ -93,11 +93,11 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0173 | 0.0289 | 0.0263 | 0.0082 | yes |
 | Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.99 | 5.15 | 3.01 | 2.91 | yes |
-| Differential-loop phase margin (deg) | 60 min | extracted core | 84.68 | 83.85 | 82.17 | 85.22 | yes |
-| Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.94 | 93.22 | 94.29 | 91.87 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
+| Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.83 | 93.12 | 94.17 | 91.75 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.17 | 3.59 | 2.38 | 2.33 | yes |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.31 | 3.28 | 2.20 | 2.48 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.159 | 0.328 | 0.361 | 0.184 | yes |
 | Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 5.58 | | | | yes |
