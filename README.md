@@ -63,7 +63,7 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Routing and antenna violations (flow) | 0 max | routed logic | 0 | | | | yes |
 | Clock period that the flow times (ns, flow) | 64 max | routed logic | 64 | | | | yes |
 
-The model's median and worst of its 200 draws are 41.08 and 39.99 dB at tt, 41.23 and 40.27 at ss_hot, 41.33 and 40.35 at ss_cold, and 40.95 and 39.75 at ff_cold. Its flash offset now comes from 32 slices drawn in four seeded runs. The earlier single run of 8 slices gave 41.1 dB and more at every corner (CI run of 3a6be1d) on a low draw, and the cells as they were before this change gave 7.39 mV of flash sigma at ff_cold from 32 slices in a hand run of the flash block (`doc/notes/model-bench.md`). In the tt conversion the transistors gave 42.98 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.76 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
+The model's median and worst of its 200 draws are 41.91 and 41.17 dB at tt, 41.97 and 41.38 at ss_hot, 42.05 and 41.49 at ss_cold, and 41.88 and 41.04 at ff_cold. Its flash offset comes from 32 slices drawn in four seeded runs (`doc/notes/model-bench.md`), and the quarter-current preamplifier's higher gain took the flash sigma at tt from 6.35 mV (CI run of b227b9b) to 4.05 mV. In the tt conversion the transistors gave 41.42 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.62 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
 
 The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.171 mW, includes the logic on kit cells. `make block_power` on the same commit gives 1.149 mW for the analog pins: flash input stages 0.214, MDAC core 0.526, flash comparators 0.133, clock generator 0.138, stage-1 comparators 0.033, bootstraps 0.044, ladder 0.040, DAC driver 0.014 and ibias 0.008 mW (run power-e4345a1, 485 s of CPU). The quarter-current flash preamplifiers, the comparator without fn/fp capacitors and the 6.4 kOhm ladder took 0.82 mW off the 1.97 mW of run power-b227b9b (doc/notes/flash-preamp-quarter-current.md, comparator-attempt-4.md, ladder-tap-recovery.md). The transistor SNDR fell by 0.4 to 3.6 dB against the CI run of b227b9b, most at ss_hot, and the model now sits 1.20 dB above it at tt. Both rows are met, and the cause is not traced yet (doc/notes/conversion-sndr-lower-power.md). The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
 
@@ -78,7 +78,7 @@ No device may see more than 2.18 V across two terminals at any instant, nor more
 - the MDAC's select inverters at 2/4 um against their wiring coupling (`doc/notes/mdac-select-inverters.md`)
 - the bootstrap on an inner rail below vdd with clipped clocks (`doc/notes/bootstrap-attempt-4.md`)
 
-In `make stress` on commit b227b9b every peak is under 2.18 V at ff_cold and ss_cold. At ff_cold, where the supply is 1.98 V, nodes of five blocks sit 0.2 to 0.9 mV past it for about a nanosecond, and the bootstrap reads 1.9839 V in the converter against its own 1.98 V. The flash slice's held row (1.9807 V) and these excursions stay in the pending list.
+In `make stress` on commit b227b9b every peak is under 2.18 V at ff_cold and ss_cold. At ff_cold, where the supply is 1.98 V, nodes of five blocks sit 0.2 to 0.9 mV past it for about a nanosecond, and the bootstrap reads 1.9839 V in the converter against its own 1.98 V. The scan was not rerun on the cells of e4345a1. The flash slice's held row (1.9803 V in the CI run of e4345a1) and these excursions stay in the pending list.
 
 Transistor noise is not simulated in transient. The conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 
@@ -96,20 +96,20 @@ The model (`joivane/model.py`) converts held inputs with the equations of the de
 
 The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs each block once at its corner, one ngspice process per block, fits the parameters, and converts a 4096-sample tone at bin 655 and a slow ramp of 64 samples per code for 200 draws with a fixed seed. Noise is an estimate from .noise and kT/C, and the bench says so. The conversion bench runs the same block decks at tt without mismatch and converts its own 64 held values, their noise draw included, with no noise of its own. Parameters at tt, from the model run of the results table:
 
-| Parameter | Source run | Value at tt, CI run of b227b9b |
+| Parameter | Source run | Value at tt, CI run of e4345a1 |
 |---|---|---|
-| vref | MDAC run (whole analog core, 3 periods), on-chip vrefp - vrefn | 499.6 mV |
+| vref | MDAC run (whole analog core, 3 periods), on-chip vrefp - vrefn | 498.4 mV |
 | a0 | OTA open loop into 0.55 pF, .ac | 2688 (68.6 dB) |
-| beta, r_in, r_dac, offset | MDAC run, fit of the residue against the summing node from 4 ns after phi2 rises | 0.152, 3.986, 0.996, 0.49 mV |
-| tau | MDAC run, decay of the slope of the largest residue | 4.62 ns |
-| slew | MDAC run, largest change of the residue over 1 ns | 77.2 V/us |
+| beta, r_in, r_dac, offset | MDAC run, fit of the residue against the summing node from 4 ns after phi2 rises | 0.153, 3.985, 0.996, 0.51 mV |
+| tau | MDAC run, decay of the slope of the largest residue | 4.43 ns |
+| slew | MDAC run, largest change of the residue over 1 ns | 81.0 V/us |
 | t_amplify | MDAC run, phi2 rise to cmp2 rise | 29.61 ns |
 | cap_sigma | 64 units of 4.85 um, mismatch on, .ac | 0.10 % |
-| stage1_offsets, stage1_sigma | 12 stage-1 comparators, two per threshold, six on each ladder, trip points searched | +32.6, +10.8, +3.9, -10.1, -14.7, -28.5 mV; 8.79 mV |
-| flash_gain, flash_offset, flash_sigma | 32 flash slices in pairs on taps 1 and 31, from four runs of 8 with seeds 1 to 4, trip points searched | 0.9982, +0.50 mV, 6.35 mV |
+| stage1_offsets, stage1_sigma | 12 stage-1 comparators, two per threshold, six on each ladder, trip points searched | -3.0, +3.5, +0.2, -2.4, -10.2, +6.5 mV; 10.39 mV |
+| flash_gain, flash_offset, flash_sigma | 32 flash slices in pairs on taps 1 and 31, from four runs of 8 with seeds 1 to 4, trip points searched | 0.9994, +0.61 mV, 4.05 mV |
 | input_noise | kT/C of the 4 units per side, OTA input density of 11.6 nV/rtHz from .noise over 1 / (4 tau) | 0.25 mV rms |
-| flash_noise | one flash slice in amplify, preamplifier .noise and top-plate kT/C | 0.82 mV rms at the residue |
-| stage1_noise | not simulated, taken as flash_noise | 0.82 mV rms |
+| flash_noise | one flash slice in amplify, preamplifier .noise and top-plate kT/C | 0.73 mV rms at the residue |
+| stage1_noise | not simulated, taken as flash_noise | 0.73 mV rms |
 
 The stage-1 comparators in this bench trip up to 33 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.094 and 0.123 LSB in the CI run of b227b9b, no missing code), drawn by `python3 -m joivane.plot dnl_inl` from that run's model folder (`make plots` draws it from the last model run). The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
 

@@ -6,7 +6,7 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 - Inter-sample memory 0.017 mV at tt and 0.029 mV at worst (limit 4 mV), on the extracted MDAC core
 - Transistor SNDR 41.42 dB at tt and at least 39.24 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS
 - 1.17 mW at tt from every supply, reference and bias pin, the correction logic included
-- In the block decks at every corner (run CI-b227b9b), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 0.7 mV past the supply at ff_cold; the whole-converter scan at ff_cold finds sub-millivolt held excursions in four more blocks
+- In the block decks at every corner (run CI-e4345a1), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 0.3 mV past the supply at ff_cold; the whole-converter scan at ff_cold (run on the circuits of b227b9b) finds sub-millivolt held excursions at nodes that a device holds at a rail
 - Bootstrapped bottom-plate sampling, flip-around MDAC on a folded-cascode OTA with switched-capacitor CMFB, one double-tail comparator cell in both flashes, each flash comparator behind its own input stage
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
 
@@ -71,7 +71,7 @@ The clock generator makes every phase from clk. The phases follow each other in 
 | cmp1 falls two gates after phi2 rises, the stage-1 comparators reset while their SR latches hold the bits | cmp1 high for at least 1.0 ns | met |
 | the settling and memory rows judge the residue 28 ns after phi2 rises | phi2 at least 28.5 ns wide | 31.78 ns |
 
-Clock figures: run CI-b227b9b, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
+Clock figures: run CI-e4345a1, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
 
 ## Operating conditions
 
@@ -109,10 +109,10 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 | The same, held for 1 ns (V) | 1.98 max | schematic | 1.800 | 1.664 | 1.668 | 1.9803 | no |
 | Clock generator devices, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.905, 1.800 | 1.706, 1.622 | 1.714, 1.622 | 2.104, 1.980 | yes |
 | DAC driver devices, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.981, 1.800 | 1.701, 1.620 | 1.730, 1.620 | 2.143, 1.980 | yes |
-| On-chip Vref during the conversion (mV) | | extracted core | 499.5 to 499.6 at every corner | | | | |
+| On-chip Vref during the conversion (mV) | | extracted core | 498.2 to 498.6 at every corner | | | | |
 | Input noise drawn for the conversion (mV rms) | | estimate | 0.24 to 0.27 over the corners | | | | |
 
-Figures: run CI-b227b9b. "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the circuit before the device voltage work) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
+Figures: run CI-e4345a1. "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the circuit before the device voltage work) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
 
 | Block figure | Limit | Range over the four corners | View |
 |---|---|---|---|
@@ -122,7 +122,7 @@ Figures: run CI-b227b9b. "Extracted core" means that the MDAC core (mdac_array a
 | DAC decode conditions in error | 0 max | 0 | schematic |
 | Change of the flash load when the latches fire (fF) | 20 max | 1.47 to 2.08 | schematic |
 
-Block figures: run CI-b227b9b.
+Block figures: run CI-e4345a1.
 
 ## Power by block
 
@@ -143,11 +143,13 @@ Block figures: run power-e4345a1 (`make block_power`, 485 s of CPU), extracted c
 
 The device voltage work added 0.28 mW at tt against run power-125804e (1.688 mW). The flash input stages gained 0.17 mW. The run does not split it further, but their output clamps are always on, so a preamplifier that a full-scale residue saturates carries its load current through the clamp in amplify, and each slice's clamp bias draws 1 uA. The comparators gained 0.06 mW with 10 fF and a wider reset device on each first-stage node, the clock generator 0.03 mW with its delay stages on MOS capacitors, and the bootstraps 0.02 mW with the bleed of their inner rail.
 
+The Walden figure, P / (2^ENOB fs), is 779 fJ per conversion step at tt: 1.171 mW at 15.625 MS/s with the 41.42 dB of the 64-sample conversion, an ENOB of 6.59 bits (run CI-e4345a1). With the 42.98 dB of run CI-b227b9b the same power would give 651 fJ.
+
 The correction logic draws 0.023 mW at tt on its Yosys netlist of sky130_fd_sc_hd cells, replaying 16 periods of the bits of the tt conversion (run CI-b227b9b). The same conversion gives 1.994 mW in all, that is 1.971 mW for the analog pins, against 1.970 mW in the block run.
 
 ## Gain error from the reference
 
-The full scale of the converter is the on-chip Vref, vrefp - vrefn at the pins, because the DAC and both flashes take it from the same nets. The ladder current (20.2 uA at tt in run power-125804e) drops across the 10 ohm source resistance of each reference, so the on-chip Vref sits below the 0.5 V set at the sources. During the conversion it read 499.5 to 499.6 mV at every corner (run CI-b227b9b), which is a gain error of +0.08 to +0.10 % of the whole converter, about 0.06 LSB at full scale. SNDR does not see it, and nothing trims it. A source with a different impedance moves it in proportion.
+The full scale of the converter is the on-chip Vref, vrefp - vrefn at the pins, because the DAC and both flashes take it from the same nets. The ladder current (77.5 uA at tt, 66.6 to 91.2 uA over the corners, from its operating point in doc/notes/ladder-tap-recovery.md) drops across the 10 ohm source resistance of each reference, so the on-chip Vref sits below the 0.5 V set at the sources. During the conversion it read 498.2 to 498.6 mV at every corner (run CI-e4345a1), which is a gain error of +0.27 to +0.37 % of the whole converter, about 0.2 LSB at full scale. SNDR does not see it, and nothing trims it. A source with a different impedance moves it in proportion.
 
 ## Noise
 
@@ -156,7 +158,7 @@ ngspice simulates no device noise in transient, so the conversion bench adds an 
 - The sampled kT/C of both sides, 2 kT / 200 fF in differential voltage squared, at the corner's temperature (0.19 mV rms at 0 C to 0.22 mV rms at 85 C).
 - The OTA in amplify, from a `.noise` run of the OTA in open loop with 0.55 pF per output. Its mean input-referred density from 1 to 100 MHz is integrated over the closed-loop noise bandwidth (pi/2) beta GBW, with beta = 0.2 and GBW from an `.ac` run of the same OTA. It reaches the residue with the noise gain 1/beta and is referred to the input through the stage gain of 4.
 
-This gives 0.24 to 0.27 mV rms over the four corners (run CI-b227b9b), against 2.25 mV rms of quantization noise for 7 bits at this full scale. The comparator noise, the ladder and reference noise and the clock jitter are not in the estimate.
+This gives 0.24 to 0.27 mV rms over the four corners (run CI-e4345a1), against 2.25 mV rms of quantization noise for 7 bits at this full scale. The comparator noise, the ladder and reference noise and the clock jitter are not in the estimate.
 
 ## Residue transfer
 
@@ -194,12 +196,12 @@ The Python error-and-noise model (`joivane/model.py`) takes its parameters from 
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Model SNDR reached by 90 % of 200 draws (dB) | 40 min, 42 stretch | 40.45 | 40.69 | 40.81 | 40.29 |
-| Median and worst draw (dB) | | 41.08, 39.99 | 41.23, 40.27 | 41.33, 40.35 | 40.95, 39.75 |
-| Draws with no missing code, of 200 (%) | 90 min, stretch | 99.5 | 100 | 100 | 99 |
-| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max | 0.22 | | | |
+| Model SNDR reached by 90 % of 200 draws (dB) | 40 min, 42 stretch | 41.57 | 41.69 | 41.76 | 41.52 |
+| Median and worst draw (dB) | | 41.91, 41.17 | 41.97, 41.38 | 42.05, 41.49 | 41.88, 41.04 |
+| Draws with no missing code, of 200 (%) | 90 min, stretch | 100 | 100 | 100 | 100 |
+| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max | 1.20 | | | |
 
-Figures: run CI-b227b9b, model (the agreement also from the transistors with the extracted core). The 42 dB stretch goal is missed by 1.2 to 1.7 dB at every corner. The random offset of the flash slices (5.7 to 6.7 mV sigma at the residue over the corners, from 32 slices) costs most of it. The earlier figures of 41.1 dB and more came from one run of 8 slices, whose 4.9 mV at tt was a low draw (doc/notes/model-bench.md). The model's noise is an estimate from `.noise` and kT/C, and the stage-1 comparators are given the flash slice's noise, which is not simulated for them.
+Figures: run CI-e4345a1, model (the agreement also from the transistors with the extracted core). The 42 dB stretch goal is missed by 0.24 to 0.48 dB at every corner. The quarter-current preamplifier's higher gain took the flash sigma at the residue at tt from 6.35 mV (run CI-b227b9b) to 4.05 mV. The model now reads 1.20 dB above the transistors at tt, whose loss is not traced (doc/notes/conversion-sndr-lower-power.md). The model's noise is an estimate from `.noise` and kT/C, and the stage-1 comparators are given the flash slice's noise, which is not simulated for them.
 
 ![Model DNL and INL at tt](model_dnl_inl.png)
 
@@ -234,7 +236,7 @@ The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/md
 |---|---|---|---|---|
 | Flash slice device voltage held for 1 ns | 1.98 V max | 1.9803 V | ff_cold | schematic |
 
-Figures: run CI-e4345a1. The held figure misses after five recorded attempts (doc/notes/flash-latch-reset.md): a latch node a fraction of a millivolt past the 1.98 V supply of ff_cold for about a nanosecond. The ladder tap recovery and the decision time are met since the four-strip ladder and the comparator without fn/fp capacitors. The electrical characteristics above that are not restated from run CI-e4345a1 still read as in run CI-b227b9b, and the sections on the gain error from the reference, noise and model figures were not brought up to date in this revision. With the four-strip ladder the ladder draws 77.5 uA at tt, which is a gain error of 0.31 % from the 10 ohm sources (0.27 to 0.37 % over the corners, doc/notes/ladder-tap-recovery.md).
+Figures: run CI-e4345a1. The held figure misses after five recorded attempts (doc/notes/flash-latch-reset.md): a latch node a fraction of a millivolt past the 1.98 V supply of ff_cold for about a nanosecond. The ladder tap recovery and the decision time are met since the four-strip ladder and the comparator without fn/fp capacitors. The electrical characteristics above that are not restated from run CI-e4345a1 still read as in run CI-b227b9b,, and the spectrum plot and the correction logic's power are those of run CI-b227b9b. With the four-strip ladder the ladder draws 77.5 uA at tt, which is a gain error of 0.31 % from the 10 ohm sources (0.27 to 0.37 % over the corners, doc/notes/ladder-tap-recovery.md).
 
 The model's SNDR misses its 42 dB stretch goal at every corner (41.52 dB at ff_cold in run CI-e4345a1), which gates nothing. Not built in this revision: the interleaving of two instances, and the four blocks whose locked rows judge them drawn alone. The whole CI run took 387 CPU-minutes (run CI-b227b9b, on a machine that also ran the device voltage scan), against the 180 that it must stay under.
 
@@ -242,10 +244,12 @@ The model's SNDR misses its 42 dB stretch goal at every corner (41.52 dB at ff_c
 
 | Run | What was run | Commit | Corners |
 |---|---|---|---|
+| CI-e4345a1 | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | e4345a1 | tt, ss_hot, ss_cold, ff_cold |
 | CI-b227b9b | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | b227b9b | tt, ss_hot, ss_cold, ff_cold |
 | CI-3a6be1d | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 3a6be1d | tt, ss_hot, ss_cold, ff_cold |
 | CI-bd8fb13 | the same, with the whole flash in the memory, settling, start-up and setup decks | bd8fb13 | tt, ss_hot, ss_cold, ff_cold |
 | transfer-125804e | `make residue_transfer`, that is `signoff sim sweeps/typical.toml residue_transfer --corner tt` | 125804e | tt |
+| power-e4345a1 | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | e4345a1 | tt |
 | power-b227b9b | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | b227b9b | tt |
 | power-125804e | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 125804e | tt |
 
