@@ -75,3 +75,14 @@ The 50 ps grid cost 6 to 7 CPU-minutes a corner. With `tran 100p 540n 0 100p` an
 | 100 ps | 590.519 | 588.59 | 100.774 | 1.929 | 5758 | 238.7 |
 
 The deck now uses 100 ps.
+
+In the CI run of e4345a1 the 100 ps deck took, as ngspice's own analysis time on a machine shared with other runs:
+
+| Corner | Analysis time (s) | Timepoints | Iterations |
+|---|---|---|---|
+| tt | 282.9 | 5758 | 15833 |
+| ss_hot | 239.5 | 5721 | 13689 |
+| ss_cold | 264.2 | 5721 | 14333 |
+| ff_cold | 311.8 | 5788 | 15975 |
+
+The iterations of the 50 ps comparison run were not kept, so the ratio above rests on its CPU and timepoints alone. The deck costs about 18 CPU-minutes over the four corners, against about 1 for the AC deck it replaced.
