@@ -41,11 +41,16 @@ doc/model_dnl_inl.png: joivane/plot.py joivane/model.py build/signoff/joivane.si
 	python3 -m joivane.plot dnl_inl build/signoff/joivane.sim.model $@
 
 # LOGIC
-rtl: build/rtl/joivane_logic.vvp build/rtl/joivane_logic_cells.spice
+rtl: build/rtl/joivane_logic.vvp build/rtl/joivane_logic_cells.spice build/rtl/joivane2x_digital.vvp
 
 build/rtl/joivane_logic.vvp: rtl/joivane_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Both instances' logic and the stream in one model, since d_cosim hosts one Icarus simulation per process
+build/rtl/joivane2x_digital.vvp: rtl/joivane2x_digital.sv rtl/joivane_logic.sv rtl/joivane2x_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 build/rtl/joivane_logic.json: rtl/joivane_logic.sv
 	@mkdir -p $(@D)
