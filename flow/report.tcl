@@ -3,7 +3,7 @@ define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB_FILES)
 read_liberty -corner fast $::env(FAST_LIB_FILES)
 read_db $::env(FLOW_RESULTS)/5_route.odb
-read_sdc $::env(JOIVANE_ROOT)/flow/constraint.sdc
+read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
 # ROUTING AND ANTENNAS
@@ -26,7 +26,7 @@ foreach corner {slow fast} {
   report_checks -corner $corner -path_delay max -format full_clock_expanded -digits 3
   report_checks -corner $corner -path_delay min -format full_clock_expanded -digits 3
 }
-puts "flow period [format %.4f [get_property [get_clocks clk] period]]"
+puts "flow period [format %.4f [get_property [lindex [all_clocks] 0] period]]"
 puts "flow electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}]"
 
 # CELLS
