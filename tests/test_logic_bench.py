@@ -1,8 +1,10 @@
+import numpy as np
 import pytest
 
-from joivane.logic_bench import (BenchError, code_pairs, compare, read_checks, read_codes, stimulus_text,
+from joivane.logic_bench import (JUNK, LATENCY, RESET2X_CASES, BenchError, code_pairs, compare, compare_stream,
+                                 instance_codes, order_failures, read_checks, read_codes, read_releases, stimulus_text,
                                  thermometer)
-from joivane.model import correct
+from joivane.model import correct, interleave
 
 # STIMULUS
 
@@ -105,3 +107,97 @@ def test_unknown_bits_are_counted_once_each():
 def test_garbled_or_short_reset_output_fails(text):
     with pytest.raises(BenchError):
         read_checks(text)
+
+# INTERLEAVED STREAM
+
+def test_each_instance_gives_every_code_and_stream_neighbours_differ():
+    codes_a, codes_b = instance_codes()
+    assert sorted(codes_a) == list(range(128)) and sorted(codes_b) == list(range(128))
+    stream = list(interleave(codes_a, codes_b))
+    assert all(first != second for first, second in zip(stream, stream[1:]))
+
+
+def test_stream_in_model_order_passes():
+    codes_a, codes_b = instance_codes()
+    expected = interleave(codes_a, codes_b)
+    codes = read_codes(bench_text(list(expected)), len(expected))
+    assert compare_stream(expected, codes) == []
+
+
+def test_swapped_or_late_stream_fails_everywhere():
+    codes_a, codes_b = instance_codes()
+    expected = interleave(codes_a, codes_b)
+    swapped = interleave(codes_b, codes_a)
+    assert len(compare_stream(expected, read_codes(bench_text(list(swapped)), 256))) == 256
+    late = [0] + list(expected[:-1])
+    assert len(compare_stream(expected, read_codes(bench_text(late), 256))) == 256
+
+
+def test_one_wrong_stream_code_names_its_position():
+    codes_a, codes_b = instance_codes()
+    expected = interleave(codes_a, codes_b)
+    values = list(expected)
+    values[77] ^= 1
+    assert compare_stream(expected, read_codes(bench_text(values), 256)) == [(77, expected[77], values[77])]
+
+# INTERLEAVED RESET
+
+def reset2x_text(first=0, latency=LATENCY, edges=24, before=None, change=None):
+    """What the reset test prints for every release, with the stream that the model expects unless changed."""
+    codes_a, codes_b = instance_codes()
+    expected = interleave(codes_a, codes_b)
+    lines = []
+    for number in range(RESET2X_CASES):
+        lines += [f"case {number} {4.0 * (number % 8):.1f} 0 0", f"first {number} {first}"]
+        for edge in range(edges):
+            value = expected[edge - latency] if edge >= first + latency else (before if before is not None else JUNK)
+            bits = f"{value:07b}" if isinstance(value, (int, np.integer)) else value
+            if change and edge == change[0]:
+                bits = change[1]
+            lines.append(f"stream {number} {edge} {bits}")
+    return "\n".join(lines + ["done"])
+
+
+def order(text):
+    return order_failures(read_releases(text), *instance_codes())
+
+
+def test_model_order_after_every_release_passes():
+    assert order(reset2x_text()) == []
+    assert order(reset2x_text(first=2)) == []
+    assert order(reset2x_text(before=0)) == []
+
+
+def test_b_first_fails_every_release():
+    failures = order(reset2x_text(first=1))
+    assert len(failures) == RESET2X_CASES and "B's sample" in failures[0][1]
+
+
+@pytest.mark.parametrize("latency", [2, 4])
+def test_wrong_latency_fails(latency):
+    assert len(order(reset2x_text(latency=latency))) == RESET2X_CASES
+
+
+@pytest.mark.parametrize("change", [(1, "0000011"), (9, "0000000"), (12, "x000000"), (2, "zzzzzzz")])
+def test_early_wrong_or_unknown_code_fails(change):
+    assert len(order(reset2x_text(change=change))) == RESET2X_CASES
+
+
+def test_stream_that_ends_before_the_first_code_fails():
+    failures = order(reset2x_text(first=10))
+    assert len(failures) == RESET2X_CASES and "ends before" in failures[0][1]
+    gap = "\n".join(line for line in reset2x_text().splitlines() if not line.startswith("stream 4 9 "))
+    assert [number for number, _ in order(gap)] == [4]
+
+
+@pytest.mark.parametrize("text", [
+    reset2x_text().replace("case 5 20.0 0 0", "case 5"),
+    reset2x_text().replace("stream 3 4 ", "stream 3 four "),
+    reset2x_text().replace("first 7 0", "first 7"),
+    reset2x_text().replace("case 47 28.0 0 0", "case 46 28.0 0 0"),
+    "\n".join(line for line in reset2x_text().splitlines() if not line.startswith("case 12 ")),
+    "",
+])
+def test_garbled_or_short_reset2x_output_fails(text):
+    with pytest.raises(BenchError):
+        read_releases(text)
