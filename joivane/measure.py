@@ -37,6 +37,22 @@ def sndr_db(samples, tone_bin):
     return 10 * np.log10(signal / rest)
 
 
+def spur_dbfs(samples, spur_bin, full=CODES):
+    """Power in one bin of a coherent record over that of a full-scale sine (amplitude full / 2), in dB.
+
+    The bin at half the record length holds a cosine at fs/2 alone, so it is not doubled as the others are."""
+    record = _record(samples, "spur_dbfs")
+    n = record.size
+    if not 0 < spur_bin <= n // 2:
+        raise RecordError(f"spur_dbfs: bin {spur_bin} lies outside 1..{n // 2}")
+    spectrum = np.fft.rfft(record - record.mean())
+    power = np.abs(spectrum[spur_bin]) ** 2 / n ** 2
+    if 2 * spur_bin != n:
+        power *= 2
+    full_scale = (full / 2) ** 2 / 2
+    return 10 * np.log10(max(power, 1e-30) / full_scale)
+
+
 def codes_of_sine(n, tone_bin, amplitude_dbfs=-1.0, phase=0.0, bits=7):
     """Codes of an ideal mid-rise quantizer for a coherent sine, with full scale at 0 dBFS."""
     full = 2 ** bits

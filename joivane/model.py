@@ -187,6 +187,17 @@ def convert(vin, parameters, mismatch, rng=None):
     return correct(n1, n2)
 
 
+def interleave(first, second):
+    """One stream in sample order from the codes of two instances that sample in turn, the first instance first."""
+    first, second = np.asarray(first), np.asarray(second)
+    if first.shape != second.shape:
+        raise ValueError(f"instances of {first.shape} and {second.shape} codes do not interleave")
+    stream = np.empty(first.shape[:-1] + (2 * first.shape[-1],), dtype=np.result_type(first, second))
+    stream[..., 0::2] = first
+    stream[..., 1::2] = second
+    return stream
+
+
 def tone(samples, tone_bin, amplitude_dbfs=-1.0, phase=0.3):
     """A coherent held tone at the converter's input, V differential."""
     amplitude = FULL_SCALE * 10 ** (amplitude_dbfs / 20)

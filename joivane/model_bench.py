@@ -4,8 +4,8 @@ import sys
 import numpy as np
 
 from joivane import blocks, ngspice
-from joivane.measure import RecordError, dnl_lsb, sndr_db
-from joivane.model import ParameterError, convert, draw_mismatch, ramp, settle, settled_residue, tone
+from joivane.measure import RecordError, dnl_lsb, sndr_db, spur_dbfs
+from joivane.model import ParameterError, convert, draw_mismatch, interleave, ramp, settle, settled_residue, tone
 
 DRAWS = 200
 SAMPLES = 4096
@@ -13,6 +13,7 @@ TONE_BIN = 655       # 2.4986 MHz at 15.625 MS/s
 YIELD_SHARE = 90     # % of draws that reach the SNDR figure
 SEED = 1
 CHUNK = 20           # draws converted at once, to bound the memory of the flash noise
+PAIR_SEED = 2        # instance B of each pair, drawn apart from A's own draws
 
 
 def in_chunks(vin, parameters, mismatch, rng):
@@ -31,7 +32,22 @@ def figures(parameters, draws=DRAWS, seed=SEED):
     sndr = np.array([sndr_db(row, TONE_BIN) for row in codes])
     ramp_codes = in_chunks(ramp(), parameters, mismatch, rng)
     missing = [dnl_lsb(row)[1] for row in ramp_codes]
-    return sndr, missing
+    return sndr, missing, codes
+
+
+def pair_figures(parameters, codes_a, seed=PAIR_SEED):
+    """Spurs at fs/2 and fs/2 - fin and the SNDR of the 31.25 MS/s stream of each draw of A with a B of its own.
+
+    The stream's tone has twice the samples at the same bin, so A's even samples are the record that A converted
+    alone, and B converts the odd ones."""
+    rng = np.random.default_rng(seed)
+    mismatch = draw_mismatch(parameters, codes_a.shape[0], rng)
+    codes_b = in_chunks(tone(2 * SAMPLES, TONE_BIN)[1::2], parameters, mismatch, rng)
+    stream = interleave(codes_a, codes_b)
+    nyquist = np.array([spur_dbfs(row, SAMPLES) for row in stream])
+    image = np.array([spur_dbfs(row, SAMPLES - TONE_BIN) for row in stream])
+    sndr = np.array([sndr_db(row, TONE_BIN) for row in stream])
+    return nyquist, image, sndr
 
 
 def model_checks(parameters, mdac_found):
@@ -51,13 +67,20 @@ def main(argv=None):
     c = blocks.corner()
     parameters, found = blocks.extract(c, c["folder"], mismatch=True)
 
-    sndr, missing = figures(parameters)
+    sndr, missing, codes = figures(parameters)
     reached = np.percentile(sndr, 100 - YIELD_SHARE, method="lower")
-    clean = sum(1 for codes in missing if not codes)
+    clean = sum(1 for found in missing if not found)
     print(f"sndr_db = {reached:.4f}")
     print(f"no_missing_code_pct = {100 * clean / len(missing):.2f}")
     print(f"sndr_median_db = {np.median(sndr):.4f}")
     print(f"sndr_worst_db = {sndr.min():.4f}")
+
+    # INTERLEAVED PAIRS
+    nyquist, image, pair_sndr = pair_figures(parameters, codes)
+    print(f"spur_nyquist_dbfs = {np.percentile(nyquist, YIELD_SHARE, method='higher'):.4f}")
+    print(f"spur_image_dbfs = {np.percentile(image, YIELD_SHARE, method='higher'):.4f}")
+    print(f"sndr_pair_db = {np.percentile(pair_sndr, 100 - YIELD_SHARE, method='lower'):.4f}")
+    print(f"sndr_pair_loss_db = {np.percentile(sndr - pair_sndr, YIELD_SHARE, method='higher'):.4f}")
 
     for name, value in parameters.as_dict().items():
         shown = " ".join(f"{item:.6g}" for item in value) if isinstance(value, list) else f"{value:.6g}"
@@ -68,6 +91,10 @@ def main(argv=None):
     print(f"note: mismatch from one process per block, with the kit's fixed seed: {blocks.CAP_UNITS} capacitor units and "
           f"{blocks.STAGE1_DRAWS} stage-1 comparators; the flash slices from {blocks.FLASH_RUNS} processes of "
           f"{blocks.FLASH_DRAWS} (half on tap 1, half on tap 31), seeds 1 to {blocks.FLASH_RUNS}")
+    print(f"note: each draw is paired with a second instance of its own draw (seed {PAIR_SEED}), which converts the odd "
+          f"samples of {2 * SAMPLES} at bin {TONE_BIN} at 31.25 MS/s; the spurs at fs/2 (bin {SAMPLES}) and fs/2 - fin "
+          f"(bin {SAMPLES - TONE_BIN}) are the levels that {YIELD_SHARE} % of the pairs stay under, and the model "
+          "holds no timing skew between the instances")
     print("note: noise is an estimate from .noise (OTA and flash preamplifier) and kT/C; the stage-1 comparators are "
           "given the flash slice's noise, which is not simulated for them")
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from joivane.measure import (RecordError, codes_of_sine, dnl_lsb, ideal_residue, sndr_db,
+from joivane.measure import (RecordError, codes_of_sine, dnl_lsb, ideal_residue, sndr_db, spur_dbfs,
                              worst_residue_error_mv)
 
 # SNDR
@@ -41,6 +41,30 @@ def test_sign_of_record_does_not_matter():
 def test_garbled_record_fails(bad, tone_bin):
     with pytest.raises(RecordError):
         sndr_db(bad, tone_bin)
+
+# SPURS
+
+def test_full_scale_sine_is_zero_dbfs():
+    time = np.arange(1024)
+    assert spur_dbfs(64 + 64 * np.sin(2 * np.pi * 37 * time / 1024 + 0.4), 37) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_nyquist_cosine_is_not_doubled():
+    # 0.5 (-1)^n has a power of 0.25 against 2048 for the full-scale sine of 128 codes
+    record = 64 + 0.5 * (-1.0) ** np.arange(1024)
+    assert spur_dbfs(record, 512) == pytest.approx(10 * np.log10(0.25 / 2048), abs=1e-9)
+
+
+def test_spur_below_the_tone():
+    time = np.arange(2048)
+    record = 64 + 57 * np.sin(2 * np.pi * 101 * time / 2048) + 0.064 * np.sin(2 * np.pi * 923 * time / 2048)
+    assert spur_dbfs(record, 923) == pytest.approx(-60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("spur_bin", [0, 513, -1])
+def test_spur_outside_the_record_fails(spur_bin):
+    with pytest.raises(RecordError):
+        spur_dbfs(np.zeros(1024), spur_bin)
 
 # DNL
 

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from joivane.measure import dnl_lsb, sndr_db
+from joivane.measure import dnl_lsb, sndr_db, spur_dbfs
 from joivane.model import (Parameters, ParameterError, closed_loop_gain, convert, correct, dac_units, input_noise,
-                           no_mismatch, ramp, settle, settled_residue, tone)
+                           interleave, no_mismatch, ramp, settle, settled_residue, tone)
 
 IDEAL = dict(vref=0.5, a0=1e12, beta=0.2, r_in=4.0, r_dac=1.0, offset=0.0, tau=1e-12, slew=1e15, t_amplify=30e-9,
              cap_sigma=0.0, stage1_offsets=[0.0] * 6, stage1_sigma=0.0, flash_gain=1.0, flash_offset=0.0,
@@ -154,11 +154,70 @@ def test_parameters_survive_a_round_trip():
 
 def test_bench_figures_of_ideal_draws():
     from joivane.model_bench import figures
-    sndr, missing = figures(parameters(), draws=4)
+    sndr, missing, _ = figures(parameters(), draws=4)
     assert sndr == pytest.approx(np.full(4, 42.65), abs=0.05) and missing == [[]] * 4
 
 
 def test_bench_figures_see_flash_offsets():
     from joivane.model_bench import figures
-    sndr, _ = figures(parameters(flash_sigma=0.005), draws=20)
+    sndr, _, _ = figures(parameters(flash_sigma=0.005), draws=20)
     assert 40.5 < np.median(sndr) < 42.2
+
+# INTERLEAVING
+
+def test_interleave_puts_a_first_in_sample_order():
+    assert list(interleave([1, 2, 3], [10, 20, 30])) == [1, 10, 2, 20, 3, 30]
+    rows = interleave(np.array([[1, 2], [5, 6]]), np.array([[3, 4], [7, 8]]))
+    assert rows.tolist() == [[1, 3, 2, 4], [5, 7, 6, 8]]
+
+
+def test_interleave_needs_equal_records():
+    with pytest.raises(ValueError):
+        interleave([1, 2, 3], [4, 5])
+
+
+def pair(b_values, samples=8192, tone_bin=655):
+    held = tone(samples, tone_bin)
+    codes_a = convert(held[0::2], parameters(), no_mismatch())[0]
+    codes_b = convert(held[1::2], b_values, no_mismatch())[0]
+    return interleave(codes_a, codes_b)
+
+
+def test_equal_instances_give_one_ideal_converter_at_twice_the_rate():
+    stream = pair(parameters())
+    assert sndr_db(stream, 655) == pytest.approx(42.65, abs=0.05)
+    assert spur_dbfs(stream, 4096) < -100 and spur_dbfs(stream, 4096 - 655) < -80
+
+
+def test_offset_of_one_code_puts_half_a_code_at_nyquist():
+    # A residue offset of one flash step moves every code of B up by one, so the stream carries 0.5 (-1)^n
+    stream = pair(parameters(offset=0.5 / 16))
+    assert spur_dbfs(stream, 4096) == pytest.approx(10 * math.log10(0.5 ** 2 / (64 ** 2 / 2)), abs=0.01)
+    assert spur_dbfs(stream, 4096 - 655) < -80
+
+
+@pytest.mark.parametrize("vref", [0.49, 0.48, 0.475])
+def test_gain_difference_puts_its_half_at_the_image(vref):
+    # B's codes scale with 1 / Vref, and the stream's image at fs/2 - fin has half the difference of the amplitudes
+    stream = pair(parameters(vref=vref))
+    amplitude = 64 * 10 ** (-1 / 20)
+    image = (0.5 / vref - 1) * amplitude / 2
+    assert spur_dbfs(stream, 4096 - 655) == pytest.approx(20 * math.log10(image / 64), abs=0.3)
+    assert spur_dbfs(stream, 4096) < -70
+
+
+def test_pair_figures_of_ideal_draws():
+    from joivane.model_bench import pair_figures, figures
+    _, _, codes = figures(parameters(), draws=3)
+    nyquist, image, sndr = pair_figures(parameters(), codes)
+    assert np.all(nyquist < -100) and np.all(image < -80)
+    assert sndr == pytest.approx(np.full(3, 42.65), abs=0.05)
+
+
+def test_pair_figures_see_gain_mismatch():
+    # Capacitor mismatch alone gives each instance its own gain, so the image rises above the ideal floor
+    from joivane.model_bench import pair_figures, figures
+    values = parameters(cap_sigma=0.01)
+    _, _, codes = figures(values, draws=10)
+    nyquist, image, _ = pair_figures(values, codes)
+    assert np.median(image) > -70
