@@ -59,6 +59,18 @@ build/rtl/joivane_logic_cells.spice: build/rtl/joivane_logic.json joivane/logic_
 flow:
 	bash flow/run.sh
 
+# INTERLEAVING LOGIC
+# The interleaving logic of joivane2x in Icarus, and routed in build/flow2x as the flow2x bench runs it
+.PHONY: flow2x
+rtl: build/rtl/joivane2x_logic.vvp
+
+build/rtl/joivane2x_logic.vvp: rtl/joivane2x_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+flow2x:
+	bash flow/run.sh joivane2x_logic
+
 # RUNS
 # A 32-sample tone at tt, about half the CI record, so that a first build ends with a plot in a quarter of an hour
 spectrum: build

@@ -255,8 +255,8 @@ def logic2x(folder):
     print(f"codes = {len(expected)}")
     for position, want, got in failures[:16]:
         print(f"note: stream code {position} ({'AB'[position % 2]}'s sample {position // 2}) read {got}, the model {want}")
-    print(f"note: {len(codes_a)} samples of each instance; each code changes 3 ns after its clock's clk2 rise and reads "
-          f"as its complement from 2 ns before that rise; each stream code read {LATENCY} clk2 periods after its "
+    print(f"note: {len(codes_a)} samples of each instance; each code changes 3 ns after its sampling edge and reads "
+          f"as its complement from 2 ns before that edge; each stream code read {LATENCY} clk2 periods after its "
           "sampling edge")
 
 

@@ -172,12 +172,61 @@ The routed block holds 147 logic cells (the 98 cells of the flow's synthesis wit
 
 The conversion bench takes the logic power from `build/rtl/joivane_logic_cells.spice`, which `joivane/logic_netlist.py` writes from the project's own Yosys mapping on the typical Liberty (112 cells), and not from the routed block. The flow runs as its own bench, signoff's benches share no results, and the conversion bench would otherwise have to run the whole flow at each corner. The routed block adds 45 port buffers and the clock tree and has a different adder mapping, and its wiring is not in the power deck. The logic takes 0.023 mW of the 1.71 mW at tt against the 4 mW limit, so even twice the logic power would move the total by less than 0.03 mW.
 
+## Interleaving logic
+
+In the interleaved mode two whole instances, A on clka and B on clkb, convert one held input at 31.25 MS/s, and the interleaving logic (`rtl/joivane2x_logic.sv`) puts their codes into one stream on clk2. clkdiv toggles clka and clkb just after every clk2 rise, so each clk2 rise is a sampling edge, of A where clka falls and of B where it rises. Each instance's code changes a few nanoseconds after its own sampling edge. At every clk2 rise one of code_a and code_b is therefore changing while the other has been stable for a clk2 period, and the stream register takes the stable one.
+
+| Register | Bits | Clock | Holds |
+|---|---|---|---|
+| clka_held | 1 | clk2 fall | clka, halfway between two of its toggles |
+| code | 7 | clk2 rise | code_b while clka_held is high (A samples at this rise), code_a while it is low |
+
+The order follows the registered clka and not a count from reset, so the stream starts with A whatever the number of clk2 periods between the releases of the instances and of the logic. rst_n is clkdiv's rstb_n, released on a clk2 fall, and code resets asynchronously while it is low. clka_held has no reset, because it only follows clka, which clkdiv holds high in reset.
+
+The code of a sample reaches code[6:0] at the third clk2 rise after its sampling edge, 96 ns later, plus the clock-to-output delay of the stream register. Two clk2 periods of this latency are the instance's own period, after which its code is on code_a or code_b, and the third is the wait for the clk2 rise at which that code is stable.
+
+| Sample taken at clk2 rise | Instance | On code_a or code_b from | On code[6:0] from |
+|---|---|---|---|
+| n (clka falls) | A | rise n + 2 | rise n + 3 |
+| n + 1 (clka rises) | B | rise n + 3 | rise n + 4 |
+
+### Verification
+
+- The stream bench (`python3 -m joivane.logic_bench logic2x`) builds `benches/logic2x_tb.sv` with the RTL in Verilator, where any lint warning stops the build. clka toggles 0.5 ns after each clk2 rise, and each instance's code changes 3 ns after its sampling edge. A code that is about to change reads as its complement from 2 ns before that clk2 rise, so a register that takes a code at the edge where it changes reads a wrong one. A and B each give all 128 codes, in steps of 5 and 69, so no two neighbours in the stream are equal. Each of the 256 stream codes is read 3 clk2 periods after its sampling edge and compared with `interleave` from `joivane/model.py`, and the command prints the failures and the codes checked.
+- The reset test (`python3 -m joivane.logic_bench reset2x`) runs `benches/reset2x_tb.sv` with the RTL in Icarus. A behavioural divider takes rst_n through two flip-flops on clk2 fall and then toggles clka at every clk2 rise, with clka high in reset. The behavioural instances hold 0 in reset and 85 for a sample whose stage-1 bits their logic missed, and their codes are X from 2 ns before their sampling edge until they change. rst_n is released at 8 points 4 ns apart in the clk2 period, two of them on the edges. A's logic is released either 16 ns before its first sample or 16 ns after clka first rises, rstb_n one clk2 fall later, and the interleaving logic 0, 1 or 2 clk2 periods after rstb_n, which gives 48 releases in one run. An X or Z on code at any of 2400 reads (twice a clk2 period in reset, at each release and after every clk2 edge) counts its bit as unknown. After each release the first valid sample must be A's, its code must reach the stream at exactly the third clk2 rise after its sampling edge, and the next 15 rises at least must follow the model's order. Before that the stream may hold only 0 or 85.
+- The planted fault `instances_swapped` (`tests/faults/`) swaps the two inputs of the stream register's select, so each code is taken at the edge where it changes. With it applied by hand (patch -p1) to a copy of this tree, the stream bench failed 254 of its 256 codes and the reset test all 48 releases, with 7 unknown bits. Two scratch copies are not kept as faults: the stream register on clk2 fall failed all 256 codes and all 48 releases, and a phase toggled from the release of rst_n in place of clka_held failed the 32 releases at an even number of clk2 periods after rstb_n (Verilator's lint stopped the stream bench, because clka was then unused).
+
+### Flow
+
+`bash flow/run.sh joivane2x_logic` (`make flow2x`, the flow2x bench) runs the same flow on the interleaving logic with `flow/joivane2x/config.mk` and `flow/joivane2x/constraint.sdc`, into build/flow2x or the bench's run folder. It keeps the corners, the derate, the clock uncertainty and the hold margin of the single logic's flow and times a 32 ns clk2. clka arrives 0.3 to 3 ns and the codes 0.5 to 8 ns after a clk2 rise, rst_n 0.3 to 4 ns after a clk2 fall, and the stream is taken at the next clk2 rise. The core is placed at 10 % utilisation, because at 40 % it is narrower than the power grid's met4 straps and pdngen stops (PDN-0185). The flow times code_a and code_b into the stream register at every clk2 rise, also at the rises where the select takes the other code, which makes its hold slack pessimistic.
+
+| Slack with the 5 % derate (ns) | slow | fast | Worst path |
+|---|---|---|---|
+| setup | 11.939 | 11.844 | recovery of code[3] from the release of rst_n |
+| hold | 0.354 | 0.278 | code_a[6] into code[6] at the same clk2 rise |
+
+The routed block holds 58 logic cells and 329 tap and fill cells, and it has no routing, antenna, slew or capacitance violation. These figures come from `signoff sim signoff/joivane.toml flow2x --corner tt` on this tree, which took 128 s of CPU and 113 s of wall time. The single logic's flow bench, run the same way after flow/run.sh took the design as an argument, gave its slack as before (7.760 and 0.206 ns at slow, 7.860 and 0.598 ns at fast) and 147 logic cells, in 234 s of CPU.
+
+### Model spurs
+
+The model bench pairs each of its 200 draws with a second instance of its own mismatch draw from the same parameters (seed 2). The stream's tone is 8192 samples at bin 655 (2.4986 MHz at 31.25 MS/s), whose even samples are the record that A converts alone, and B converts the odd ones. The bench prints the levels at fs/2 (bin 4096, from the instances' offsets) and at fs/2 - fin (bin 3441, from their gains) that 90 % of the pairs stay under, the pair SNDR that 90 % reach, and the SNDR that 90 % of the pairs lose against A alone. Both rows have a bar of -55 dBFS. One instance at 41.6 dB and -1 dBFS has its noise and distortion at -42.6 dBFS, and two spurs at -55 dBFS add 0.47 dB to them, so the pair's SNDR stays within 0.5 dB of one instance's. The model holds no timing skew between the instances, which would add to the spur at fs/2 - fin, and the interleaved bench on transistors is the run that sees it.
+
+| Figure at tt | Bar | Value |
+|---|---|---|
+| Spur at fs/2, under which 90 % of the pairs stay (dBFS) | -55 max | -60.88 |
+| Spur at fs/2 - fin, under which 90 % of the pairs stay (dBFS) | -55 max | -63.82 |
+| Pair SNDR reached by 90 % of the pairs (dB) | | 41.59 |
+| SNDR that 90 % of the pairs lose at most against A alone (dB) | | 0.31 |
+
+The figures come from `signoff sim signoff/joivane.toml model --corner tt` on this tree (406 s of CPU with its block runs), whose single-instance figures are those of run CI-e4345a1 (41.57 dB). The pairs add about 2 s of CPU. The model bench was not run at the other corners, where the spur rows also stand.
+
 ## Building and checking
 
 The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 with d_cosim and Icarus Verilog support, xschem, Icarus Verilog, Verilator 5 with a C++ compiler, Yosys with read_slang, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit (sky130A) under `$PDK_ROOT`. Python 3 needs numpy, matplotlib and pytest, which `.ci/run` installs.
 
 - `make` builds every netlist, the drawn MDAC core (`make layout`, in Magic) and the logic, converts a 32-sample tone at the typical corner (bin 5, 2.441 MHz) and plots its spectrum to `build/spectrum_tt.png`, whatever its SNDR. It prints a line for every simulated clock period. On a clean clone of commit 2374b7e it took 16.1 CPU-minutes and 17.1 minutes of wall time, with the other cores busy, and gave 43.52 dB (model 43.34 dB). The 64-sample record of the specification runs in CI only.
 - `make flow` takes the correction logic through the OpenROAD flow into build/flow, as the flow bench does.
+- `make flow2x` takes the interleaving logic through the same flow into build/flow2x, as the flow2x bench does.
 - `make test` runs CI (`.ci/run`), whose test command is `make check`: pytest on the measurement code and the model, `signoff run signoff/mdac_core.toml`, then `signoff run signoff/joivane.toml` whole, at tt, ss_hot, ss_cold and ff_cold.
 - `make crossed` runs the block benches at three crossed corners outside CI (`doc/notes/crossed-corners.md`).
 - `make trtol` repeats the trtol comparison of the conversion deck at tt (`doc/notes/cpu-time.md`).
@@ -192,10 +241,10 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | xschem/ | leaf cells: bootstrap, mdac_array, ota, comparator, flash_input, dac_driver, ladder, clockgen |
 | spice/ | stage1, the flash and its slice (an input stage and its latch), the top level joivane with its analog core joivane_core, and the LVS netlist of mdac_core |
 | layout/ | the Magic script of the MDAC core |
-| rtl/ | joivane_logic.sv, the redundancy correction and alignment |
+| rtl/ | joivane_logic.sv, the redundancy correction and alignment, and joivane2x_logic.sv, the interleaving of two instances' codes |
 | benches/ | ngspice decks of the sign-off benches, the flash slice without its latch that the residue decks load the MDAC with, and the SystemVerilog testbenches of the logic |
 | joivane/ | Python measurements (SNDR, DNL, residue, device voltages), the conversion bench and the whole-converter voltage scan, the error-and-noise model with its block runs and bench, the plots, the logic netlist writer, the logic benches and the reader of the flow's report |
-| flow/ | the script, configuration, constraints and timing report of the OpenROAD flow of the correction logic |
+| flow/ | the script, configuration, constraints and timing report of the OpenROAD flow of the correction logic, and in flow/joivane2x/ the configuration and constraints of the interleaving logic |
 | signoff/ | the sign-off configurations, the equal copies of the locked limits (those of the comparator, flash input stage, bootstrap and ladder drawn alone are not used yet), and the pending list |
 | sweeps/ | configurations of design runs outside CI: crossed corners, the device voltage scan, and the short tone and trtol comparison at tt |
 | tests/ | pytest on the measurements, and the planted faults under tests/faults |

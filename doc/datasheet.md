@@ -224,6 +224,34 @@ The correction logic (`rtl/joivane_logic.sv`) registers the stage-1 bits at the 
 
 Figures: run CI-b227b9b, RTL (logic and reset) and the routed block (flow). The routed block holds 147 cells, against the 112 of the Yosys netlist from which the conversion takes the logic power.
 
+## Interleaved stream
+
+In the interleaved mode the interleaving logic (`rtl/joivane2x_logic.sv`) puts the codes of instances A and B on one code[6:0] at 31.25 MS/s, in sample order. A samples at the clk2 rises where clka falls and B at those where it rises. The stream is registered at the rise of clk2, and the instance is chosen by clka as registered at the fall of clk2, never by a count from reset.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Sample rate | | 31.25 | | MS/s |
+| clk2 period | | 32 | | ns |
+| Latency, sampling edge (clk2 rise) to the code on code[6:0] | | 3 | | clk2 periods |
+
+The code of a sample appears on code[6:0] just after the third clk2 rise after the sample is taken, 96 ns later, and stays for one clk2 period. After reset the first valid code in the stream is A's. rst_n of the interleaving logic is clkdiv's rstb_n, and code[6:0] is 0 while it is low.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Stream codes that differ from the model's interleaving, Verilator bench | 0 max | 0 |
+| Stream codes checked (128 from each instance) | 256 min | 256 |
+| Stream bits unknown in and after reset, 48 releases, Icarus | 0 max | 0 |
+| Stream bits checked in and after reset | 7 min | 7 |
+| Releases after which the stream leaves A first, the latency or the model's order | 0 max | 0 |
+| Worst setup slack, routed on sky130_fd_sc_hd, slow and fast corners, 5 % derate (ns) | 0 min | 11.844 |
+| Worst hold slack, same (ns) | 0 min | 0.278 |
+| Routing and antenna violations | 0 max | 0 |
+| clk2 period timed by the flow (ns) | 32 max | 32 |
+| Model spur at fs/2, under which 90 % of 200 pairs stay (dBFS, tt) | -55 max | -60.88 |
+| Model spur at fs/2 - fin, under which 90 % of 200 pairs stay (dBFS, tt) | -55 max | -63.82 |
+
+Figures: run sim-logic2x, RTL (stream and reset), the routed block (flow) and the model at tt. Both spurs lie outside the probe's 1.4 to 3.8 MHz band, but the SNDR of the stream counts them. The model holds no timing skew between the instances.
+
 ## Layout
 
 ![MDAC core layout](mdac_core_layout.png)
@@ -252,5 +280,6 @@ The model's SNDR misses its 42 dB stretch goal at every corner (41.52 dB at ff_c
 | power-e4345a1 | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | e4345a1 | tt |
 | power-b227b9b | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | b227b9b | tt |
 | power-125804e | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 125804e | tt |
+| sim-logic2x | `signoff sim signoff/joivane.toml BENCH --corner tt` for the logic2x, reset2x, flow2x and model benches, on the interleaving logic's branch | this tree | tt |
 
 The transfer and power runs simulate the circuit of commit 125804e, before the MDAC top-plate switches were widened (commit 08350a4). Every other circuit file is the same in both commits.

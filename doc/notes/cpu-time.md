@@ -250,3 +250,16 @@ The clean-clone CI run of b227b9b took 387 CPU-minutes and 3924 s of wall time o
 The model bench took 184 to 267 s per corner with one run of 8 slices (CI run of bd8fb13). The four flash runs add about 2.5 CPU-minutes to each of its eight runs in CI (four corners, and four more under its fault), about 20 CPU-minutes in all, and the device voltage decks add about 2. The rest of the rise from 309 CPU-minutes is the load of the hour, which the timepoints of the conversion do not show (23500 to 24431 at the four corners).
 
 The clean-clone CI run of e4345a1 took 400 CPU-minutes (396.6 user and 3.8 system) and 4249 s of wall time on 8 cores. Crossed-corner benches and `make block_power` ran beside it for most of the hour, at first under nice 19. The flash_load deck is now a transient on the sampled top-plate bias and takes about 4 CPU-minutes a corner instead of 15 s (doc/notes/flash-load-bias.md).
+
+## Interleaving logic benches
+
+The benches of the interleaving logic have no corners and run once in CI, and the model bench's pairs run at every corner. Each figure is one `signoff sim signoff/joivane.toml BENCH --corner tt` on the interleaving logic's branch, with other helpers' ngspice runs on the machine:
+
+| Bench | CPU | Wall |
+|---|---|---|
+| logic2x (mostly the C++ build of Verilator's model) | 22 s | 12 s |
+| reset2x (48 releases in one Icarus run) | 2 s | 2 s |
+| flow2x | 128 s | 113 s |
+| model, with the 200 pairs | 406 s | 418 s |
+
+The pairs add one conversion of 200 records of 4096 samples and three measurements of each 8192-sample stream, about 2 s of CPU beside the block runs. The fault instances_swapped reruns the logic2x bench alone, about 20 s more.
