@@ -4,7 +4,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 export TMPDIR := /tmp
 
-CELLS := bootstrap mdac_array ota comparator flash_input dac_driver ladder clockgen
+CELLS := bootstrap mdac_array ota comparator flash_input dac_driver ladder clockgen clkdiv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
