@@ -27,7 +27,7 @@ cw_rsta rsta_n 0 50f
 cw_rstb rstb_n 0 50f
 
 .option klu method=gear
-.tran 0.05n 2336n 0 0.05n
+.tran 0.1n 2336n 0 0.1n
 
 .control
 run
