@@ -74,7 +74,7 @@ test:
 
 # CROSSED CORNERS
 # One ngspice process at a time, each bench at each corner, outside CI. Every run's output is kept in build/crossed.
-CROSSED_BENCHES := bootstrap ota clockgen dac_driver comparator_speed comparator flash_load ladder loop settling
+CROSSED_BENCHES := bootstrap ota clockgen dac_driver comparator_speed comparator flash_load ladder loop settling clkdiv
 CROSSED_CORNERS := ff_hot_low_vdd ss_cold_rc_low ff_cold_rc_high
 
 crossed: build
