@@ -172,6 +172,36 @@ The routed block holds 147 logic cells (the 98 cells of the flow's synthesis wit
 
 The conversion bench takes the logic power from `build/rtl/joivane_logic_cells.spice`, which `joivane/logic_netlist.py` writes from the project's own Yosys mapping on the typical Liberty (112 cells), and not from the routed block. The flow runs as its own bench, signoff's benches share no results, and the conversion bench would otherwise have to run the whole flow at each corner. The routed block adds 45 port buffers and the clock tree and has a different adder mapping, and its wiring is not in the power deck. The logic takes 0.023 mW of the 1.71 mW at tt against the 4 mW limit, so even twice the logic power would move the total by less than 0.03 mW.
 
+## Clock divider
+
+clkdiv (`xschem/clkdiv.sch`) clocks the two instances of the interleaved mode from clk2. rst_n clears two flip-flops on clk2 fall, and their output en enables a divide-by-two on clk2 rise, so a release of rst_n reaches the divider half a clk2 period before the edge that uses it. While en is low the divider's next state is high, so clka is high in reset (A tracks, B amplifies), and the first toggle after the release is clka falling at a clk2 rise, A's sampling edge. The divider has one master latch and two slave latches, one on each polarity of the master, so the nodes behind clka and clkb switch at the same instant and pass through equal drivers. Three more flip-flops on clk2 fall release rsta_n two periods and rstb_n three periods after en rises, each 16 ns after its own clock rises and 16 ns from any clk2 rise. Every flip-flop is a static transmission-gate pair of latches, and every node between series devices has a clear device, so no node floats.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk2 | in | 31.25 MHz clock, the load of one clock generator input |
+| rst_n | in | asynchronous reset, active low |
+| clka, clkb | out | complementary 15.625 MHz clocks of instances A and B, clka high in reset |
+| rsta_n | out | reset of A's correction logic |
+| rstb_n | out | reset of B's correction logic and of the interleaving logic, never released before rsta_n |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it 10 to 38 ns after a clk2 rise. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit c7c1235 (schematic) gave:
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Releases whose first edge is not clka falling at a clk2 rise | 0 max | 0 | 0 | 0 | 0 |
+| clk2 rise to clka fall (ns) | 1 max | 0.403 | 0.556 | 0.564 | 0.285 |
+| Duty of clka, of clkb (%) | 49.5 to 50.5 | 49.95, 49.96 | 49.93, 49.93 | 49.90, 49.91 | 49.97, 49.98 |
+| Skew of clkb rise to clka fall, of clkb fall to clka rise (ns) | 0.1 max | 0.027, 0.031 | 0.045, 0.048 | 0.059, 0.062 | 0.020, 0.023 |
+| Shortest high or low pulse of clka or clkb after a release (ns) | 31.5 min | 31.97 | 31.95 | 31.94 | 31.98 |
+| Release of rsta_n, of rstb_n after its own clock rises (ns) | 1 to 24 | 16.08, 16.10 | 16.11, 16.13 | 16.14, 16.17 | 16.08, 16.09 |
+| Release of rstb_n after rsta_n (ns) | 0 min | 32.02 | 32.02 | 32.02 | 32.01 |
+| Release of rstb_n to the nearest clk2 rise (ns) | 3 min | 15.47 | 15.27 | 15.21 | 15.61 |
+| Largest voltage across two terminals of a device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | 1.898, 1.800 | 1.720, 1.620 | 1.759, 1.620 | 2.072, 1.980 |
+| Supply current (uA) | | 7.1 | 6.3 | 6.1 | 8.2 |
+
+The first cut kept the reset on the stack devices next to the rails, and an assertion kicked the held latch nodes to 2.17 V at ff_cold (`doc/notes/clkdiv-reset-clear-kick.md`). The deck runs with gear and a 0.1 ns maximum step, because larger steps read excursions past the rails that the circuit does not have (`doc/notes/clkdiv-deck-time-step.md`). It takes 45 to 56 CPU-seconds a corner (`doc/notes/cpu-time.md`). Its figures at the crossed corners are in `doc/notes/crossed-corners.md`.
+
 ## Building and checking
 
 The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 with d_cosim and Icarus Verilog support, xschem, Icarus Verilog, Verilator 5 with a C++ compiler, Yosys with read_slang, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit (sky130A) under `$PDK_ROOT`. Python 3 needs numpy, matplotlib and pytest, which `.ci/run` installs.
@@ -189,7 +219,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: bootstrap, mdac_array, ota, comparator, flash_input, dac_driver, ladder, clockgen |
+| xschem/ | leaf cells: bootstrap, mdac_array, ota, comparator, flash_input, dac_driver, ladder, clockgen, clkdiv |
 | spice/ | stage1, the flash and its slice (an input stage and its latch), the top level joivane with its analog core joivane_core, and the LVS netlist of mdac_core |
 | layout/ | the Magic script of the MDAC core |
 | rtl/ | joivane_logic.sv, the redundancy correction and alignment |

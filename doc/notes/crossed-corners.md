@@ -84,3 +84,19 @@ On commit e4345a1 the benches whose cells changed ran at the three crossings, on
 | settling | error_mv | 8 max | 7.32 | 3.10 | 2.87 |
 
 The loop bench met both phase margins at every crossing. The settling error at ff_hot_low_vdd grew from 5.51 mV in the first crossed run to 7.32 mV, within 8 mV but with less margin than at any locked corner (5.15 mV at ss_hot). That run predates the flash input stages' own changes, and we did not trace which change moved it. The 30-sample comparator bench was not run at the crossings. The bootstrap, clock generator and DAC driver cells did not change, so their figures above stand. A first comparator_speed run at ff_hot_low_vdd ran out of its 30 minutes under a niced, loaded machine and was run again.
+
+## Clock divider
+
+The clkdiv bench ran at the three crossings on commit c7c1235 (`signoff sim sweeps/crossed.toml clkdiv --corner CORNER`, schematic), with the same rows as at the locked corners. Every row is met. The deck holds no kit resistor or capacitor, so ss_cold_rc_low and ff_cold_rc_high read what ss_cold and ff_cold read.
+
+| Figure | Limit | ff_hot_low_vdd | ss_cold_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|
+| first_edge_errors | 0 max | 0 | 0 | 0 |
+| first_edge_delay_ns | 1 max | 0.414 | 0.564 | 0.285 |
+| duty_a_pct, duty_b_pct | 49.5 to 50.5 | 49.96, 49.96 | 49.90, 49.91 | 49.97, 49.98 |
+| skew_fall_rise_ns, skew_rise_fall_ns | 0.1 max | 0.026, 0.031 | 0.059, 0.062 | 0.020, 0.023 |
+| shortest pulse of clka and clkb (ns) | 31.5 min | 31.97 | 31.94 | 31.98 |
+| rsta_n, rstb_n release after its clock rises (ns) | 1 to 24 | 16.07, 16.08 | 16.14, 16.17 | 16.08, 16.09 |
+| rstb_lag_ns | 0 min | 32.02 | 32.02 | 32.01 |
+| rstb_clk2_margin_ns | 3 min | 15.48 | 15.21 | 15.61 |
+| peak_v, held_v (V) | 2.18, 1.98 max | 1.698, 1.620 | 1.759, 1.620 | 2.072, 1.980 |
