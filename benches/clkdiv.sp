@@ -35,7 +35,9 @@ let half = v(vdd)[0] / 2
 let high = 0.9 * v(vdd)[0]
 let low = 0.1 * v(vdd)[0]
 
+* WORST OVER THE RELEASES
 let errors = 0
+let missing = 0
 let delay_max = -1
 let clka_high = 1
 let clka_low = 1
@@ -56,6 +58,12 @@ let margin_min = 1
 let k = 0
 repeat 8
   let release = 48.25e-9 + 292e-9 * k
+
+  * A meas that finds no edge keeps the value it had, so each starts from -1 and a window with any left
+  * counts as missing.
+  foreach name fa1 ra1 fa2 ra2 rb1 fb1 rb2 fb2 held_a held_b clk2_rise rsta_rise rstb_rise clka_rise clkb_rise clk2_next clk2_last
+    let $name = -1
+  end
   meas tran fa1 when v(clka)=$&half fall=1 td=$&release
   meas tran ra1 when v(clka)=$&half rise=1 td=$&release
   meas tran fa2 when v(clka)=$&half fall=2 td=$&release
@@ -110,6 +118,13 @@ repeat 8
   meas tran clk2_last when v(clk2)=$&half rise=1 td=$&before
   let margin_min = min(margin_min, min(clk2_next - rstb_rise, abs(rstb_rise - clk2_last)))
 
+  let found = (fa1 gt 0) & (ra1 gt 0) & (fa2 gt 0) & (ra2 gt 0) & (rb1 gt 0) & (fb1 gt 0) & (rb2 gt 0) & (fb2 gt 0)
+  let found = found & (held_a ge 0) & (held_b ge 0) & (clk2_rise gt 0) & (rsta_rise gt 0) & (rstb_rise gt 0)
+  let found = found & (clka_rise gt 0) & (clkb_rise gt 0) & (clk2_next gt 0) & (clk2_last gt 0)
+  if found eq 0
+    let missing = missing + 1
+  end
+
   let at = release * 1e9
   let t0 = fa1 * 1e9
   let d = delay * 1e9
@@ -133,6 +148,7 @@ let rstb_min_ns = rstb_min * 1e9
 let rstb_max_ns = rstb_max * 1e9
 let rstb_lag_ns = order_min * 1e9
 let rstb_clk2_margin_ns = margin_min * 1e9
+echo "edges_missing = $&missing"
 echo "first_edge_errors = $&errors"
 echo "first_edge_delay_ns = $&first_edge_delay_ns"
 echo "duty_a_pct = $&duty_a"
