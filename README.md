@@ -185,10 +185,11 @@ clkdiv (`xschem/clkdiv.sch`) clocks the two instances of the interleaved mode fr
 | rstb_n | out | reset of B's correction logic and of the interleaving logic, never released before rsta_n |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck checks for runt pulses only after releases, and its assertions fall 2 to 30 ns after a clk2 rise; an assertion within a few tens of picoseconds of a clk2 rise, where en falls while the divider samples it, was not simulated. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it again 38.25 ns before each release. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit c7c1235 (schematic) gave:
+An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck checks for runt pulses only after releases, and its assertions fall 2 to 30 ns after a clk2 rise; an assertion within a few tens of picoseconds of a clk2 rise, where en falls while the divider samples it, was not simulated. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it again 38.25 ns before each release. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit 1312f00 (schematic) gave:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
+| Releases after which the deck misses an edge that it measures | 0 max | 0 | 0 | 0 | 0 |
 | Releases whose first edge is not clka falling at a clk2 rise | 0 max | 0 | 0 | 0 | 0 |
 | clk2 rise to clka fall (ns) | 1 max | 0.403 | 0.556 | 0.564 | 0.285 |
 | Duty of clka, of clkb (%) | 49.5 to 50.5 | 49.95, 49.96 | 49.93, 49.93 | 49.90, 49.91 | 49.97, 49.98 |
@@ -200,7 +201,7 @@ An asserted rst_n clears the flip-flops at once and sets clka high at the next c
 | Largest voltage across two terminals of a device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | 1.898, 1.800 | 1.720, 1.620 | 1.759, 1.620 | 2.072, 1.980 |
 | Supply current (uA) | | 7.1 | 6.3 | 6.1 | 8.2 |
 
-The first cut kept the reset on the stack devices next to the rails, and an assertion kicked the held latch nodes to 2.17 V at ff_cold (`doc/notes/clkdiv-reset-clear-kick.md`). The deck runs with gear and a 0.1 ns maximum step, because larger steps read excursions past the rails that the circuit does not have (`doc/notes/clkdiv-deck-time-step.md`). It takes 45 to 56 CPU-seconds a corner (`doc/notes/cpu-time.md`). Its figures at the crossed corners are in `doc/notes/crossed-corners.md`.
+The first cut kept the reset on the stack devices next to the rails, and an assertion kicked the held latch nodes to 2.17 V at ff_cold (`doc/notes/clkdiv-reset-clear-kick.md`). The deck runs with gear and a 0.1 ns maximum step, because larger steps read excursions past the rails that the circuit does not have (`doc/notes/clkdiv-deck-time-step.md`). It takes 45 to 47 CPU-seconds a corner (`doc/notes/cpu-time.md`). Its figures at the crossed corners are in `doc/notes/crossed-corners.md`.
 
 ## Building and checking
 

@@ -77,7 +77,7 @@ Each bench was timed with `/usr/bin/time` around `signoff sim signoff/joivane.to
 | ota, bootstrap, clockgen, dac_driver, comparator_cap, comparator_speed | 0.8 | (0.8) | (0.8) | (0.8) |
 | comparator, 30 samples, tt only | 7.2 | | | |
 | Sum | 54.6 | 45.9 | 47.4 | 47.2 |
-| clkdiv (2.34 us, eight releases, 25500 timepoints and 59000 iterations a corner), commit c7c1235, not in the sum | 0.80 | 0.77 | 0.75 | 0.94 |
+| clkdiv (2.34 us, eight releases, 25500 timepoints and 59000 iterations a corner), commit 1312f00, not in the sum | 0.78 | 0.78 | 0.77 | 0.75 |
 
 Figures are CPU minutes. Those in parentheses were not measured and take the tt figure, since the measured ss_hot and ff_cold runs lie within 6 % of it. The whole run comes to about 195 CPU minutes, against about 290 before. Before the split a conversion run took close to an hour, and the 75-minute allowance of the bench now holds with a margin of more than three times.
 

@@ -87,10 +87,11 @@ The loop bench met both phase margins at every crossing. The settling error at f
 
 ## Clock divider
 
-The clkdiv bench ran at the three crossings on commit c7c1235 (`signoff sim sweeps/crossed.toml clkdiv --corner CORNER`, schematic), with the same rows as at the locked corners. Every row is met. The deck holds no kit resistor or capacitor, so ss_cold_rc_low and ff_cold_rc_high read what ss_cold and ff_cold read.
+The clkdiv bench ran at the three crossings on commit 1312f00 (`signoff sim sweeps/crossed.toml clkdiv --corner CORNER`, schematic), with the same rows as at the locked corners. Every row is met. The deck holds no kit resistor or capacitor, so ss_cold_rc_low and ff_cold_rc_high read what ss_cold and ff_cold read.
 
 | Figure | Limit | ff_hot_low_vdd | ss_cold_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|
+| edges_missing | 0 max | 0 | 0 | 0 |
 | first_edge_errors | 0 max | 0 | 0 | 0 |
 | first_edge_delay_ns | 1 max | 0.414 | 0.564 | 0.285 |
 | duty_a_pct, duty_b_pct | 49.5 to 50.5 | 49.96, 49.96 | 49.90, 49.91 | 49.97, 49.98 |
