@@ -201,7 +201,7 @@ An asserted rst_n clears the flip-flops at once and sets clka high at the next c
 | Largest voltage across two terminals of a device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | 1.898, 1.800 | 1.720, 1.620 | 1.759, 1.620 | 2.072, 1.980 |
 | Supply current (uA) | | 7.1 | 6.3 | 6.1 | 8.2 |
 
-The first cut kept the reset on the stack devices next to the rails, and an assertion kicked the held latch nodes to 2.17 V at ff_cold (`doc/notes/clkdiv-reset-clear-kick.md`). A reset source with 5 ns edges met every timing row but held the reset input inverter's output 1.2 mV above the supply for about 2 ns at ff_cold, which no sizing removes (`doc/notes/clkdiv-slow-reset-input.md`), so rst_n needs edges like those of clk2. The deck runs with gear and a 0.1 ns maximum step, because larger steps read excursions past the rails that the circuit does not have (`doc/notes/clkdiv-deck-time-step.md`). It takes 45 to 47 CPU-seconds a corner (`doc/notes/cpu-time.md`). Its figures at the crossed corners are in `doc/notes/crossed-corners.md`.
+The first cut kept the reset on the stack devices next to the rails, and an assertion kicked the held latch nodes to 2.17 V at ff_cold (`doc/notes/clkdiv-reset-clear-kick.md`). A reset source with 5 ns edges met every timing row but held the reset input inverter's output up to 1.4 mV above the supply for about 1.5 ns at ff_cold (held_v 1.9812 V), which no sizing removes (`doc/notes/clkdiv-slow-reset-input.md`), so rst_n needs edges like those of clk2. The deck runs with gear and a 0.1 ns maximum step, because larger steps read excursions past the rails that the circuit does not have (`doc/notes/clkdiv-deck-time-step.md`). It takes 45 to 47 CPU-seconds a corner (`doc/notes/cpu-time.md`). Its figures at the crossed corners are in `doc/notes/crossed-corners.md`.
 
 ## Building and checking
 
