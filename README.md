@@ -185,7 +185,7 @@ clkdiv (`xschem/clkdiv.sch`) clocks the two instances of the interleaved mode fr
 | rstb_n | out | reset of B's correction logic and of the interleaving logic, never released before rsta_n |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck checks for runt pulses only after releases, and its assertions fall 2 to 30 ns after a clk2 rise; an assertion within a few tens of picoseconds of a clk2 rise, where en falls while the divider samples it, was not simulated. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it again 38.25 ns before each release. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit 1312f00 (schematic) gave:
+An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it again 38.25 ns before each release. It checks for runt pulses only after releases, and its assertions fall 2 to 30 ns after a clk2 rise, so an assertion within a few tens of picoseconds of a clk2 rise, where en falls while the divider samples it, was not simulated. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit 1312f00 (schematic) gave:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
