@@ -4,7 +4,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 export TMPDIR := /tmp
 
-CELLS := bootstrap mdac_array ota comparator flash_input dac_driver ladder clockgen
+CELLS := bootstrap mdac_array ota comparator flash_input dac_driver ladder clockgen clkdiv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -91,7 +91,7 @@ test:
 
 # CROSSED CORNERS
 # One ngspice process at a time, each bench at each corner, outside CI. Every run's output is kept in build/crossed.
-CROSSED_BENCHES := bootstrap ota clockgen dac_driver comparator_speed comparator flash_load ladder loop settling
+CROSSED_BENCHES := bootstrap ota clockgen dac_driver comparator_speed comparator flash_load ladder loop settling clkdiv
 CROSSED_CORNERS := ff_hot_low_vdd ss_cold_rc_low ff_cold_rc_high
 
 crossed: build
