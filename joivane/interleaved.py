@@ -269,6 +269,12 @@ def run_core(c, values, name):
     return judged, conversion.transient_counts(text), seconds
 
 
+def record_start():
+    """Judged residues after this instant belong to the record: a residue is judged about one clk2 period after its
+    sampling edge, so the last settling sample's falls before it."""
+    return first_sample_time() + (SETTLING_SAMPLES + 0.5) * PERIOD
+
+
 def previous_a(judged, index):
     """A's judged sample that was converted just before B's sample at index."""
     earlier = np.flatnonzero(judged["a"]["time"] < judged["b"]["time"][index])
@@ -285,7 +291,7 @@ def crosstalk(c, pairs=CROSSTALK_PAIRS):
     judged, counts, seconds = run_core(c, values, "crosstalk")
     after = {+1: [], -1: []}
     for index in range(judged["b"]["time"].size):
-        if judged["b"]["time"][index] < first_sample_time() + SETTLING_SAMPLES * PERIOD:
+        if judged["b"]["time"][index] < record_start():
             continue
         if abs(judged["b"]["vin"][index]) > 0.01:
             raise RecordError(f"B sampled {judged['b']['vin'][index] * 1e3:.1f} mV where mid-scale was held")
@@ -311,7 +317,7 @@ def hold(c, margin=HOLD_MARGIN):
     values = np.concatenate([np.zeros(SETTLING_SAMPLES), np.ravel(np.column_stack([a_values, b_values]))])
     judged, counts, seconds = run_core(c, values, "hold")
     b = judged["b"]
-    keep = b["time"] > first_sample_time() + SETTLING_SAMPLES * PERIOD
+    keep = b["time"] > record_start()
     vin, d = b["vin"][keep], b["d"][keep]
     if vin.size != len(b_values):
         raise RecordError(f"{vin.size} B decisions judged for {len(b_values)} held inputs")
