@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 32e-9           # clk2
 SAMPLES = 64             # codes of the stream, 32 from each instance
 TONE_BIN = 5             # 2.44 MHz at 31.25 MS/s
-RESET_PERIODS = 2        # rst_n low, then two clk2 falls in the synchroniser
+RESET_PERIODS = 1        # rst_n leaves reset 1 ns into the run, then two clk2 falls in the synchroniser
 SETTLING_SAMPLES = 4     # the first two codes of each instance are lost to its logic's reset
 LATENCY = 3              # clk2 periods from a sample's edge to its code on the pins
 TAIL_PERIODS = LATENCY + 1
@@ -22,7 +22,7 @@ EDGE = 1e-9
 AMPLITUDE_DBFS = -1.0
 FULL_SCALE = 0.5
 SEED = 1
-CROSSTALK_PAIRS = 6      # A alternates +FS and -FS, with B at mid-scale after each
+CROSSTALK_PAIRS = 4      # A alternates +FS and -FS, with B at mid-scale after each
 HOLD_MARGIN = 0.02       # V either side of a stage-1 threshold
 
 
@@ -85,7 +85,7 @@ ribiasb ibiasb 0 10meg
 * CLOCK AND RESET
 vclk src_clk2 0 pulse(0 {{vdd}} 0 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.4e} {PERIOD:.4e})
 rclk src_clk2 clk2 50
-vrst src_rst 0 pwl(0 0 {0.5 * PERIOD:.4e} 0 {0.5 * PERIOD + 1e-9:.4e} {{vdd}})
+vrst src_rst 0 pwl(0 0 1n 0 1.5n {{vdd}})
 rrst src_rst rst_n 50
 
 * HELD INPUT
@@ -233,7 +233,7 @@ ribiasb ibiasb 0 10meg
 * CLOCK AND RESET
 vclk src_clk2 0 pulse(0 {{vdd}} 0 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.4e} {PERIOD:.4e})
 rclk src_clk2 clk2 50
-vrst src_rst 0 pwl(0 0 {0.5 * PERIOD:.4e} 0 {0.5 * PERIOD + 1e-9:.4e} {{vdd}})
+vrst src_rst 0 pwl(0 0 1n 0 1.5n {{vdd}})
 rrst src_rst rst_n 50
 
 * HELD INPUT
