@@ -261,17 +261,22 @@ rusage tranpoints traniter
 
 
 def run_core(c, values, name):
-    stop = first_sample_time() + (len(values) + 2) * PERIOD
+    """Both cores on the held values, each instance's judged residues up to the last held value."""
+    stop = first_sample_time() + (len(values) + 0.75) * PERIOD
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     text = ngspice.run(core_deck(values, c, stop), c["folder"], name, conversion.Progress(name, int(stop / 64e-9)))
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    judged = {inst: residue.judged(*residue.load(c["folder"] / f"{inst}.txt"), c["vdd"]) for inst in "ab"}
+    judged = {}
+    for inst in "ab":
+        found = residue.judged(*residue.load(c["folder"] / f"{inst}.txt"), c["vdd"])
+        keep = found["time"] < first_sample_time() + (len(values) + 0.5) * PERIOD
+        judged[inst] = {name: value[keep] for name, value in found.items()}
     return judged, conversion.transient_counts(text), seconds
 
 
 def record_start():
-    """Judged residues after this instant belong to the record: a residue is judged about one clk2 period after its
-    sampling edge, so the last settling sample's falls before it."""
+    """Judged residues after this instant belong to the record. A residue is judged just under one clk2 period after
+    its sampling edge, so the last settling sample's falls before it."""
     return first_sample_time() + (SETTLING_SAMPLES + 0.5) * PERIOD
 
 
