@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by readers who worked concre
 requirements and the plan and had no part in either. A second reading of the plan raised three more cases
 (11 to 13), and a reading of the change of the back-end flash raised four (14 to 17). Cases 18 to 21 cover the
 correction logic and were worked through when its benches were written. Case 22 came from reading the waveforms
-of the first drawn converter at ff_cold and ss_cold, and cases 23 and 24 from a reading of the plan for the
-lower-power converter. Each case below held for
+of the first drawn converter at ff_cold and ss_cold, cases 23 and 24 from a reading of the plan for the
+lower-power converter, and cases 25 to 27 from the same reading of the interleaved mode and the CPU budget. Each case below held for
 the plan. We keep it here with its fix and with the test or run that covers it
 now. "Pending" names a part that is not built yet and stands in ``signoff/pending``.
 
@@ -225,3 +225,31 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
        channel keeps fn and fp within 2.18 V at the clock edge without them. The schematic row is 0.85 ns.
      - ``comparator_speed`` deck at every corner, row ``comparator_decision_time`` (0.85 ns max,
        0.760 ns worst in run CI-e4345a1); ``comparator_drawn_decision_time`` on the drawn cell, pending.
+   * - 25
+     - Two instances on one ibias pin put two OTA diodes in parallel, so each instance gets about 5 uA. The OTA
+       tail falls from 160 to 80 uA, the settling error at a 0.5 V residue grows to 8 to 25 mV at tt, and a
+       shared line would carry one instance's tail switching into the other's mirrors.
+     - high
+     - joivane2x gives each instance its own pin, ibiasa and ibiasb, each fed 10 uA by the benches.
+     - ``interleaved`` bench at tt (row ``interleaved_sndr``, INTERLEAVED_SNDR); ``crosstalk`` deck at every
+       corner (row ``interleaved_crosstalk``, INTERLEAVED_CROSSTALK).
+   * - 26
+     - With clka low in reset, B tracks and the first toggle is B's sampling edge, so the stream starts with B.
+       An asynchronous release at a clk2 edge can toggle at that edge or 32 ns later, send a runt pulse to both
+       clock generators, or release an instance's logic outside its 1 to 24 ns window. A stream ordered by a
+       count from reset with A first then reads 5.4 dB instead of 42.9 dB on 64 ideal codes.
+     - high
+     - clkdiv takes rst_n through two flip-flops on clk2 fall and holds clka high in reset, so A samples first,
+       and releases rsta_n and rstb_n 16 ns after each instance's own clock rises. joivane2x_logic orders the
+       stream by clka taken at clk2 fall.
+     - ``clkdiv`` deck at every corner (first edge, duty, skew, pulses and reset windows over eight releases
+       across the clk2 period); ``reset2x`` test (order and latency of the first valid codes, unknown bits,
+       48 releases); ``logic2x`` bench and its planted fault ``instances_swapped``.
+   * - 27
+     - The CPU budget named no means beyond the latch-free residue decks, which the run already held, and left
+       nothing for the interleaved bench and a crosstalk deck of two trains at four corners.
+     - medium
+     - The crosstalk deck runs one train. The long decks were cut as the plan's CPU table names, each kept
+       only after a side-by-side comparison with its figures unchanged.
+     - CPU_RUN; ``doc/notes/cpu-time.md`` (the comparisons behind each saving).
+

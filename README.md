@@ -172,6 +172,30 @@ The routed block holds 147 logic cells (the 98 cells of the flow's synthesis wit
 
 The conversion bench takes the logic power from `build/rtl/joivane_logic_cells.spice`, which `joivane/logic_netlist.py` writes from the project's own Yosys mapping on the typical Liberty (112 cells), and not from the routed block. The flow runs as its own bench, signoff's benches share no results, and the conversion bench would otherwise have to run the whole flow at each corner. The routed block adds 45 port buffers and the clock tree and has a different adder mapping, and its wiring is not in the power deck. The logic takes 0.023 mW of the 1.71 mW at tt against the 4 mW limit, so even twice the logic power would move the total by less than 0.03 mW.
 
+## Interleaved mode
+
+Two whole instances, A and B, convert one held input at 31.25 MS/s in `spice/joivane2x.spice`. clkdiv divides clk2 into clka and clkb, A runs on clka and B on clkb, and both share the input pins, the references, vcm and the supplies. Each instance keeps its own bias pin (ibiasa, ibiasb, 10 uA each), because one pin shared by two OTA diodes would give each instance about half its current. ngspice's Icarus bridge hosts one simulation per process (a second d_cosim instance of the same model stops the run with "This VVP simulation has already run and can not be reused"), so both instances' correction logic and the interleaving logic run in one model, `rtl/joivane2x_digital.sv`, whose two joivane_logic instances are those of the single converter. The analog cores are joivane_core, the single converter without its logic.
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | held differential input, a new value every 32 ns, held from 20 ns before to 3 ns after each clk2 rise |
+| vrefp, vrefn, vcm | in | references shared by both instances, each decoupled on chip by 2 x 10.8 pF |
+| ibiasa, ibiasb | in | 10 uA each, into instance A's and instance B's OTA diode |
+| clk2 | in | 31.25 MHz clock, every rise a sampling edge, A's where clka falls |
+| rst_n | in | asynchronous reset, active low, with 0.5 ns edges |
+| code[6:0] | out | the stream, one code every 32 ns, three clk2 periods after its sample |
+| vdda, vssa, vddd, vssd | supply | as the single converter |
+
+The benches of the mode step the source 3 ns after each clk2 rise, through 100 ohm per side with 1 ns edges, so each instance's hold is judged against clk2 and includes clkdiv's delay of 0.29 to 0.56 ns. rst_n is released 1 ns into the run and A's first sampling edge is the third clk2 rise. The first code of each instance is lost to its logic's reset, and the first four samples are not judged. The residue decks hold the flash input stages without their latches.
+
+| Bench | What it runs | Reads |
+|---|---|---|
+| interleaved | `python3 -m joivane.interleaved tone`, at tt: 4 settling samples and 64 codes of the stream, 32 from each instance, a tone at bin 5 of 64 (2.44 MHz) at -1 dBFS with the seeded input noise of the conversion bench | SNDR of the stream and of each instance alone, spurs at fs/2 and fs/2 - fin, power of the analog pins of the pair |
+| crosstalk | `python3 -m joivane.interleaved crosstalk`, at every corner: one train in which A converts +FS and -FS in turn and B mid-scale after each, four pairs after four settling samples | largest difference between B's residues after A's +FS and after A's -FS |
+| hold2x | `python3 -m joivane.interleaved hold`, at tt: A converting +FS and -FS in turn, B 20 mV either side of each of the six stage-1 thresholds | B's stage-1 decisions that differ from the ideal one while A's bottom plates return to the input |
+
+INTERLEAVED_RESULTS
+
 ## Interleaving logic
 
 In the interleaved mode two whole instances, A on clka and B on clkb, convert one held input at 31.25 MS/s, and the interleaving logic (`rtl/joivane2x_logic.sv`) puts their codes into one stream on clk2. clkdiv toggles clka and clkb just after every clk2 rise, so each clk2 rise is a sampling edge, of A where clka falls and of B where it rises. Each instance's code changes a few nanoseconds after its own sampling edge. At every clk2 rise one of code_a and code_b is therefore changing while the other has been stable for a clk2 period, and the stream register takes the stable one.
