@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build netlists rtl layout plots flow check test spectrum crossed trtol stress residue_transfer block_power clean
+.PHONY: all build netlists rtl layout plots flow check test spectrum crossed trtol integration stress residue_transfer block_power clean
 all: spectrum
 
 build: netlists rtl layout
@@ -86,6 +86,10 @@ crossed: build
 # The codes of the first periods of the tone with trtol 1 and with xtrtol = 7, at tt
 trtol: build
 	scripts/progress.sh sweeps/typical.toml trtol tt
+
+# The codes of the tone with gear and trapezoidal integration against a gear run at reltol = 1e-4, at tt, three runs at once
+integration: build
+	scripts/progress.sh sweeps/typical.toml integration tt
 
 # DEVICE VOLTAGE SCAN
 # Every device of the converter over 8 periods at ff_cold and ss_cold, against 2.18 V at any instant and 1.98 V held for 1 ns

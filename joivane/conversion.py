@@ -1,6 +1,8 @@
 import argparse
+import concurrent.futures
 import json
 import math
+import multiprocessing
 import os
 import re
 import resource
@@ -16,11 +18,14 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 64e-9
 SAMPLES = 64
 TONE_BIN = 11
-SETTLING_PERIODS = 4
-EDGE_SETTLING_PERIODS = 2
+SETTLING_PERIODS = 1    # the reset period; the start-up bench reads 0 cycles
+NOISE_LEAD = 4          # periods drawn ahead of the record, so that its noise draw is that of the 4-period deck
+EDGE_SETTLING_PERIODS = 1
 TAIL_PERIODS = 2       # the last code is read 1.5 periods after its CLK fall
 EDGE_CODES = list(range(8)) + list(range(120, 128))
 TRTOL_PERIODS = 8
+METHOD = "trap"
+REFERENCE_RELTOL = 1e-4
 STRESS_SETTLING_PERIODS = 2
 STRESS_BLOCK_DEPTH = 4   # xadc.xcore.xstage1.xbootp and the like
 AMPLITUDE_DBFS = -1.0
@@ -64,10 +69,10 @@ def input_noise_v(density, gbw_hz):
 def held_inputs(noise_v, samples=SAMPLES, tone_bin=TONE_BIN):
     """Differential held input of every period: settling, then the coherent record."""
     amplitude = FULL_SCALE * 10 ** (AMPLITUDE_DBFS / 20)
-    index = np.arange(-SETTLING_PERIODS, samples)
+    index = np.arange(-NOISE_LEAD, samples)
     tone = amplitude * np.sin(2 * np.pi * tone_bin * index / samples + 0.3)
     noise = np.random.default_rng(SEED).normal(0.0, noise_v, tone.size) if noise_v > 0 else np.zeros(tone.size)
-    return tone + noise
+    return (tone + noise)[NOISE_LEAD - SETTLING_PERIODS:]
 
 
 def edge_inputs():
@@ -85,14 +90,18 @@ def pwl(values, vcm, sign):
     return " ".join(f"{time:.4e} {level:.6f}" for time, level in points)
 
 
-def deck(values, c, vvp, record=None, xtrtol=True):
+def deck(values, c, vvp, record=None, xtrtol=True, method=METHOD, reltol=None):
     """The whole converter on the held values. record, a (first, last) period pair, adds the power over it.
 
     With the logic in d_cosim ngspice lowers trtol to 1, which doubles the timepoints; xtrtol keeps 7, which
-    the trtol comparison (mode trtol) shows leaves the codes as they are."""
+    the trtol comparison (mode trtol) shows leaves the codes as they are. Trapezoidal integration reads the
+    codes of a reltol = 1e-4 reference as closely as gear does (mode integration). reltol, if given, overrides
+    the one that signoff sets."""
     stop = (len(values) + TAIL_PERIODS) * PERIOD
     codes = " ".join(f"v(code{bit})" for bit in range(7))
-    options = "klu method=gear xtrtol=7" if xtrtol else "klu method=gear"
+    options = f"klu method={method} xtrtol=7" if xtrtol else f"klu method={method}"
+    if reltol is not None:
+        options += f"\n.options reltol={reltol:g}"
     power = power_lines(*record) if record else ""
     logic = " ".join(LOGIC_NODES)
     return f"""Joivane conversion
@@ -237,6 +246,7 @@ class Progress:
 
 
 def link_logic(c):
+    c["folder"].mkdir(parents=True, exist_ok=True)
     vvp = c["folder"] / "joivane_logic.vvp"
     built = ROOT / "build/rtl/joivane_logic.vvp"
     if not built.exists():
@@ -251,11 +261,11 @@ def input_noise(c):
     return input_noise_v(ota["ota_density"], ota["gbw_hz"])
 
 
-def convert(c, vvp, values, name, record=None, xtrtol=True):
+def convert(c, vvp, values, name, record=None, xtrtol=True, method=METHOD, reltol=None):
     """Simulate the held values and return the code of each, what ngspice measured, and its CPU seconds."""
     periods = len(values) + TAIL_PERIODS
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    text = ngspice.run(deck(values, c, vvp, record, xtrtol), c["folder"], name, Progress(name, periods))
+    text = ngspice.run(deck(values, c, vvp, record, xtrtol, method, reltol), c["folder"], name, Progress(name, periods))
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = ngspice.read_columns(c["folder"] / "codes.txt", 7)
     codes = codes_at(data, sample_times(len(values)), c["vdd"])
@@ -338,7 +348,7 @@ def trtol(c, periods):
     values = held_inputs(input_noise(c))[:periods]
     runs = {}
     for name, xtrtol in (("trtol1", False), ("xtrtol7", True)):
-        runs[name] = convert(c, vvp, values, name, xtrtol=xtrtol)
+        runs[name] = convert(c, vvp, values, name, xtrtol=xtrtol, method="gear")
     for name, said in (("trtol1", "Reducing trtol to 1"), ("xtrtol7", "Override trtol to 7")):
         if said not in (c["folder"] / f"{name}.log").read_text():
             raise RecordError(f"the {name} run does not say '{said}'; ngspice did not set trtol as intended")
@@ -348,6 +358,40 @@ def trtol(c, periods):
               f"codes {' '.join(map(str, codes))}")
     print(f"trtol_code_differences = {differences}")
     print(f"cpu_ratio = {runs['xtrtol7'][2] / runs['trtol1'][2]:.3f}")
+
+
+INTEGRATIONS = {"reference": ("gear", REFERENCE_RELTOL), "gear": ("gear", None), "trap": ("trap", None)}
+
+
+def integration_run(c, values, name):
+    """One of the integration runs, in a folder of its own, since every run writes codes.txt."""
+    method, reltol = INTEGRATIONS[name]
+    own = c | {"folder": c["folder"] / name}
+    codes, found, seconds = convert(own, link_logic(own), values, name, method=method, reltol=reltol)
+    return name, codes, found, seconds
+
+
+def integration(c):
+    """The held values of the tone in three runs side by side: gear at reltol = 1e-4, and gear and
+    trapezoidal at the reltol that signoff sets, each compared code by code with the first."""
+    values = held_inputs(input_noise(c))
+    with concurrent.futures.ProcessPoolExecutor(len(INTEGRATIONS), mp_context=multiprocessing.get_context("fork")) as pool:
+        done = list(pool.map(integration_run, [c] * len(INTEGRATIONS), [values] * len(INTEGRATIONS), INTEGRATIONS))
+    runs = {name: (codes, found, seconds) for name, codes, found, seconds in done}
+    reference = runs["reference"][0]
+    for name, (codes, found, seconds) in runs.items():
+        print(f"note: {name}: {seconds:.1f} s CPU, {found['timepoints']} timepoints, {found['iterations']} iterations, "
+              f"codes {' '.join(map(str, codes))}")
+        if name != "reference":
+            apart = np.flatnonzero(codes != reference)
+            shown = ", ".join(f"sample {index} {codes[index]} against {reference[index]}" for index in apart) or "none"
+            print(f"{name}_code_differences = {apart.size}")
+            print(f"note: {name} apart from the reference at: {shown}")
+            print(f"{name}_sndr_db = {sndr_db(codes[SETTLING_PERIODS:], TONE_BIN):.4f}")
+    print(f"reference_sndr_db = {sndr_db(reference[SETTLING_PERIODS:], TONE_BIN):.4f}")
+    print(f"cpu_ratio = {runs['trap'][2] / runs['gear'][2]:.3f}")
+    print(f"note: {len(values)} held values, {SETTLING_PERIODS} settling, the tone of the conversion bench; "
+          f"three ngspice processes at once")
 
 
 def stress_inputs():
@@ -361,7 +405,7 @@ def stress_scan(c):
     """Voltage across every device of the converter over a short run that saves every device node."""
     vvp = link_logic(c)
     values = stress_inputs()
-    text = deck(values, c, vvp)
+    text = deck(values, c, vvp, method="gear")
     text = text.replace("run\n", "run\nwrite stress.raw\n", 1)
 
     # reltol 1e-4 resolves a node to about 0.2 mV at 2 V, where the rule's 1.98 V sits on the ff_cold rail
@@ -383,7 +427,7 @@ def stress_scan(c):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m joivane.conversion")
-    parser.add_argument("mode", choices=["tone", "edge", "trtol", "stress"])
+    parser.add_argument("mode", choices=["tone", "edge", "trtol", "integration", "stress"])
     parser.add_argument("--samples", type=int, default=SAMPLES, help="tone: coherent record length")
     parser.add_argument("--bin", type=int, default=TONE_BIN, help="tone: FFT bin of the tone")
     parser.add_argument("--periods", type=int, default=TRTOL_PERIODS, help="trtol: periods compared")
@@ -400,6 +444,8 @@ def main(argv=None):
         edge(c)
     elif arguments.mode == "stress":
         stress_scan(c)
+    elif arguments.mode == "integration":
+        integration(c)
     else:
         trtol(c, arguments.periods)
 

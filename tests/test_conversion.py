@@ -94,10 +94,23 @@ def test_edge_inputs_sit_at_the_code_centres():
 def test_deck_sets_xtrtol_only_when_asked():
     c = {"header": "h.spice", "netlist": "n.spice", "vcm": 0.9}
     values = conversion.edge_inputs()
-    assert ".option klu method=gear xtrtol=7\n" in conversion.deck(values, c, "logic.vvp")
+    assert ".option klu method=trap xtrtol=7\n" in conversion.deck(values, c, "logic.vvp")
     assert "xtrtol" not in conversion.deck(values, c, "logic.vvp", xtrtol=False)
     stop = (values.size + conversion.TAIL_PERIODS) * PERIOD
     assert f".tran 0.5n {stop:.4e} 0 2n" in conversion.deck(values, c, "logic.vvp")
+
+
+def test_deck_takes_the_method_and_a_reltol_of_its_own():
+    c = {"header": "h.spice", "netlist": "n.spice", "vcm": 0.9}
+    text = conversion.deck(conversion.edge_inputs(), c, "logic.vvp", method="gear", reltol=1e-4)
+    assert ".option klu method=gear xtrtol=7\n.options reltol=0.0001\n" in text
+    assert "reltol" not in conversion.deck(conversion.edge_inputs(), c, "logic.vvp")
+
+
+def test_shorter_settling_keeps_the_record_and_its_noise_draw(monkeypatch):
+    record = conversion.held_inputs(1e-3)[conversion.SETTLING_PERIODS:]
+    monkeypatch.setattr(conversion, "SETTLING_PERIODS", conversion.NOISE_LEAD)
+    assert np.array_equal(conversion.held_inputs(1e-3)[conversion.NOISE_LEAD:], record)
 
 
 def test_power_is_averaged_over_the_record_only():
