@@ -2,8 +2,9 @@
 * These decks read the stage-1 residue, which reaches the flash only through the input stages; the latch sits
 * behind the preamplifier, and no residue deck reads its decision. The latch is 25 of a slice's 40 devices, and
 * leaving it out takes about 45 % off the CPU of these decks (CPU-time note, Latches out of the residue decks).
+* The ladder_taps deck takes this slice too, since the taps meet only the sampling capacitors of the input stages.
 * The latches' own pull on the residue lines when cmp2 rises is judged on the whole flash by the flash_load
-* bench, and the conversion, edge, ladder_taps and loop decks carry the whole slice.
+* bench, and the conversion, edge and loop decks carry the whole slice.
 .subckt flash_slice resp resn tapa tapb phi1 phi1b phi1e phi1eb phi2 phi2b cmp2 vcm ibias d vdd vss
 
 * INPUT STAGE

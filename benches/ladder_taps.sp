@@ -1,7 +1,7 @@
 ladder tap recovery before the top plates open
-.include ../spice/flash_slice.spice
+.include flash_slice_unlatched.spice
 .include joivane_fixture.spice
-.option klu method=gear reltol=1e-4
+.option klu method=gear
 
 * SOURCES
 vvdda vdda 0 {vdd}
@@ -30,6 +30,7 @@ save v(vdda) v(xadc.phi1e) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v
 + v(xadc.tap16) v(xadc.tap17) v(xadc.tap18) v(xadc.tap19) v(xadc.tap20) v(xadc.tap21) v(xadc.tap22) v(xadc.tap23)
 + v(xadc.tap24) v(xadc.tap25) v(xadc.tap26) v(xadc.tap27) v(xadc.tap28) v(xadc.tap29) v(xadc.tap30) v(xadc.tap31)
 tran 0.2n 560n 0 0.5n
+rusage tranpoints traniter
 
 * The operating point at time zero, with every switch and comparator idle, is the DC value of each tap.
 * Taps are judged just before phi1e falls in the fifth to eighth periods, once the start from the
