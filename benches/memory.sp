@@ -27,17 +27,20 @@ vsrc_inn src_inn 0 pwl(
 + 388n {vcm} 389n {vcm-train*fs/2} 452n {vcm-train*fs/2} 453n {vcm} 516n {vcm} 517n {vcm+train*fs/2}
 + 580n {vcm+train*fs/2} 581n {vcm} 644n {vcm} 645n {vcm-train*fs/2} 708n {vcm-train*fs/2} 709n {vcm})
 
-.tran 0.5n 780n 0 2n
+* The constant train stops after 4 periods: its residue has settled by then, and its last one stands for every
+* later mid-scale period of the alternating train.
 .control
 set num_threads=1
 set wr_singlescale
 save v(xadc.phi2) v(xadc.phi1e) v(xadc.outp) v(xadc.outn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vinp) v(vinn) v(vrefp) v(vrefn)
-run
+tran 0.5n 780n 0 2n
 wrdata alternating.txt v(xadc.phi2) v(xadc.phi1e) v(xadc.outp) v(xadc.outn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vinp) v(vinn) v(vrefp) v(vrefn)
+rusage tranpoints traniter
 alterparam train=0
 reset
 save v(xadc.phi2) v(xadc.phi1e) v(xadc.outp) v(xadc.outn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vinp) v(vinn) v(vrefp) v(vrefn)
-run
+tran 0.5n 268n 0 2n
 wrdata constant.txt v(xadc.phi2) v(xadc.phi1e) v(xadc.outp) v(xadc.outn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vinp) v(vinn) v(vrefp) v(vrefn)
+rusage tranpoints traniter
 .endc
 .end

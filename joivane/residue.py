@@ -87,15 +87,19 @@ def timing(folder, vdd, first_period):
 
 
 def memory(folder, vdd, first_period):
-    """Mid-scale residues of the alternating train against the same periods of the constant train."""
+    """Mid-scale residues of the alternating train against the same periods of the constant train.
+
+    The constant train may end earlier, once settled; its last residue then stands for the periods after it."""
     alternating = judged(*load(folder / "alternating.txt"), vdd)
     constant = judged(*load(folder / "constant.txt"), vdd)
     periods_a, periods_c = period_of(alternating["time"]), period_of(constant["time"])
+    if periods_c.max() < first_period:
+        raise RecordError(f"the constant train ends before period {first_period}")
     shifts = []
     for index, period in enumerate(periods_a):
         if period < first_period or abs(alternating["vin"][index]) > 0.01:
             continue
-        match = np.flatnonzero(periods_c == period)
+        match = np.flatnonzero(periods_c == min(period, periods_c.max()))
         if match.size != 1:
             raise RecordError(f"the constant train has no residue for period {period}")
         shifts.append(1000 * abs(alternating["residue"][index] - constant["residue"][match[0]]))

@@ -86,6 +86,27 @@ def test_memory_picks_the_worst_shift(tmp_path, capsys, first, second):
     assert "error_mv = 4.0000" in capsys.readouterr().out
 
 
+
+def test_memory_takes_the_last_residue_of_a_shorter_constant_train(tmp_path, capsys):
+    levels = [0, 0, 0.45, 0, -0.45, 0, 0.45, 0, 0]
+    time, wave = waves(len(levels), lambda p: levels[p] if 0 <= p < len(levels) else 0.0,
+                       lambda p: 0.001 + {5: 0.003}.get(p, 0.0), lambda p: 0)
+    write(tmp_path / "alternating.txt", time, wave)
+    time, wave = waves(4, lambda p: 0.0, lambda p: 0.001 + {2: 0.002}.get(p, 0.0), lambda p: 0)
+    write(tmp_path / "constant.txt", time, wave)
+    residue.memory(tmp_path, VDD, 2)
+    assert "error_mv = 3.0000" in capsys.readouterr().out
+
+
+def test_memory_needs_a_judged_constant_period(tmp_path):
+    levels = [0, 0, 0.45, 0, -0.45, 0, 0.45, 0, 0]
+    time, wave = waves(len(levels), lambda p: levels[p] if 0 <= p < len(levels) else 0.0, lambda p: 0.001, lambda p: 0)
+    write(tmp_path / "alternating.txt", time, wave)
+    time, wave = waves(2, lambda p: 0.0, lambda p: 0.001, lambda p: 0)
+    write(tmp_path / "constant.txt", time, wave)
+    with pytest.raises(RecordError):
+        residue.memory(tmp_path, VDD, 2)
+
 def test_startup_counts_cycles(tmp_path, capsys):
     settle = 0.100 * np.exp(-np.arange(40) / 2.0)
     time, wave = waves(40, lambda p: 0.1, lambda p: -0.098 + settle[p] if 0 <= p < 40 else 0.0, lambda p: 1)
