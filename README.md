@@ -25,7 +25,7 @@ The datasheet, with pins, timing, the characteristics at every corner and the po
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit e4345a1, with an empty HOME, ending SIGNOFF OPEN for joivane on the one row flash_device_held and SIGNOFF PASS for mdac_core, in 4249 s of wall time and 400 CPU-minutes on 8 cores, with crossed-corner benches sharing the machine), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). The conversion, edge, ladder_taps, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit e4345a1, with an empty HOME, ending SIGNOFF OPEN for joivane on the one row flash_device_held and SIGNOFF PASS for mdac_core, in 4249 s of wall time and 400 CPU-minutes on 8 cores, with crossed-corner benches sharing the machine), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). The ladder_taps deck loads the taps with the same input stages, which are all that the taps meet. The conversion, edge, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
 | Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.83 | 93.12 | 94.17 | 91.75 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
-| Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
+| Start-up after a 250 ns supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 5.58 | | | | yes |
 | SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 41.42 | 39.24 | 40.25 | 42.57 | yes |
 | Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.171 | | | | yes |
@@ -113,7 +113,7 @@ The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs eac
 
 The stage-1 comparators in this bench trip up to 33 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.094 and 0.123 LSB in the CI run of b227b9b, no missing code), drawn by `python3 -m joivane.plot dnl_inl` from that run's model folder (`make plots` draws it from the last model run). The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
 
-The model bench took 485, 482, 515 and 584 s at tt, ss_hot, ss_cold and ff_cold in the CI run of b227b9b (first to last file of each run, one thread each, on a machine that also ran the device voltage scan), against 184 to 267 s with one flash run of 8 slices in the CI run of bd8fb13, and CI runs it twice at every corner, once more under its fault. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
+The model bench took 485, 482, 515 and 584 s at tt, ss_hot, ss_cold and ff_cold in the CI run of b227b9b (first to last file of each run, one thread each, on a machine that also ran the device voltage scan), against 184 to 267 s with one flash run of 8 slices in the CI run of bd8fb13, and CI runs it at every corner and once more at tt under its planted fault, whose row (sndr_model_typical) holds the specification's 40 dB at tt alone. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
 
 ## Layout
 

@@ -250,3 +250,101 @@ The clean-clone CI run of b227b9b took 387 CPU-minutes and 3924 s of wall time o
 The model bench took 184 to 267 s per corner with one run of 8 slices (CI run of bd8fb13). The four flash runs add about 2.5 CPU-minutes to each of its eight runs in CI (four corners, and four more under its fault), about 20 CPU-minutes in all, and the device voltage decks add about 2. The rest of the rise from 309 CPU-minutes is the load of the hour, which the timepoints of the conversion do not show (23500 to 24431 at the four corners).
 
 The clean-clone CI run of e4345a1 took 400 CPU-minutes (396.6 user and 3.8 system) and 4249 s of wall time on 8 cores. Crossed-corner benches and `make block_power` ran beside it for most of the hour, at first under nice 19. The flash_load deck is now a transient on the sampled top-plate bias and takes about 4 CPU-minutes a corner instead of 15 s (doc/notes/flash-load-bias.md).
+
+## Integration, deck lengths and the fault's corner
+
+The interleaved benches will add about 50 CPU-minutes, so the conversion, edge, ladder_taps, startup, memory and model decks must first cost 0.75 times their CPU at tt in commit 8818cc7 or less. Every change below was run at tt by `signoff sim signoff/joivane.toml BENCH --corner tt` under `/usr/bin/time`, in this tree and beside it in a checkout of 8818cc7, in the same hour and on the same loaded machine (the lead's interleaved benches and another helper's runs shared the 8 cores). CPU is the user and system time of signoff and its children. In the checkout of 8818cc7 the memory, startup and ladder_taps decks got a `rusage tranpoints traniter` line after each transient, which was not committed and changes no simulation, so that they print their timepoints and iterations as the changed decks do.
+
+### Trapezoidal integration
+
+`make integration` (`signoff sim sweeps/typical.toml integration --corner tt`) converts the held values of the conversion bench, the settling period and all 64 samples, three times at once: gear with reltol = 1e-4 as the reference, and gear and trapezoidal integration at reltol = 1e-3, all with xtrtol = 7. Each run's codes are compared with the reference one by one. Its run on this tree, from 12:22 to 13:18 UTC:
+
+| Run, 67 periods at tt | CPU (s) | Timepoints | Iterations | Codes apart from the reference | SNDR (dB) |
+|---|---|---|---|---|---|
+| gear, reltol = 1e-4 (reference) | 3182.4 | 55216 | 203674 | | 41.4196 |
+| gear, reltol = 1e-3 | 1532.7 | 21972 | 94517 | 0 of 65 | 41.4196 |
+| trapezoidal, reltol = 1e-3 | 1102.7 | 13593 | 63571 | 0 of 65 | 41.4196 |
+
+Trapezoidal integration reads every code of the reference, as gear does, at 0.72 times the CPU and 0.62 times the timepoints of gear. The conversion and edge decks now use it. The sample that read 121 instead of 122 in the earlier 10-period trial, on the schematic of an older tree, reads the reference's code here. The stress scan keeps gear, because it reads peak node voltages, which the comparison does not cover.
+
+### Conversion
+
+The conversion deck now settles for one period, the reset period of the logic, instead of four, since the start-up bench reads 0 cycles. The noise is still drawn over the four periods ahead of the record and the first three are dropped, so the settling value, the 64 held values and their noise draw are those of the 4-period deck. The deck is 67 periods long instead of 70, and `make trtol` now compares its first 8 held values, the settling period and 7 samples. Both runs were started together at 13:09 UTC (a first pair at 12:50 was stopped from outside at 13:06 and is not counted).
+
+| Conversion at tt | CPU (s) | Timepoints | Iterations | sndr_db | power_mw (analog, logic) | agreement_db | vref_mv |
+|---|---|---|---|---|---|---|---|
+| 8818cc7: gear, 4 settling periods | 1900.7 | 22995 | 98942 | 41.4196 | 1.1705 (1.1493, 0.0212) | 1.2029 | 498.43 |
+| this tree: trapezoidal, 1 settling period | 1352.1 | 13593 | 63571 | 41.4196 | 1.1726 (1.1507, 0.0219) | 1.2029 | 498.43 |
+
+The ratio is 0.711. The 64 codes of the record are the same in both runs. The power rose by 2.1 uW (0.18 %), 1.4 uW in the analog pins and 0.7 uW in the logic replayed from the recorded bits. The integration comparison covers the codes and not the power, so this difference is not shown to be on either side of the reference. It is 8 % of the 27 uW left below the project's 1.2 mW target.
+
+### Edge codes
+
+The edge deck holds mid-scale for one period instead of two ahead of the 16 centres and uses the same integration.
+
+| Edge at tt | CPU (s) | Timepoints | Iterations | edge_code_errors |
+|---|---|---|---|---|
+| 8818cc7: gear, 2 mid-scale periods, 20 periods | 491.0 | 6445 | 27776 | 0 |
+| this tree: trapezoidal, 1 mid-scale period, 19 periods | 305.8 | 3831 | 17791 | 0 |
+
+Both runs were started together at 13:47 UTC, and the 16 held centres read their own codes in both. The ratio is 0.623.
+
+### ladder_taps
+
+ladder_taps now loads the taps with the flash input stages alone (the unlatched slice of the residue decks, with 8 fF on each preamplifier output for the latch inputs) and runs at the reltol = 1e-3 that signoff sets instead of 1e-4 in its own line.
+
+| ladder_taps at tt | CPU (s) | Timepoints | Iterations | error_mv | worst_tap |
+|---|---|---|---|---|---|
+| 8818cc7: whole slices, reltol = 1e-4 | 517.4 | 7864 | 28589 | 0.15887 | 4 |
+| unlatched slices, reltol = 1e-4 (this tree with the deck's old reltol, run alone at 12:42 UTC) | 257.7 | 7488 | 26720 | 0.14543 | 3 |
+| this tree: unlatched slices, reltol = 1e-3 | 159.0 | 3451 | 13541 | 0.13673 | 3 |
+
+The first and last runs were started together at 13:55 UTC. The ratio is 0.307. The figure falls by 0.022 mV, 0.013 mV of it with the latches and 0.009 mV with the looser tolerance. The latches reach the taps only through the preamplifiers, so their kick when they fire is the likely cause of the first part, which the 8 fF do not stand for. Both moves read the taps as recovering a little better than the whole flash does. We keep the change because the row has a wide margin at every corner (0.159 to 0.361 mV against 0.5 in the CI run of e4345a1), and the same 14 % at the worst corner (ss_cold) would still leave about 0.19 mV. The figure is now that of the input stages alone, as the README says.
+
+### Memory
+
+The constant train of the memory deck now stops after 4 periods (268 ns instead of 780 ns), and its last residue stands for every later mid-scale period of the alternating train. In the 12-period constant train of 8818cc7 the residue read -156.71 uV at every period from 2 to 11, the same to 0.01 uV. The alternating train did not change and gave the same timepoints and iterations in both runs. The run of 8818cc7 started at 13:36 UTC, right after the changed deck's run, which started at 13:32.
+
+| Memory at tt | CPU (s) | Timepoints (alternating + constant) | Iterations | error_mv | mid_samples |
+|---|---|---|---|---|---|
+| 8818cc7: 12-period constant train | 271.3 | 7484 (3771 + 3713) | 30917 (15595 + 15322) | 0.0173 | 5 |
+| this tree: 4-period constant train | 220.6 | 5112 (3771 + 1341) | 21148 (15595 + 5553) | 0.0173 | 5 |
+
+The ratio is 0.813.
+
+### Start-up
+
+The supplies, references, bias and input of the start-up deck now ramp over 250 ns instead of 1 us, and the run still ends 20 cycles after the ramp (1.55 us instead of 2.3 us). The CMFB node still starts at the upper rail. Both runs were started together at 13:41 UTC.
+
+| Start-up at tt | CPU (s) | Timepoints | Iterations | cycles | final_mv |
+|---|---|---|---|---|---|
+| 8818cc7: 1 us ramp, 2.3 us | 336.5 | 8869 | 36535 | 0 | -99.291 |
+| this tree: 250 ns ramp, 1.55 us | 249.9 | 6896 | 28475 | 0 | -99.290 |
+
+The ratio is 0.743.
+
+### Model and its planted fault
+
+The model bench does not change. Its planted fault (feedback_unit_size) was aimed at sndr_model, a row at every corner, so CI ran the whole model bench four more times under it. It now fails a project row that holds the same 40 dB on the same figure at tt alone (sndr_model_typical), and CI runs the bench once under it. The feedback units keep the size and the layout that a designer could draw by mistake, and sndr_model still holds every corner of the clean design.
+
+| Model at tt | CPU (s) | sndr_db |
+|---|---|---|
+| model bench, 8818cc7 (13:59 UTC) | 353.5 | 41.569 |
+| model bench, this tree (13:51 UTC) | 403.2 | 41.569 |
+| model bench under the fault, a patched copy of this tree (13:42 UTC) | 353.3 | 30.646 (sndr_model_typical fails) |
+
+The same deck took 353.5 and 403.2 s in two runs 8 minutes apart, so the load alone moves the CPU of one run by about an eighth. With the fault at every corner, CI ran the bench once clean and four times under the fault, which we count at the tt figure of the faulty run: 353.5 + 4 x 353.3 = 1766.7 s in 8818cc7 against 403.2 + 353.3 = 756.5 s here, a ratio of 0.428. The faulty run is `signoff sim signoff/joivane.toml model --corner tt` in a copy of this tree with tests/faults/feedback_unit_size.patch applied and `make netlists layout rtl` run (the fault's own build, and the logic that a fresh copy lacks); signoff's own faults check was not run to its end (it first runs every spec row on a clean copy, a whole run, which we stopped).
+
+### The six decks together
+
+| Deck at tt | 8818cc7, CPU (s) | this tree, CPU (s) | Ratio |
+|---|---|---|---|
+| conversion | 1900.7 | 1352.1 | 0.711 |
+| edge | 491.0 | 305.8 | 0.623 |
+| ladder_taps | 517.4 | 159.0 | 0.307 |
+| startup | 336.5 | 249.9 | 0.743 |
+| memory | 271.3 | 220.6 | 0.813 |
+| model, with the fault's reruns | 1766.7 | 756.5 | 0.428 |
+| sum | 5283.6 | 3043.9 | 0.576 |
+
+The six decks together cost 0.576 times their starting CPU at tt, against the 0.75 of the plan. Without the fault's reruns, counting the model bench alone, they cost 2690.6 s against 3870.4 s, or 0.695. The conversion alone is 44 % of what is left. The whole CI run of this tree has not been made. Its CPU, against the 240 CPU-minutes of a 2-core machine in CI's two hours, comes from the final clean-clone run. The comparator_speed deck, for which the plan names one decision run per corner and wiring, was not changed.
