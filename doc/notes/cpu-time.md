@@ -362,3 +362,15 @@ The benches of the interleaving logic have no corners and run once in CI, and th
 | model, with the 200 pairs | 406 s | 418 s |
 
 The pairs add one conversion of 200 records of 4096 samples and three measurements of each 8192-sample stream, about 2 s of CPU beside the block runs. The fault instances_swapped reruns the logic2x bench alone, about 20 s more.
+
+## Interleaved mode benches
+
+Each figure is the CPU of the bench's own ngspice runs as the bench prints it, from `signoff sim signoff/joivane.toml BENCH --corner CORNER` on the interleaved branch (gear integration, the clock divider on transistors), with the CPU-cut runs of the long decks sharing the machine for most of the hour.
+
+| Bench | Corners in CI | Timepoints | Iterations | CPU a corner (s) |
+|---|---|---|---|---|
+| interleaved, 74 clk2 periods of two whole cores and the logic | tt | 17272 | 75385 | 2732 |
+| crosstalk, 12.75 clk2 periods of two cores with latch-free slices | tt, ss_hot, ss_cold, ff_cold | 3204 to 3364 | 13417 to 14564 | 324 to 437 |
+| hold2x, 28.75 clk2 periods of the same | tt | 6943 | 29642 | 716 |
+
+With the clock divider deck (about 46 s a corner) and the interleaving logic benches above, the mode adds about 84 CPU-minutes to a CI run, against the plan's 50 for the interleaved bench and the crosstalk deck alone. The interleaved bench costs about twice a 64-period conversion of one instance after the cuts above, which is what two whole instances over 74 clk2 periods (37 instance periods) should cost.
