@@ -231,8 +231,8 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
        shared line would carry one instance's tail switching into the other's mirrors.
      - high
      - joivane2x gives each instance its own pin, ibiasa and ibiasb, each fed 10 uA by the benches.
-     - ``interleaved`` bench at tt (row ``interleaved_sndr``, INTERLEAVED_SNDR); ``crosstalk`` deck at every
-       corner (row ``interleaved_crosstalk``, INTERLEAVED_CROSSTALK).
+     - ``interleaved`` bench at tt (row ``interleaved_sndr``, 41.44 dB in run CI-ee57672); ``crosstalk`` deck at every
+       corner (row ``interleaved_crosstalk``, 0.0049 mV at worst in run CI-ee57672).
    * - 26
      - With clka low in reset, B tracks and the first toggle is B's sampling edge, so the stream starts with B.
        An asynchronous release at a clk2 edge can toggle at that edge or 32 ns later, send a runt pulse to both
@@ -251,5 +251,5 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - medium
      - The crosstalk deck runs one train. The long decks were cut as the plan's CPU table names, each kept
        only after a side-by-side comparison with its figures unchanged.
-     - CPU_RUN; ``doc/notes/cpu-time.md`` (the comparisons behind each saving).
+     - clean-clone run CI-ee57672, 365 CPU-minutes with the interleaved mode; ``doc/notes/cpu-time.md`` (the comparisons behind each saving).
 

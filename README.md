@@ -25,23 +25,23 @@ The datasheet, with pins, timing, the characteristics at every corner and the po
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit e4345a1, with an empty HOME, ending SIGNOFF OPEN for joivane on the one row flash_device_held and SIGNOFF PASS for mdac_core, in 4249 s of wall time and 400 CPU-minutes on 8 cores, with crossed-corner benches sharing the machine), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). The ladder_taps deck loads the taps with the same input stages, which are all that the taps meet. The conversion, edge, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit ee57672, run CI-ee57672, with an empty HOME, ending SIGNOFF OPEN for joivane on the one row flash_device_held, 83 of its 84 rows met, and SIGNOFF PASS for mdac_core, in 5313 s of wall time and 365 CPU-minutes on 8 cores, with two single-corner design runs sharing the machine for part of the hour), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). The ladder_taps deck loads the taps with the same input stages, which are all that the taps meet. The conversion, edge, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0173 | 0.0289 | 0.0263 | 0.0082 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0173 | 0.0289 | 0.0263 | 0.0076 | yes |
 | Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.99 | 5.15 | 3.01 | 2.91 | yes |
 | Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
 | Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.83 | 93.12 | 94.17 | 91.75 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
-| Start-up after a 250 ns supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
+| Start-up after a 250 ns supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 1 | 0 | yes |
 | Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 5.58 | | | | yes |
-| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 41.42 | 39.24 | 40.25 | 42.57 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.171 | | | | yes |
+| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 41.42 | 38.98 | 40.01 | 42.57 | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.173 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
 | Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.31 | 3.28 | 2.20 | 2.48 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.159 | 0.328 | 0.361 | 0.184 | yes |
+| Ladder taps against their DC values just before phi1e falls, flash input stages without latches (mV) | 0.5 max | extracted core | 0.137 | 0.319 | 0.356 | 0.150 | yes |
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 590.5 | 605.8 | 586.8 | 572.1 | yes |
 | Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 0.85 max | schematic | 0.515 | 0.703 | 0.760 | 0.404 | yes |
 | Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 133.9 | 125.2 | 82.4 | 187.1 | yes |
@@ -62,10 +62,18 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Worst hold slack, slow and fast Liberty, 5 % derate (ns, flow) | 0 min | routed logic | 0.206 | | | | yes |
 | Routing and antenna violations (flow) | 0 max | routed logic | 0 | | | | yes |
 | Clock period that the flow times (ns, flow) | 64 max | routed logic | 64 | | | | yes |
+| Interleaved stream SNDR, 64 codes, 32 from each instance, 2.44 MHz, -1 dBFS (dB) | 40 min at tt | extracted cores | 41.44 | | | | yes |
+| B's mid-scale residue after A's +FS against after A's -FS (mV) | 4 max | extracted cores | 0.0016 | 0.0049 | 0.0031 | 0.0038 | yes |
+| B's stage-1 decisions other than the ideal one, 20 mV either side of each threshold, A's bottom plates returning | 0 max | extracted cores | 0 | | | | yes |
+| Model spur of the stream at fs/2, at fs/2 - fin, under which 90 % of 200 pairs stay (dBFS) | -55 max | model | -60.88, -63.82 | -61.41, -64.52 | -61.50, -64.65 | -60.65, -63.74 | yes |
+| Clock divider rows (first edge, delay, duty, skew, pulses, reset windows, device voltages; clock divider table below) | | schematic | met | met | met | met | yes |
+| Stream codes other than the model's interleaving, of 256 (stream bench) | 0 max | RTL in Verilator | 0 | | | | yes |
+| Stream bits unknown, releases out of order or latency, of 48 releases (reset test) | 0 max | RTL in Icarus | 0, 0 | | | | yes |
+| Worst setup and hold slack of the routed interleaving logic at a 32 ns clk2 (ns, flow2x) | 0 min | routed logic | 11.844, 0.278 | | | | yes |
 
 The model's median and worst of its 200 draws are 41.91 and 41.17 dB at tt, 41.97 and 41.38 at ss_hot, 42.05 and 41.49 at ss_cold, and 41.88 and 41.04 at ff_cold. Its flash offset comes from 32 slices drawn in four seeded runs (`doc/notes/model-bench.md`), and the quarter-current preamplifier's higher gain took the flash sigma at tt from 6.35 mV (CI run of b227b9b) to 4.05 mV. In the tt conversion the transistors gave 41.42 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.62 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
 
-The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.171 mW, includes the logic on kit cells. `make block_power` on the same commit gives 1.149 mW for the analog pins: flash input stages 0.214, MDAC core 0.526, flash comparators 0.133, clock generator 0.138, stage-1 comparators 0.033, bootstraps 0.044, ladder 0.040, DAC driver 0.014 and ibias 0.008 mW (run power-e4345a1, 485 s of CPU). The quarter-current flash preamplifiers, the comparator without fn/fp capacitors and the 6.4 kOhm ladder took 0.82 mW off the 1.97 mW of run power-b227b9b (doc/notes/flash-preamp-quarter-current.md, comparator-attempt-4.md, ladder-tap-recovery.md). The transistor SNDR fell by 0.4 to 3.6 dB against the CI run of b227b9b, most at ss_hot, and the model now sits 1.20 dB above it at tt. Both rows are met, and the cause is not traced yet (doc/notes/conversion-sndr-lower-power.md). The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
+The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.173 mW (1.171 mW in run CI-e4345a1 with gear integration), includes the logic on kit cells (0.022 mW). `make block_power` on commit e4345a1, whose circuits are those of this tree but for the clock divider, gives 1.149 mW for the analog pins: flash input stages 0.214, MDAC core 0.526, flash comparators 0.133, clock generator 0.138, stage-1 comparators 0.033, bootstraps 0.044, ladder 0.040, DAC driver 0.014 and ibias 0.008 mW (run power-e4345a1, 485 s of CPU). The quarter-current flash preamplifiers, the comparator without fn/fp capacitors and the 6.4 kOhm ladder took 0.82 mW off the 1.97 mW of run power-b227b9b (doc/notes/flash-preamp-quarter-current.md, comparator-attempt-4.md, ladder-tap-recovery.md). The transistor SNDR fell by 0.4 to 3.6 dB against the CI run of b227b9b, most at ss_hot, and the model now sits 1.20 dB above it at tt. Both rows are met, and the cause is not traced yet (doc/notes/conversion-sndr-lower-power.md). In this run the conversion and edge decks integrate with the trapezoidal rule and hold one settling period (doc/notes/cpu-time.md, Integration, deck lengths and the fault's corner). At tt the codes are those of gear and of a gear run at reltol 1e-4, but at ss_hot and ss_cold the SNDR reads 0.26 and 0.24 dB below run CI-e4345a1. A gear run with one settling period at ss_hot read 39.24 dB, the figure of CI-e4345a1, so the change at the slow corners comes from the integration. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
 
 Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 134.8 ohm, the clock generator gaps of at least 0.64 ns, a phi2 of at least 31.78 ns and a flash window of at least 1.88 ns, and the DAC decode no error. The flash load on each residue line changes by 1.5 to 2.1 fF when the latches fire, read on the top-plate bias sampled in track (doc/notes/flash-load-bias.md).
 
@@ -194,7 +202,7 @@ The benches of the mode step the source 3 ns after each clk2 rise, through 100 o
 | crosstalk | `python3 -m joivane.interleaved crosstalk`, at every corner: one train in which A converts +FS and -FS in turn and B mid-scale after each, four pairs after four settling samples | largest difference between B's residues after A's +FS and after A's -FS |
 | hold2x | `python3 -m joivane.interleaved hold`, at tt: A converting +FS and -FS in turn, B 20 mV either side of each of the six stage-1 thresholds | B's stage-1 decisions that differ from the ideal one while A's bottom plates return to the input |
 
-INTERLEAVED_RESULTS
+In run CI-ee57672 the stream read 41.44 dB at tt, with A's 32 codes alone at 43.59 dB and B's at 42.75 dB, the spur at fs/2 at -65.3 dBc and the one at fs/2 - fin at -46.3 dBc. With 64 codes each spur bin also holds its share of the quantization error and of the codes that differ by one from an ideal converter, so these two figures do not isolate a difference between the instances, which the model's spur rows judge over 200 pairs. The analog pins of the pair and the clock divider drew 2.31 mW, without the logic. A's first sampling edge came 0.64 ns after the clk2 rise. B's residues moved by 0.0016 to 0.0049 mV between A's +FS and -FS over the four corners, and none of B's 12 stage-1 decisions near its thresholds differed from the ideal one. The benches took 2688 s (interleaved), 275 to 377 s a corner (crosstalk) and 595 s (hold2x) of CPU in that run (doc/notes/cpu-time.md).
 
 ## Interleaving logic
 
@@ -242,7 +250,7 @@ The model bench pairs each of its 200 draws with a second instance of its own mi
 | Pair SNDR reached by 90 % of the pairs (dB) | | 41.59 |
 | SNDR that 90 % of the pairs lose at most against A alone (dB) | | 0.31 |
 
-The figures come from `signoff sim signoff/joivane.toml model --corner tt` on this tree (406 s of CPU with its block runs), whose single-instance figures are those of run CI-e4345a1 (41.57 dB). The pairs add about 2 s of CPU. The model bench was not run at the other corners, where the spur rows also stand.
+The figures come from `signoff sim signoff/joivane.toml model --corner tt` on this tree (406 s of CPU with its block runs), whose single-instance figures are those of run CI-e4345a1 (41.57 dB). The pairs add about 2 s of CPU. In run CI-ee57672 the model bench gave the same figures at tt, and -61.41 and -64.52 dBFS at ss_hot, -61.50 and -64.65 at ss_cold, and -60.65 and -63.74 at ff_cold.
 
 ## Clock divider
 
@@ -257,7 +265,7 @@ clkdiv (`xschem/clkdiv.sch`) clocks the two instances of the interleaved mode fr
 | rstb_n | out | reset of B's correction logic and of the interleaving logic, never released before rsta_n |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it again 38.25 ns before each release. It checks for runt pulses only after releases, and its assertions fall 2 to 30 ns after a clk2 rise, so an assertion within a few tens of picoseconds of a clk2 rise, where en falls while the divider samples it, was not simulated. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit 1312f00 (schematic) gave:
+An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it again 38.25 ns before each release. It checks for runt pulses only after releases, and its assertions fall 2 to 30 ns after a clk2 rise, so an assertion within a few tens of picoseconds of a clk2 rise, where en falls while the divider samples it, was not simulated. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit 1312f00 (schematic) gave the figures below, and run CI-ee57672 gave the same to the digits shown:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -285,6 +293,7 @@ The project needs the sign-off tool `signoff` (read `signoff help`), ngspice 45 
 - `make test` runs CI (`.ci/run`), whose test command is `make check`: pytest on the measurement code and the model, `signoff run signoff/mdac_core.toml`, then `signoff run signoff/joivane.toml` whole, at tt, ss_hot, ss_cold and ff_cold.
 - `make crossed` runs the block benches at three crossed corners outside CI (`doc/notes/crossed-corners.md`).
 - `make trtol` repeats the trtol comparison of the conversion deck at tt (`doc/notes/cpu-time.md`).
+- `make integration` converts the held values of the tone at tt with gear at reltol 1e-4, gear and the trapezoidal rule side by side, and compares their codes (`doc/notes/cpu-time.md`).
 - `make stress` scans every device of the converter for the voltage rule at ff_cold and ss_cold outside CI, about 12 CPU-minutes a corner (`doc/notes/device-voltage-scan.md`).
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
@@ -294,11 +303,11 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: bootstrap, mdac_array, ota, comparator, flash_input, dac_driver, ladder, clockgen, clkdiv |
-| spice/ | stage1, the flash and its slice (an input stage and its latch), the top level joivane with its analog core joivane_core, and the LVS netlist of mdac_core |
+| spice/ | stage1, the flash and its slice (an input stage and its latch), the top level joivane with its analog core joivane_core, the interleaved top level joivane2x with its two cores and clock divider (joivane2x_core), and the LVS netlist of mdac_core |
 | layout/ | the Magic script of the MDAC core |
-| rtl/ | joivane_logic.sv, the redundancy correction and alignment, and joivane2x_logic.sv, the interleaving of two instances' codes |
+| rtl/ | joivane_logic.sv, the redundancy correction and alignment, joivane2x_logic.sv, the interleaving of two instances' codes, and joivane2x_digital.sv, both instances' logic and the stream in the one model that d_cosim runs |
 | benches/ | ngspice decks of the sign-off benches, the flash slice without its latch that the residue decks load the MDAC with, and the SystemVerilog testbenches of the logic |
-| joivane/ | Python measurements (SNDR, DNL, residue, device voltages), the conversion bench and the whole-converter voltage scan, the error-and-noise model with its block runs and bench, the plots, the logic netlist writer, the logic benches and the reader of the flow's report |
+| joivane/ | Python measurements (SNDR, DNL, residue, device voltages), the conversion bench and the whole-converter voltage scan, the interleaved tone, crosstalk and hold benches, the error-and-noise model with its block runs and bench, the plots, the logic netlist writer, the logic benches and the reader of the flow's report |
 | flow/ | the script, configuration, constraints and timing report of the OpenROAD flow of the correction logic, and in flow/joivane2x/ the configuration and constraints of the interleaving logic |
 | signoff/ | the sign-off configurations, the equal copies of the locked limits (those of the comparator, flash input stage, bootstrap and ladder drawn alone are not used yet), and the pending list |
 | sweeps/ | configurations of design runs outside CI: crossed corners, the device voltage scan, and the short tone and trtol comparison at tt |

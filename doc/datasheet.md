@@ -4,11 +4,12 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 
 - 7 bits at 15.625 MS/s, 1 Vpp differential full scale, one period of latency
 - Inter-sample memory 0.017 mV at tt and 0.029 mV at worst (limit 4 mV), on the extracted MDAC core
-- Transistor SNDR 41.42 dB at tt and at least 39.24 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS
+- Transistor SNDR 41.42 dB at tt and at least 38.98 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS (run CI-ee57672)
 - 1.17 mW at tt from every supply, reference and bias pin, the correction logic included
-- In the block decks at every corner (run CI-e4345a1), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 0.3 mV past the supply at ff_cold; the whole-converter scan at ff_cold (run on the circuits of b227b9b) finds sub-millivolt held excursions at nodes that a device holds at a rail
+- In the block decks at every corner (run CI-ee57672), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 0.3 mV past the supply at ff_cold; the whole-converter scan at ff_cold (run on the circuits of b227b9b) finds sub-millivolt held excursions at nodes that a device holds at a rail
 - Bootstrapped bottom-plate sampling, flip-around MDAC on a folded-cascode OTA with switched-capacitor CMFB, one double-tail comparator cell in both flashes, each flash comparator behind its own input stage
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
+- Interleaved mode: two instances at 31.25 MS/s on one input, 41.44 dB at tt on the stream (run CI-ee57672)
 
 Every figure names the run that made it, in a line under its table, with the runs listed under Runs at the end. The column or line View says whether a figure comes from the model, the schematic or the extracted layout.
 
@@ -71,7 +72,7 @@ The clock generator makes every phase from clk. The phases follow each other in 
 | cmp1 falls two gates after phi2 rises, the stage-1 comparators reset while their SR latches hold the bits | cmp1 high for at least 1.0 ns | met |
 | the settling and memory rows judge the residue 28 ns after phi2 rises | phi2 at least 28.5 ns wide | 31.78 ns |
 
-Clock figures: run CI-e4345a1, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
+Clock figures: run CI-ee57672, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
 
 ## Operating conditions
 
@@ -88,18 +89,18 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 41.42 | 39.24 | 40.25 | 42.57 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.171 | | | | yes |
+| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 41.42 | 38.98 | 40.01 | 42.57 | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.173 | | | | yes |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0173 | 0.0289 | 0.0263 | 0.0082 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0173 | 0.0289 | 0.0263 | 0.0076 | yes |
 | Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.99 | 5.15 | 3.01 | 2.91 | yes |
 | Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
 | Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.83 | 93.12 | 94.17 | 91.75 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
-| Start-up after a 1 us supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 0 | 0 | yes |
+| Start-up after a 250 ns supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 1 | 0 | yes |
 | Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.31 | 3.28 | 2.20 | 2.48 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls (mV) | 0.5 max | extracted core | 0.159 | 0.328 | 0.361 | 0.184 | yes |
+| Ladder taps against their DC values just before phi1e falls, input stages without latches (mV) | 0.5 max | extracted core | 0.137 | 0.319 | 0.356 | 0.150 | yes |
 | Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 5.58 | | | | yes |
 | Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 0.85 max | schematic | 0.515 | 0.703 | 0.760 | 0.404 | yes |
 | Flash load on each residue line in amplify (fF) | 620 max | schematic | 590.5 | 605.8 | 586.8 | 572.1 | yes |
@@ -112,7 +113,7 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 | On-chip Vref during the conversion (mV) | | extracted core | 498.2 to 498.6 at every corner | | | | |
 | Input noise drawn for the conversion (mV rms) | | estimate | 0.24 to 0.27 over the corners | | | | |
 
-Figures: run CI-e4345a1. "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the circuit before the device voltage work) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
+Figures: run CI-ee57672, except the differential phase margin of the core alone, which is that of run CI-e4345a1 on the same circuits. The conversion there integrates with the trapezoidal rule, which reads 0.26 and 0.24 dB less than gear at ss_hot and ss_cold (README, Results). "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the circuit before the device voltage work) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
 
 | Block figure | Limit | Range over the four corners | View |
 |---|---|---|---|
@@ -122,7 +123,7 @@ Figures: run CI-e4345a1. "Extracted core" means that the MDAC core (mdac_array a
 | DAC decode conditions in error | 0 max | 0 | schematic |
 | Change of the flash load when the latches fire (fF) | 20 max | 1.47 to 2.08 | schematic |
 
-Block figures: run CI-e4345a1.
+Block figures: run CI-ee57672.
 
 ## Power by block
 
@@ -143,7 +144,7 @@ Block figures: run power-e4345a1 (`make block_power`, 485 s of CPU), extracted c
 
 The device voltage work added 0.28 mW at tt against run power-125804e (1.688 mW). The flash input stages gained 0.17 mW. The run does not split it further, but their output clamps are always on, so a preamplifier that a full-scale residue saturates carries its load current through the clamp in amplify, and each slice's clamp bias draws 1 uA. The comparators gained 0.06 mW with 10 fF and a wider reset device on each first-stage node, the clock generator 0.03 mW with its delay stages on MOS capacitors, and the bootstraps 0.02 mW with the bleed of their inner rail.
 
-The Walden figure, P / (2^ENOB fs), is 779 fJ per conversion step at tt: 1.171 mW at 15.625 MS/s with the 41.42 dB of the 64-sample conversion, an ENOB of 6.59 bits (run CI-e4345a1). With the 42.98 dB of run CI-b227b9b the same power would give 651 fJ.
+The Walden figure, P / (2^ENOB fs), is 780 fJ per conversion step at tt: 1.173 mW at 15.625 MS/s with the 41.42 dB of the 64-sample conversion, an ENOB of 6.59 bits (run CI-ee57672). With the 42.98 dB of run CI-b227b9b the same power would give 651 fJ.
 
 The correction logic draws 0.023 mW at tt on its Yosys netlist of sky130_fd_sc_hd cells, replaying 16 periods of the bits of the tt conversion (run CI-b227b9b). The same conversion gives 1.994 mW in all, that is 1.971 mW for the analog pins, against 1.970 mW in the block run.
 
@@ -224,7 +225,31 @@ The correction logic (`rtl/joivane_logic.sv`) registers the stage-1 bits at the 
 
 Figures: run CI-b227b9b, RTL (logic and reset) and the routed block (flow). The routed block holds 147 cells, against the 112 of the Yosys netlist from which the conversion takes the logic power.
 
-## Interleaved stream
+## Interleaved mode
+
+Two instances, A and B, convert one held input at 31.25 MS/s in the SPICE top level joivane2x (`spice/joivane2x.spice`). clkdiv divides clk2 into the complementary clocks clka and clkb, A runs on clka and B on clkb, and the interleaving logic puts their codes into one stream. The instances share the input pins, the references, vcm and the supplies, and each has its own 10 uA bias pin.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | held differential input, a new value every 32 ns, held from 20 ns before to 3 ns after each clk2 rise |
+| vrefp, vrefn, vcm | in | as the single converter, decoupled on chip by 21.6 pF each |
+| ibiasa, ibiasb | in | 10 uA each, into the OTA diode of instance A and of instance B |
+| clk2 | in | 31.25 MHz through 50 ohm with 0.5 ns edges, every rise a sampling edge |
+| rst_n | in | asynchronous reset, active low, with 0.5 ns edges |
+| code[6:0] | out | the stream, one code every 32 ns |
+| vdda, vssa, vddd, vssd | supply | as the single converter |
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| SNDR of 64 codes of the stream, 32 from each instance, 2.44 MHz, -1 dBFS (dB) | 40 min at tt | 41.44 | | | |
+| Spur at fs/2, at fs/2 - fin, in the same record (dBc) | | -65.3, -46.3 | | | |
+| Power of the analog pins of both instances and clkdiv (mW) | | 2.31 | | | |
+| B's mid-scale residue after A's +FS against after A's -FS (mV) | 4 max | 0.0016 | 0.0049 | 0.0031 | 0.0038 |
+| B's stage-1 decisions that differ from the ideal one, 20 mV either side of each threshold | 0 max | 0 | | | |
+
+Figures: run CI-ee57672, schematic except the extracted MDAC core, with the clock divider on transistors and the logic as RTL through d_cosim. The input steps 3 ns after each clk2 rise, so each instance's hold includes clkdiv's delay. In a record of 64 codes each spur bin also holds its share of the quantization error and of the codes that differ by one from an ideal converter, so the two spurs do not isolate a difference between the instances, which the model's spur rows judge over 200 pairs. The power figure holds no logic.
+
+### Interleaved stream
 
 In the interleaved mode the interleaving logic (`rtl/joivane2x_logic.sv`) puts the codes of instances A and B on one code[6:0] at 31.25 MS/s, in sample order. A samples at the clk2 rises where clka falls and B at those where it rises. The stream is registered at the rise of clk2, and the instance is chosen by clka as registered at the fall of clk2, never by a count from reset.
 
@@ -250,7 +275,7 @@ The code of a sample appears on code[6:0] just after the third clk2 rise after t
 | Model spur at fs/2, under which 90 % of 200 pairs stay (dBFS, tt) | -55 max | -60.88 |
 | Model spur at fs/2 - fin, under which 90 % of 200 pairs stay (dBFS, tt) | -55 max | -63.82 |
 
-Figures: run sim-logic2x, RTL (stream and reset), the routed block (flow) and the model at tt. Both spurs lie outside the probe's 1.4 to 3.8 MHz band, but the SNDR of the stream counts them. The model holds no timing skew between the instances.
+Figures: run CI-ee57672 (run sim-logic2x gave the same), RTL (stream and reset), the routed block (flow) and the model at tt. Both spurs lie outside the probe's 1.4 to 3.8 MHz band, but the SNDR of the stream counts them. The model holds no timing skew between the instances.
 
 ## Layout
 
@@ -264,14 +289,15 @@ The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/md
 |---|---|---|---|---|
 | Flash slice device voltage held for 1 ns | 1.98 V max | 1.9803 V | ff_cold | schematic |
 
-Figures: run CI-e4345a1. The held figure misses after five recorded attempts (doc/notes/flash-latch-reset.md): a latch node a fraction of a millivolt past the 1.98 V supply of ff_cold for about a nanosecond. The ladder tap recovery and the decision time are met since the four-strip ladder and the comparator without fn/fp capacitors. The electrical characteristics above that are not restated from run CI-e4345a1 still read as in run CI-b227b9b,, and the spectrum plot and the correction logic's power are those of run CI-b227b9b. With the four-strip ladder the ladder draws 77.5 uA at tt, which is a gain error of 0.31 % from the 10 ohm sources (0.27 to 0.37 % over the corners, doc/notes/ladder-tap-recovery.md).
+Figures: run CI-ee57672, as in run CI-e4345a1. The held figure misses after five recorded attempts (doc/notes/flash-latch-reset.md): a latch node a fraction of a millivolt past the 1.98 V supply of ff_cold for about a nanosecond. The ladder tap recovery and the decision time are met since the four-strip ladder and the comparator without fn/fp capacitors. The spectrum plot and the correction logic's power in the power table are those of run CI-b227b9b. With the four-strip ladder the ladder draws 77.5 uA at tt, which is a gain error of 0.31 % from the 10 ohm sources (0.27 to 0.37 % over the corners, doc/notes/ladder-tap-recovery.md).
 
-The model's SNDR misses its 42 dB stretch goal at every corner (41.52 dB at ff_cold in run CI-e4345a1), which gates nothing. Not built in this revision: the interleaving of two instances, and the four blocks whose locked rows judge them drawn alone. The whole CI run took 387 CPU-minutes (run CI-b227b9b, on a machine that also ran the device voltage scan), against the 180 that it must stay under.
+The model's SNDR misses its 42 dB stretch goal at every corner (41.52 dB at ff_cold in run CI-ee57672), which gates nothing. Not built in this revision: the four blocks whose locked rows judge them drawn alone. The whole CI run took 365 CPU-minutes with the interleaved mode (run CI-ee57672, on 8 cores, with two single-corner design runs beside it for part of the hour), against the 240 that a 2-core machine can give in CI's two hours.
 
 ## Runs
 
 | Run | What was run | Commit | Corners |
 |---|---|---|---|
+| CI-ee57672 | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | ee57672 | tt, ss_hot, ss_cold, ff_cold |
 | CI-e4345a1 | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | e4345a1 | tt, ss_hot, ss_cold, ff_cold |
 | CI-b227b9b | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | b227b9b | tt, ss_hot, ss_cold, ff_cold |
 | CI-3a6be1d | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 3a6be1d | tt, ss_hot, ss_cold, ff_cold |

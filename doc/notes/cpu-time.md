@@ -374,3 +374,18 @@ Each figure is the CPU of the bench's own ngspice runs as the bench prints it, f
 | hold2x, 28.75 clk2 periods of the same | tt | 6943 | 29642 | 716 |
 
 With the clock divider deck (about 46 s a corner) and the interleaving logic benches above, the mode adds about 84 CPU-minutes to a CI run, against the plan's 50 for the interleaved bench and the crosstalk deck alone. The interleaved bench costs about twice a 64-period conversion of one instance after the cuts above, which is what two whole instances over 74 clk2 periods (37 instance periods) should cost.
+
+The interleaved bench was also run with trapezoidal integration at tt, with the deck otherwise unchanged, by `signoff sim signoff/joivane.toml interleaved --corner tt --out build/signoff/interleaved_trap` on a scratch copy of the tree whose deck set method=trap. Its 68 codes, the 4 settling samples included, are those of the gear run code by code.
+
+| Integration | Timepoints | Iterations | CPU (s) | SNDR (dB) | Image spur (dBc) | Power of the pair (mW) |
+|---|---|---|---|---|---|---|
+| gear, as committed | 17272 | 75385 | 2732 | 41.4446 | -46.34 | 2.3115 |
+| trapezoidal | 11155 | 53484 | 1982 | 41.4446 | -46.34 | 2.3076 |
+
+The two runs did not share an hour (gear from 13:07 with the CPU-cut runs beside it, trapezoidal from 14:07 beside the clean-clone CI run), so their CPU ratio of 0.73 is rough, and the ratio of timepoints (0.65) is the firmer figure. The power of the pair moved by 0.17 %, as the conversion's did under the same change. The bench still runs gear in the tree that CI ran, and the change is left for the next revision of the deck.
+
+## Clean-clone CI run of ee57672
+
+The whole `bash .ci/run` on a clean clone of ee57672 with an empty HOME took 5313 s of wall time and 365 CPU-minutes (360.9 user and 3.9 system) on 8 cores. Two single-corner design runs shared the machine for part of the hour: the interleaved bench on trapezoidal integration and the gear conversion at ss_hot below. The run holds the interleaved mode, whose benches took 2688 s (interleaved), 275 to 377 s a corner (crosstalk) and 595 s (hold2x) of CPU. Without them the run comes to about 280 CPU-minutes, against the 240 that a 2-core machine gives in CI's two hours, so cpu_budget stays in the pending list. signoff started the interleaved bench, the longest of the run, only after about 40 minutes, and the last 35 minutes of the wall time are that bench alone.
+
+The conversion on trapezoidal integration reads at ss_hot and ss_cold 38.98 and 40.01 dB, against 39.24 and 40.25 dB in run CI-e4345a1 on gear. The side-by-side comparison that admitted the trapezoidal rule ran at tt only. We ran the conversion at ss_hot once more with gear and one settling period (`signoff sim signoff/joivane.toml conversion --corner ss_hot` on a scratch copy of ee57672 with METHOD = "gear"), which read 39.2428 dB, the figure of run CI-e4345a1, with 21538 timepoints against 13340. The fall at the slow corners therefore comes from the integration and not from the shorter settling. Both rows are still met (38 dB at every corner), but whether gear or the trapezoidal rule is nearer a reltol = 1e-4 reference at ss_hot has not been run, and until it is the trapezoidal rule is proved at tt alone.
