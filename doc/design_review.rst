@@ -182,7 +182,7 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
        while the routed block holds 147 logic cells with its port and clock buffers, and its wiring.
      - low
      - None. The logic takes 0.023 mW of the 1.71 mW at tt, against a 4 mW limit, so even twice the logic
-       power would move the total by less than 0.03 mW. The README gives the reason in full.
+       power would move the total by less than 0.03 mW. The datasheet (Correction logic, Logic power) gives the reason in full.
      - ``flow`` bench, which prints the cell counts of the routed block; ``conversion`` bench at tt.
    * - 22
      - When cmp2 falls, the flash latches reset: fn and fp rise to the supply and the input devices' channels

@@ -113,7 +113,7 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 | On-chip Vref during the conversion (mV) | | extracted core | 498.2 to 498.6 at every corner | | | | |
 | Input noise drawn for the conversion (mV rms) | | estimate | 0.24 to 0.27 over the corners | | | | |
 
-Figures: run CI-ee57672, except the differential phase margin of the core alone, which is that of run CI-e4345a1 on the same circuits. The conversion there integrates with the trapezoidal rule, which reads 0.26 and 0.24 dB less than gear at ss_hot and ss_cold (README, Results). "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the circuit before the device voltage work) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
+Figures: run CI-ee57672, except the differential phase margin of the core alone, which is that of run CI-e4345a1 on the same circuits. The conversion there integrates with the trapezoidal rule, which reads 0.26 and 0.24 dB less than gear at ss_hot and ss_cold (Notes on the results). "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset row runs at tt only. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the circuit before the device voltage work) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
 
 | Block figure | Limit | Range over the four corners | View |
 |---|---|---|---|
@@ -124,6 +124,21 @@ Figures: run CI-ee57672, except the differential phase margin of the core alone,
 | Change of the flash load when the latches fire (fF) | 20 max | 1.47 to 2.08 | schematic |
 
 Block figures: run CI-ee57672.
+
+## Device voltages
+
+No device may see more than 2.18 V across two terminals at any instant, nor more than 1.98 V held for longer than 1 ns, and the bootstrap keeps 1.98 V at any instant. `joivane/stress.py` flattens a deck to the kit's devices and reads both figures for every pair of terminals of every device from the run's raw file. The bootstrap, clock generator, DAC driver and flash slice decks run it at every corner, and `make stress` runs it over the whole converter at ff_cold and ss_cold (`doc/notes/device-voltage-scan.md`). The fixes were:
+
+- the flash input stage's outputs clamped by a PMOS whose onset tracks the supply, so the latch reset no longer lifts them from 1.55 V to 2.84 V at ff_cold as it did in the first scan (commit ae1ff0a), and the comparator's output latch rebuilt without stacked devices (`doc/notes/flash-latch-reset.md`)
+- cmp2 a pulse that ends with the flash hold chain, 28 to 30 ns before phi1e, and the clock generator's and DAC driver's delay stages and PMOS stack nodes kept inside the rails (`doc/notes/clockgen-cmp2-pulse.md`, `doc/notes/dac-driver-stack-nodes.md`)
+- the MDAC's select inverters at 2/4 um against their wiring coupling (`doc/notes/mdac-select-inverters.md`)
+- the bootstrap on an inner rail below vdd with clipped clocks (`doc/notes/bootstrap-attempt-4.md`)
+
+In `make stress` on commit b227b9b every peak is under 2.18 V at ff_cold and ss_cold. At ff_cold, where the supply is 1.98 V, nodes of five blocks sit 0.2 to 0.9 mV past it for about a nanosecond, and the bootstrap reads 1.9839 V in the converter against its own 1.98 V. The scan was not rerun on the cells of e4345a1. The flash slice's held row (1.9803 V in the CI run of e4345a1) and these excursions stay in the pending list.
+
+Transistor noise is not simulated in transient. The conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
+
+The first cut missed its SNDR (26.5 dB at tt) and read 14 of the 16 edge codes wrongly, because its flash comparators hung on the residue lines and their gate charge stepped as they fired (`doc/notes/comparator-kick-cancellers.md`). Each flash comparator now sits behind its own input stage (`doc/notes/flash-input-stage.md`), and the comparator has no kick cancellers.
 
 ## Power by block
 
@@ -191,6 +206,37 @@ The two outer stage-1 thresholds sit between 320.3 and 335.9 mV in magnitude, 8 
 
 The plot is the spectrum of the tt conversion of run CI-b227b9b (64 samples at bin 11, 2.686 MHz, -1 dBFS, on transistors with the extracted core and the RTL of the correction logic). `python3 -m joivane.plot spectrum` drew it from that run's codes, and its title gives the SNDR.
 
+## Error-and-noise model
+
+The model (`joivane/model.py`) converts held inputs with the equations of the design, in numpy, for many mismatch draws at once:
+
+- Stage 1 compares the input with (j - 2.5) Vref / 4 for j = 0 to 5, each threshold moved by its comparator's systematic offset and a drawn random one, and the DAC units follow the decode table.
+- The MDAC holds the sampled charge, so the settled residue is (r_in Vin - r_dac Vref sum d_k + offset) / (1 + 1 / (A0 beta)). r_in and r_dac are the capacitor ratios of the drawn core (4 and 1 by design), and every unit carries its drawn error.
+- The residue slews while its step exceeds slew x tau and then settles with tau, until the flash decides t_amplify after phi2 rises.
+- The flash compares it with flash_gain (i - 16) Vref / 16 + flash_offset for i = 1 to 31, each slice with a drawn offset, and the code is 16 N1 + N2.
+- The sampled kT/C and the OTA's noise in amplify are drawn at the input for every sample, and each flash slice's noise at the residue.
+
+The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs each block once at its corner, one ngspice process per block, fits the parameters, and converts a 4096-sample tone at bin 655 and a slow ramp of 64 samples per code for 200 draws with a fixed seed. Noise is an estimate from .noise and kT/C, and the bench says so. The conversion bench runs the same block decks at tt without mismatch and converts its own 64 held values, their noise draw included, with no noise of its own. Parameters at tt, from the model run of the results table:
+
+| Parameter | Source run | Value at tt, CI run of e4345a1 |
+|---|---|---|
+| vref | MDAC run (whole analog core, 3 periods), on-chip vrefp - vrefn | 498.4 mV |
+| a0 | OTA open loop into 0.55 pF, .ac | 2688 (68.6 dB) |
+| beta, r_in, r_dac, offset | MDAC run, fit of the residue against the summing node from 4 ns after phi2 rises | 0.153, 3.985, 0.996, 0.51 mV |
+| tau | MDAC run, decay of the slope of the largest residue | 4.43 ns |
+| slew | MDAC run, largest change of the residue over 1 ns | 81.0 V/us |
+| t_amplify | MDAC run, phi2 rise to cmp2 rise | 29.61 ns |
+| cap_sigma | 64 units of 4.85 um, mismatch on, .ac | 0.10 % |
+| stage1_offsets, stage1_sigma | 12 stage-1 comparators, two per threshold, six on each ladder, trip points searched | -3.0, +3.5, +0.2, -2.4, -10.2, +6.5 mV; 10.39 mV |
+| flash_gain, flash_offset, flash_sigma | 32 flash slices in pairs on taps 1 and 31, from four runs of 8 with seeds 1 to 4, trip points searched | 0.9994, +0.61 mV, 4.05 mV |
+| input_noise | kT/C of the 4 units per side, OTA input density of 11.6 nV/rtHz from .noise over 1 / (4 tau) | 0.25 mV rms |
+| flash_noise | one flash slice in amplify, preamplifier .noise and top-plate kT/C | 0.73 mV rms at the residue |
+| stage1_noise | not simulated, taken as flash_noise | 0.73 mV rms |
+
+The stage-1 comparators in this bench trip up to 33 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.094 and 0.123 LSB in the CI run of b227b9b, no missing code), drawn by `python3 -m joivane.plot dnl_inl` from that run's model folder (`make plots` draws it from the last model run). The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure to 29.64, 30.36, 29.84 and 29.55 dB at tt, ss_hot, ss_cold and ff_cold in a patched copy of this tree.
+
+The model bench took 485, 482, 515 and 584 s at tt, ss_hot, ss_cold and ff_cold in the CI run of b227b9b (first to last file of each run, one thread each, on a machine that also ran the device voltage scan), against 184 to 267 s with one flash run of 8 slices in the CI run of bd8fb13, and CI runs it at every corner and once more at tt under its planted fault, whose row (sndr_model_typical) holds the specification's 40 dB at tt alone. The agreement adds about 1.5 CPU-minutes of block runs to the conversion at tt.
+
 ## Model figures
 
 The Python error-and-noise model (`joivane/model.py`) takes its parameters from the same corner's block runs: OTA gain, the closed-loop time constant and slew rate and the capacitor ratios from a 3-period run of the analog core, capacitor mismatch from 64 units, the flash trip points and their spread from 32 flash slices in four runs with seeds 1 to 4, the stage-1 offsets from 12 comparators, and noise from `.noise`. It converts 4096 samples at bin 655 (2.4986 MHz, -1 dBFS) for 200 mismatch draws, and a slow ramp for the same draws.
@@ -225,6 +271,42 @@ The correction logic (`rtl/joivane_logic.sv`) registers the stage-1 bits at the 
 
 Figures: run CI-b227b9b, RTL (logic and reset) and the routed block (flow). The routed block holds 147 cells, against the 112 of the Yosys netlist from which the conversion takes the logic power.
 
+### Design
+
+The correction logic (`rtl/joivane_logic.sv`) counts the ones of the stage-1 and flash thermometers and registers 16 N1 + N2. Both registers reset asynchronously while rst_n is low.
+
+| Register | Bits | Clock | Holds |
+|---|---|---|---|
+| stage1_held | 6 | CLK rise | the stage-1 bits, which the latches set 0.3 ns after CLK falls |
+| code | 7 | CLK fall | 16 N1 + N2 from stage1_held and the flash bits, which the flash sets after CLK rises |
+
+rst_n must be released while CLK is high, 1 to 24 ns after it rises, which is the window that the flow times.
+
+### Verification
+
+- The logic bench (`python3 -m joivane.logic_bench logic`) builds `benches/logic_tb.sv` with the RTL in Verilator, where any lint warning stops the build, and drives the 224 pairs of stage-1 and flash thermometer codes. Sample i carries N1 = i mod 7 and N2 = i mod 32, so both counts step at every sample. The stage-1 bits change 0.5 ns after CLK falls and the flash bits 1 ns after CLK rises, as the latches do, and each code is read one period after its CLK fall. The command compares every code with `correct` from `joivane/model.py` and prints the failures and the pairs checked.
+- The reset test (`python3 -m joivane.logic_bench reset`) runs `benches/reset_tb.sv` with the RTL in Icarus. rst_n is low from time zero for three periods while CLK runs and the inputs step, and it is released 16 ns after a CLK rise. The 7 code bits are read twice a period in reset, just after the release and after every CLK edge of the next 8 periods (21 reads), and an X or Z at any read counts its bit as unknown.
+- The planted fault `flash_count_off_by_one` (`tests/faults/`) ends the flash ones count at bit 29. With it applied to a clean clone of commit a4a58c8, the logic bench failed 7 pairs (N2 = 31 at every N1). A scratch copy with the stage-1 register on CLK fall failed 223 of the 224 pairs, and it is not kept as a fault.
+
+In the runs of the results table the logic bench took 19 s of CPU (mostly the C++ build of Verilator's model), the reset test 2 s and the logic bench under the fault 16 s.
+
+### Flow
+
+`flow/run.sh` (`make flow`) takes the RTL through the stock OpenROAD flow scripts on sky130hd, up to the routed block with its fill cells (`make route` of the flow), in build/flow or in the bench's run folder. Yosys reads the SystemVerilog with its built-in read_slang (SYNTH_HDL_FRONTEND = slang). The flow repairs timing at CORNERS = slow fast, with the ss_100C_1v60 and ff_n40C_1v95 Liberty files of sky130_fd_sc_hd and a hold margin of 0.1 ns. The slow file lies beyond the converter's 1.62 V and 85 C. The kit has no fast file above 1.95 V, 30 mV below the top of the supply range. `flow/constraint.sdc` sets the converter's 64 ns clock, a derate of 0.95 early and 1.05 late, and input delays after the CLK edge that sets each input.
+
+`flow/report.tcl` then reads the routed block with both Liberty files, checks it with the detailed router's DRC check and the antenna check, extracts its wiring with OpenRCX and reports the worst slack at each corner. The DRC check runs before the extraction, because the checker reads false shorts after it (`doc/notes/flow-drc-check-after-extraction.md`). `joivane/flow_report.py` reads the result and prints the figures.
+
+| Slack with the 5 % derate (ns) | slow | fast | Worst path |
+|---|---|---|---|
+| setup | 7.760 | 7.860 | recovery of code[2] from the release of rst_n |
+| hold | 0.206 | 0.598 | removal of stage1_held[4] (slow), hold of the code[0] output (fast) |
+
+The routed block holds 147 logic cells (the 98 cells of the flow's synthesis with its full and half adders, 45 port buffers and 4 clock buffers), 31 tap cells and 244 fill cells, and it has no routing, antenna, slew or capacitance violation. The flow bench took 262 s of CPU and 182 s of wall time with two OpenROAD threads in that run, on a machine shared with other runs, most of it in pin access and detailed routing. The same flow took 211 s of CPU and 143 s of wall time on commit 7abefbf, with the same figures.
+
+### Logic power
+
+The conversion bench takes the logic power from `build/rtl/joivane_logic_cells.spice`, which `joivane/logic_netlist.py` writes from the project's own Yosys mapping on the typical Liberty (112 cells), and not from the routed block. The flow runs as its own bench, signoff's benches share no results, and the conversion bench would otherwise have to run the whole flow at each corner. The routed block adds 45 port buffers and the clock tree and has a different adder mapping, and its wiring is not in the power deck. The logic takes 0.023 mW of the 1.71 mW at tt against the 4 mW limit, so even twice the logic power would move the total by less than 0.03 mW.
+
 ## Interleaved mode
 
 Two instances, A and B, convert one held input at 31.25 MS/s in the SPICE top level joivane2x (`spice/joivane2x.spice`). clkdiv divides clk2 into the complementary clocks clka and clkb, A runs on clka and B on clkb, and the interleaving logic puts their codes into one stream. The instances share the input pins, the references, vcm and the supplies, and each has its own 10 uA bias pin.
@@ -248,6 +330,18 @@ Two instances, A and B, convert one held input at 31.25 MS/s in the SPICE top le
 | B's stage-1 decisions that differ from the ideal one, 20 mV either side of each threshold | 0 max | 0 | | | |
 
 Figures: run CI-ee57672, schematic except the extracted MDAC core, with the clock divider on transistors and the logic as RTL through d_cosim. The input steps 3 ns after each clk2 rise, so each instance's hold includes clkdiv's delay. In a record of 64 codes each spur bin also holds its share of the quantization error and of the codes that differ by one from an ideal converter, so the two spurs do not isolate a difference between the instances, which the model's spur rows judge over 200 pairs. The power figure holds no logic.
+
+### Benches
+
+The benches of the mode step the source 3 ns after each clk2 rise, through 100 ohm per side with 1 ns edges, so each instance's hold is judged against clk2 and includes clkdiv's delay of 0.29 to 0.56 ns. rst_n is released 1 ns into the run and A's first sampling edge is the third clk2 rise. The first code of each instance is lost to its logic's reset, and the first four samples are not judged. The residue decks hold the flash input stages without their latches.
+
+| Bench | What it runs | Reads |
+|---|---|---|
+| interleaved | `python3 -m joivane.interleaved tone`, at tt: 4 settling samples and 64 codes of the stream, 32 from each instance, a tone at bin 5 of 64 (2.44 MHz) at -1 dBFS with the seeded input noise of the conversion bench | SNDR of the stream and of each instance alone, spurs at fs/2 and fs/2 - fin, power of the analog pins of the pair |
+| crosstalk | `python3 -m joivane.interleaved crosstalk`, at every corner: one train in which A converts +FS and -FS in turn and B mid-scale after each, four pairs after four settling samples | largest difference between B's residues after A's +FS and after A's -FS |
+| hold2x | `python3 -m joivane.interleaved hold`, at tt: A converting +FS and -FS in turn, B 20 mV either side of each of the six stage-1 thresholds | B's stage-1 decisions that differ from the ideal one while A's bottom plates return to the input |
+
+In run CI-ee57672 the stream read 41.44 dB at tt, with A's 32 codes alone at 43.59 dB and B's at 42.75 dB, the spur at fs/2 at -65.3 dBc and the one at fs/2 - fin at -46.3 dBc. With 64 codes each spur bin also holds its share of the quantization error and of the codes that differ by one from an ideal converter, so these two figures do not isolate a difference between the instances, which the model's spur rows judge over 200 pairs. The analog pins of the pair and the clock divider drew 2.31 mW, without the logic. A's first sampling edge came 0.64 ns after the clk2 rise. B's residues moved by 0.0016 to 0.0049 mV between A's +FS and -FS over the four corners, and none of B's 12 stage-1 decisions near its thresholds differed from the ideal one. The benches took 2688 s (interleaved), 275 to 377 s a corner (crosstalk) and 595 s (hold2x) of CPU in that run (doc/notes/cpu-time.md).
 
 ### Interleaved stream
 
@@ -277,11 +371,104 @@ The code of a sample appears on code[6:0] just after the third clk2 rise after t
 
 Figures: run CI-ee57672 (run sim-logic2x gave the same), RTL (stream and reset), the routed block (flow) and the model at tt. Both spurs lie outside the probe's 1.4 to 3.8 MHz band, but the SNDR of the stream counts them. The model holds no timing skew between the instances.
 
+#### Interleaving logic design
+
+In the interleaved mode two whole instances, A on clka and B on clkb, convert one held input at 31.25 MS/s, and the interleaving logic (`rtl/joivane2x_logic.sv`) puts their codes into one stream on clk2. clkdiv toggles clka and clkb just after every clk2 rise, so each clk2 rise is a sampling edge, of A where clka falls and of B where it rises. Each instance's code changes a few nanoseconds after its own sampling edge. At every clk2 rise one of code_a and code_b is therefore changing while the other has been stable for a clk2 period, and the stream register takes the stable one.
+
+| Register | Bits | Clock | Holds |
+|---|---|---|---|
+| clka_held | 1 | clk2 fall | clka, halfway between two of its toggles |
+| code | 7 | clk2 rise | code_b while clka_held is high (A samples at this rise), code_a while it is low |
+
+The order follows the registered clka and not a count from reset, so the stream starts with A whatever the number of clk2 periods between the releases of the instances and of the logic. rst_n is clkdiv's rstb_n, released on a clk2 fall, and code resets asynchronously while it is low. clka_held has no reset, because it only follows clka, which clkdiv holds high in reset.
+
+The code of a sample reaches code[6:0] at the third clk2 rise after its sampling edge, 96 ns later, plus the clock-to-output delay of the stream register. Two clk2 periods of this latency are the instance's own period, after which its code is on code_a or code_b, and the third is the wait for the clk2 rise at which that code is stable.
+
+| Sample taken at clk2 rise | Instance | On code_a or code_b from | On code[6:0] from |
+|---|---|---|---|
+| n (clka falls) | A | rise n + 2 | rise n + 3 |
+| n + 1 (clka rises) | B | rise n + 3 | rise n + 4 |
+
+#### Verification
+
+- The stream bench (`python3 -m joivane.logic_bench logic2x`) builds `benches/logic2x_tb.sv` with the RTL in Verilator, where any lint warning stops the build. clka toggles 0.5 ns after each clk2 rise, and each instance's code changes 3 ns after its sampling edge. A code that is about to change reads as its complement from 2 ns before that clk2 rise, so a register that takes a code at the edge where it changes reads a wrong one. A and B each give all 128 codes, in steps of 5 and 69, so no two neighbours in the stream are equal. Each of the 256 stream codes is read 3 clk2 periods after its sampling edge and compared with `interleave` from `joivane/model.py`, and the command prints the failures and the codes checked.
+- The reset test (`python3 -m joivane.logic_bench reset2x`) runs `benches/reset2x_tb.sv` with the RTL in Icarus. A behavioural divider takes rst_n through two flip-flops on clk2 fall and then toggles clka at every clk2 rise, with clka high in reset. The behavioural instances hold 0 in reset and 85 for a sample whose stage-1 bits their logic missed, and their codes are X from 2 ns before their sampling edge until they change. rst_n is released at 8 points 4 ns apart in the clk2 period, two of them on the edges. A's logic is released either 16 ns before its first sample or 16 ns after clka first rises, rstb_n one clk2 fall later, and the interleaving logic 0, 1 or 2 clk2 periods after rstb_n, which gives 48 releases in one run. An X or Z on code at any of 2400 reads (twice a clk2 period in reset, at each release and after every clk2 edge) counts its bit as unknown. After each release the first valid sample must be A's, its code must reach the stream at exactly the third clk2 rise after its sampling edge, and the next 15 rises at least must follow the model's order. Before that the stream may hold only 0 or 85.
+- The planted fault `instances_swapped` (`tests/faults/`) swaps the two inputs of the stream register's select, so each code is taken at the edge where it changes. With it applied by hand (patch -p1) to a copy of this tree, the stream bench failed 254 of its 256 codes and the reset test all 48 releases, with 7 unknown bits. Two scratch copies are not kept as faults: the stream register on clk2 fall failed all 256 codes and all 48 releases, and a phase toggled from the release of rst_n in place of clka_held failed the 32 releases at an even number of clk2 periods after rstb_n (Verilator's lint stopped the stream bench, because clka was then unused).
+
+#### Flow
+
+`bash flow/run.sh joivane2x_logic` (`make flow2x`, the flow2x bench) runs the same flow on the interleaving logic with `flow/joivane2x/config.mk` and `flow/joivane2x/constraint.sdc`, into build/flow2x or the bench's run folder. It keeps the corners, the derate, the clock uncertainty and the hold margin of the single logic's flow and times a 32 ns clk2. clka arrives 0.3 to 3 ns and the codes 0.5 to 8 ns after a clk2 rise, rst_n 0.3 to 4 ns after a clk2 fall, and the stream is taken at the next clk2 rise. The core is placed at 10 % utilisation, because at 40 % it is narrower than the power grid's met4 straps and pdngen stops (PDN-0185). The flow times code_a and code_b into the stream register at every clk2 rise, also at the rises where the select takes the other code, which makes its hold slack pessimistic.
+
+| Slack with the 5 % derate (ns) | slow | fast | Worst path |
+|---|---|---|---|
+| setup | 11.939 | 11.844 | recovery of code[3] from the release of rst_n |
+| hold | 0.354 | 0.278 | code_a[6] into code[6] at the same clk2 rise |
+
+The routed block holds 58 logic cells and 329 tap and fill cells, and it has no routing, antenna, slew or capacitance violation. These figures come from `signoff sim signoff/joivane.toml flow2x --corner tt` on this tree, which took 128 s of CPU and 113 s of wall time. The single logic's flow bench, run the same way after flow/run.sh took the design as an argument, gave its slack as before (7.760 and 0.206 ns at slow, 7.860 and 0.598 ns at fast) and 147 logic cells, in 234 s of CPU.
+
+#### Model spurs
+
+The model bench pairs each of its 200 draws with a second instance of its own mismatch draw from the same parameters (seed 2). The stream's tone is 8192 samples at bin 655 (2.4986 MHz at 31.25 MS/s), whose even samples are the record that A converts alone, and B converts the odd ones. The bench prints the levels at fs/2 (bin 4096, from the instances' offsets) and at fs/2 - fin (bin 3441, from their gains) that 90 % of the pairs stay under, the pair SNDR that 90 % reach, and the SNDR that 90 % of the pairs lose against A alone. Both rows have a bar of -55 dBFS. One instance at 41.6 dB and -1 dBFS has its noise and distortion at -42.6 dBFS, and two spurs at -55 dBFS add 0.47 dB to them, so the pair's SNDR stays within 0.5 dB of one instance's. The model holds no timing skew between the instances, which would add to the spur at fs/2 - fin, and the interleaved bench on transistors is the run that sees it.
+
+| Figure at tt | Bar | Value |
+|---|---|---|
+| Spur at fs/2, under which 90 % of the pairs stay (dBFS) | -55 max | -60.88 |
+| Spur at fs/2 - fin, under which 90 % of the pairs stay (dBFS) | -55 max | -63.82 |
+| Pair SNDR reached by 90 % of the pairs (dB) | | 41.59 |
+| SNDR that 90 % of the pairs lose at most against A alone (dB) | | 0.31 |
+
+The figures come from `signoff sim signoff/joivane.toml model --corner tt` on this tree (406 s of CPU with its block runs), whose single-instance figures are those of run CI-e4345a1 (41.57 dB). The pairs add about 2 s of CPU. In run CI-ee57672 the model bench gave the same figures at tt, and -61.41 and -64.52 dBFS at ss_hot, -61.50 and -64.65 at ss_cold, and -60.65 and -63.74 at ff_cold.
+
+### Clock divider
+
+clkdiv (`xschem/clkdiv.sch`) clocks the two instances of the interleaved mode from clk2. rst_n clears two flip-flops on clk2 fall, and their output en enables a divide-by-two on clk2 rise, so a release of rst_n reaches the divider half a clk2 period before the edge that uses it. While en is low the divider's next state is high, so clka is high in reset (A tracks, B amplifies), and the first toggle after the release is clka falling at a clk2 rise, A's sampling edge. The divider has one master latch and two slave latches, one on each polarity of the master, so the nodes behind clka and clkb switch at the same instant and pass through equal drivers. Three more flip-flops on clk2 fall release rsta_n two periods and rstb_n three periods after en rises, each 16 ns after its own clock rises and 16 ns from any clk2 rise. Every flip-flop is a static transmission-gate pair of latches, and every node between series devices has a clear device, so no node floats.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk2 | in | 31.25 MHz clock, the load of one clock generator input |
+| rst_n | in | asynchronous reset, active low, with edges of 0.5 ns like clk2 |
+| clka, clkb | out | complementary 15.625 MHz clocks of instances A and B, clka high in reset |
+| rsta_n | out | reset of A's correction logic |
+| rstb_n | out | reset of B's correction logic and of the interleaving logic, never released before rsta_n |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it again 38.25 ns before each release. It checks for runt pulses only after releases, and its assertions fall 2 to 30 ns after a clk2 rise, so an assertion within a few tens of picoseconds of a clk2 rise, where en falls while the divider samples it, was not simulated. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit 1312f00 (schematic) gave the figures below, and run CI-ee57672 gave the same to the digits shown:
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Releases after which the deck misses an edge that it measures | 0 max | 0 | 0 | 0 | 0 |
+| Releases whose first edge is not clka falling at a clk2 rise | 0 max | 0 | 0 | 0 | 0 |
+| clk2 rise to clka fall (ns) | 1 max | 0.403 | 0.556 | 0.564 | 0.285 |
+| Duty of clka, of clkb (%) | 49.5 to 50.5 | 49.95, 49.96 | 49.93, 49.93 | 49.90, 49.91 | 49.97, 49.98 |
+| Skew of clkb rise to clka fall, of clkb fall to clka rise (ns) | 0.1 max | 0.027, 0.031 | 0.045, 0.048 | 0.059, 0.062 | 0.020, 0.023 |
+| Shortest high or low pulse of clka or clkb after a release (ns) | 31.5 min | 31.97 | 31.95 | 31.94 | 31.98 |
+| Release of rsta_n, of rstb_n after its own clock rises (ns) | 1 to 24 | 16.08, 16.10 | 16.11, 16.13 | 16.14, 16.17 | 16.08, 16.09 |
+| Release of rstb_n after rsta_n (ns) | 0 min | 32.02 | 32.02 | 32.02 | 32.01 |
+| Release of rstb_n to the nearest clk2 rise (ns) | 3 min | 15.47 | 15.27 | 15.21 | 15.61 |
+| Largest voltage across two terminals of a device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | 1.898, 1.800 | 1.720, 1.620 | 1.759, 1.620 | 2.072, 1.980 |
+| Supply current (uA) | | 7.1 | 6.3 | 6.1 | 8.2 |
+
+The first cut kept the reset on the stack devices next to the rails, and an assertion kicked the held latch nodes to 2.17 V at ff_cold (`doc/notes/clkdiv-reset-clear-kick.md`). A reset source with 5 ns edges met every timing row but held the reset input inverter's output up to 1.4 mV above the supply for about 1.5 ns at ff_cold (held_v 1.9812 V), which no sizing removes (`doc/notes/clkdiv-slow-reset-input.md`), so rst_n needs edges like those of clk2. The deck runs with gear and a 0.1 ns maximum step, because larger steps read excursions past the rails that the circuit does not have (`doc/notes/clkdiv-deck-time-step.md`). It takes 45 to 47 CPU-seconds a corner (`doc/notes/cpu-time.md`). Its figures at the crossed corners are in `doc/notes/crossed-corners.md`.
+
 ## Layout
 
 ![MDAC core layout](mdac_core_layout.png)
 
 The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies, the OTA input pair is common-centroid, and the cascodes are matched. In run CI-b227b9b the cell had no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports in LVS, and extracted 1964 fF of wiring on 34254 um2. The plot is made by `make plots` from the GDS that `make layout` writes. The other blocks are not drawn yet.
+
+The MDAC core (mdac_array and ota in one cell, mdac_core) is drawn by `layout/mdac_core.tcl` in Magic, and `make layout` writes build/layout/mdac_core.gds. The eight 50 fF units and the two CMFB units sit in a common-centroid array ringed by 18 dummies (unit map in `doc/notes/mdac-core-unit-map.md`), the OTA input pair is common-centroid, and the cascodes are matched. The cell has separate OTA-output pins (otap, otan) and array-output pins (outp, outn), so the loop probes sit between them, and stage1 joins them. A plot is in `doc/mdac_core_layout.png` (`make plots`).
+
+In the CI run of commit b227b9b, `signoff run signoff/mdac_core.toml` found no DRC error in KLayout's deck or Magic's rules, matched 174 devices and 36 ports against spice/mdac_core.spice, and extracted 1964 fF of wiring on a cell of 34254 um2, ending SIGNOFF PASS. The select inverters of the array are 2/4 um since that run's tree (1960 fF with the 0.5/1 um inverters in the CI run of bd8fb13). Its planted layout fault (a missing via2 on a capacitor pin) was caught by LVS. The extraction puts about 56 fF on each summing node and 43 fF on each OTA output, so the loop crosses over at about 40 MHz at tt against 60 MHz on the schematic, and the residue error at tt is about 3 mV against 0.7 mV on the schematic (`doc/notes/mdac-core-drc-and-loop-wiring.md`, from `signoff sim` runs of each view).
+
+## Notes on the results
+
+Figures: run CI-ee57672 unless a sentence names another.
+
+The model's median and worst of its 200 draws are 41.91 and 41.17 dB at tt, 41.97 and 41.38 at ss_hot, 42.05 and 41.49 at ss_cold, and 41.88 and 41.04 at ff_cold. Its flash offset comes from 32 slices drawn in four seeded runs (`doc/notes/model-bench.md`), and the quarter-current preamplifier's higher gain took the flash sigma at tt from 6.35 mV (CI run of b227b9b) to 4.05 mV. In the tt conversion the transistors gave 41.42 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.62 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
+
+The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.173 mW (1.171 mW in run CI-e4345a1 with gear integration), includes the logic on kit cells (0.022 mW). `make block_power` on commit e4345a1, whose circuits are those of this tree but for the clock divider, gives 1.149 mW for the analog pins: flash input stages 0.214, MDAC core 0.526, flash comparators 0.133, clock generator 0.138, stage-1 comparators 0.033, bootstraps 0.044, ladder 0.040, DAC driver 0.014 and ibias 0.008 mW (run power-e4345a1, 485 s of CPU). The quarter-current flash preamplifiers, the comparator without fn/fp capacitors and the 6.4 kOhm ladder took 0.82 mW off the 1.97 mW of run power-b227b9b (doc/notes/flash-preamp-quarter-current.md, comparator-attempt-4.md, ladder-tap-recovery.md). The transistor SNDR fell by 0.4 to 3.6 dB against the CI run of b227b9b, most at ss_hot, and the model now sits 1.20 dB above it at tt. Both rows are met, and the cause is not traced yet (doc/notes/conversion-sndr-lower-power.md). In this run the conversion and edge decks integrate with the trapezoidal rule and hold one settling period (doc/notes/cpu-time.md, Integration, deck lengths and the fault's corner). At tt the codes are those of gear and of a gear run at reltol 1e-4, but at ss_hot and ss_cold the SNDR reads 0.26 and 0.24 dB below run CI-e4345a1. A gear run with one settling period at ss_hot read 39.24 dB, the figure of CI-e4345a1, so the change at the slow corners comes from the integration. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
+
+Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 134.8 ohm, the clock generator gaps of at least 0.64 ns, a phi2 of at least 31.78 ns and a flash window of at least 1.88 ns, and the DAC decode no error. The flash load on each residue line changes by 1.5 to 2.1 fF when the latches fire, read on the top-plate bias sampled in track (doc/notes/flash-load-bias.md).
 
 ## Not met in this revision
 
@@ -309,3 +496,28 @@ The model's SNDR misses its 42 dB stretch goal at every corner (41.52 dB at ff_c
 | sim-logic2x | `signoff sim signoff/joivane.toml BENCH --corner tt` for the logic2x, reset2x, flow2x and model benches, on the interleaving logic's branch | this tree | tt |
 
 The transfer and power runs simulate the circuit of commit 125804e, before the MDAC top-plate switches were widened (commit 08350a4). Every other circuit file is the same in both commits.
+
+## Other make targets
+
+- `make flow` takes the correction logic through the OpenROAD flow into build/flow, as the flow bench does.
+- `make flow2x` takes the interleaving logic through the same flow into build/flow2x, as the flow2x bench does.
+- `make crossed` runs the block benches at three crossed corners outside CI (`doc/notes/crossed-corners.md`).
+- `make trtol` repeats the trtol comparison of the conversion deck at tt (`doc/notes/cpu-time.md`).
+- `make integration` converts the held values of the tone at tt with gear at reltol 1e-4, gear and the trapezoidal rule side by side, and compares their codes (`doc/notes/cpu-time.md`).
+- `make stress` scans every device of the converter for the voltage rule at ff_cold and ss_cold outside CI, about 12 CPU-minutes a corner (`doc/notes/device-voltage-scan.md`).
+
+## Source tree
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: bootstrap, mdac_array, ota, comparator, flash_input, dac_driver, ladder, clockgen, clkdiv |
+| spice/ | stage1, the flash and its slice (an input stage and its latch), the top level joivane with its analog core joivane_core, the interleaved top level joivane2x with its two cores and clock divider (joivane2x_core), and the LVS netlist of mdac_core |
+| layout/ | the Magic script of the MDAC core |
+| rtl/ | joivane_logic.sv, the redundancy correction and alignment, joivane2x_logic.sv, the interleaving of two instances' codes, and joivane2x_digital.sv, both instances' logic and the stream in the one model that d_cosim runs |
+| benches/ | ngspice decks of the sign-off benches, the flash slice without its latch that the residue decks load the MDAC with, and the SystemVerilog testbenches of the logic |
+| joivane/ | Python measurements (SNDR, DNL, residue, device voltages), the conversion bench and the whole-converter voltage scan, the interleaved tone, crosstalk and hold benches, the error-and-noise model with its block runs and bench, the plots, the logic netlist writer, the logic benches and the reader of the flow's report |
+| flow/ | the script, configuration, constraints and timing report of the OpenROAD flow of the correction logic, and in flow/joivane2x/ the configuration and constraints of the interleaving logic |
+| signoff/ | the sign-off configurations, the equal copies of the locked limits (those of the comparator, flash input stage, bootstrap and ladder drawn alone are not used yet), and the pending list |
+| sweeps/ | configurations of design runs outside CI: crossed corners, the device voltage scan, and the short tone and trtol comparison at tt |
+| tests/ | pytest on the measurements, and the planted faults under tests/faults |
+| doc/ | design review, failure notes and plots |

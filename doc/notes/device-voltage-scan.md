@@ -25,7 +25,7 @@ Each block's cause and fix has its own note:
 
 ## Scan of this tree
 
-`make stress` on commit b227b9b, the tree of the CI run that the README names, worst device of each block:
+`make stress` on commit b227b9b, the tree of run CI-b227b9b, worst device of each block:
 
 | Block | ff_cold peak (V) | ff_cold held (V) | ss_cold peak (V) | ss_cold held (V) |
 |---|---|---|---|---|
