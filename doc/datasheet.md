@@ -466,7 +466,7 @@ Figures: run CI-ee57672 unless a sentence names another.
 
 The model's median and worst of its 200 draws are 41.91 and 41.17 dB at tt, 41.97 and 41.38 at ss_hot, 42.05 and 41.49 at ss_cold, and 41.88 and 41.04 at ff_cold. Its flash offset comes from 32 slices drawn in four seeded runs (`doc/notes/model-bench.md`), and the quarter-current preamplifier's higher gain took the flash sigma at tt from 6.35 mV (CI run of b227b9b) to 4.05 mV. In the tt conversion the transistors gave 41.42 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.62 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
 
-The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.173 mW (1.171 mW in run CI-e4345a1 with gear integration), includes the logic on kit cells (0.022 mW). `make block_power` on commit e4345a1, whose circuits are those of this tree but for the clock divider, gives 1.149 mW for the analog pins: flash input stages 0.214, MDAC core 0.526, flash comparators 0.133, clock generator 0.138, stage-1 comparators 0.033, bootstraps 0.044, ladder 0.040, DAC driver 0.014 and ibias 0.008 mW (run power-e4345a1, 485 s of CPU). The quarter-current flash preamplifiers, the comparator without fn/fp capacitors and the 6.4 kOhm ladder took 0.82 mW off the 1.97 mW of run power-b227b9b (doc/notes/flash-preamp-quarter-current.md, comparator-attempt-4.md, ladder-tap-recovery.md). The transistor SNDR fell by 0.4 to 3.6 dB against the CI run of b227b9b, most at ss_hot, and the model now sits 1.20 dB above it at tt. Both rows are met, and the cause is not traced yet (doc/notes/conversion-sndr-lower-power.md). In this run the conversion and edge decks integrate with the trapezoidal rule and hold one settling period (doc/notes/cpu-time.md, Integration, deck lengths and the fault's corner). At tt the codes are those of gear and of a gear run at reltol 1e-4, but at ss_hot and ss_cold the SNDR reads 0.26 and 0.24 dB below run CI-e4345a1. A gear run with one settling period at ss_hot read 39.24 dB, the figure of CI-e4345a1, so the change at the slow corners comes from the integration. The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
+The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.173 mW (1.171 mW in run CI-e4345a1 with gear integration), includes the logic on kit cells (0.022 mW). `make block_power` on commit e4345a1, whose circuits are those of this tree but for the clock divider, gives 1.149 mW for the analog pins: flash input stages 0.214, MDAC core 0.526, flash comparators 0.133, clock generator 0.138, stage-1 comparators 0.033, bootstraps 0.044, ladder 0.040, DAC driver 0.014 and ibias 0.008 mW (run power-e4345a1, 485 s of CPU). The quarter-current flash preamplifiers, the comparator without fn/fp capacitors and the 6.4 kOhm ladder took 0.82 mW off the 1.97 mW of run power-b227b9b (doc/notes/flash-preamp-quarter-current.md, comparator-attempt-4.md, ladder-tap-recovery.md). The transistor SNDR fell by 0.4 to 3.6 dB against the CI run of b227b9b, most at ss_hot, and the model now sits 1.20 dB above it at tt. Both rows are met, and the cause is not traced yet (doc/notes/conversion-sndr-lower-power.md). In this run the conversion and edge decks integrate with the trapezoidal rule and hold one settling period (doc/notes/cpu-time.md, Integration, deck lengths and the fault's corner). At tt the codes are those of gear and of a gear run at reltol 1e-4, but at ss_hot and ss_cold the SNDR reads 0.26 and 0.24 dB below run CI-e4345a1. A gear run with one settling period at ss_hot read 39.24 dB, the figure of CI-e4345a1, so the change at the slow corners comes from the integration. A gear run at reltol 1e-4 at ss_hot read the same codes as gear, so there the trapezoidal rule is one code off the reference, and the decks must return to gear (signoff/pending, conversion_integration). The comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
 
 Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 134.8 ohm, the clock generator gaps of at least 0.64 ns, a phi2 of at least 31.78 ns and a flash window of at least 1.88 ns, and the DAC decode no error. The flash load on each residue line changes by 1.5 to 2.1 fF when the latches fire, read on the top-plate bias sampled in track (doc/notes/flash-load-bias.md).
 

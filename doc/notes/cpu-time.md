@@ -388,4 +388,4 @@ The two runs did not share an hour (gear from 13:07 with the CPU-cut runs beside
 
 The whole `bash .ci/run` on a clean clone of ee57672 with an empty HOME took 5313 s of wall time and 365 CPU-minutes (360.9 user and 3.9 system) on 8 cores. Two single-corner design runs shared the machine for part of the hour: the interleaved bench on trapezoidal integration and the gear conversion at ss_hot below. The run holds the interleaved mode, whose benches took 2688 s (interleaved), 275 to 377 s a corner (crosstalk) and 595 s (hold2x) of CPU. Without them the run comes to about 280 CPU-minutes, against the 240 that a 2-core machine gives in CI's two hours, so cpu_budget stays in the pending list. signoff started the interleaved bench, the longest of the run, only after about 40 minutes, and the last 35 minutes of the wall time are that bench alone.
 
-The conversion on trapezoidal integration reads at ss_hot and ss_cold 38.98 and 40.01 dB, against 39.24 and 40.25 dB in run CI-e4345a1 on gear. The side-by-side comparison that admitted the trapezoidal rule ran at tt only. We ran the conversion at ss_hot once more with gear and one settling period (`signoff sim signoff/joivane.toml conversion --corner ss_hot` on a scratch copy of ee57672 with METHOD = "gear"), which read 39.2428 dB, the figure of run CI-e4345a1, with 21538 timepoints against 13340. The fall at the slow corners therefore comes from the integration and not from the shorter settling. At ss_hot the two runs differ in one code of 65, sample 53 of the record, which the trapezoidal run reads as 112 and gear as 111, and that one code is the 0.26 dB. Both rows are still met (38 dB at every corner), but whether gear or the trapezoidal rule is nearer a reltol = 1e-4 reference at ss_hot has not been run, and until it is the trapezoidal rule is proved at tt alone.
+The conversion on trapezoidal integration reads at ss_hot and ss_cold 38.98 and 40.01 dB, against 39.24 and 40.25 dB in run CI-e4345a1 on gear. The side-by-side comparison that admitted the trapezoidal rule ran at tt only. We ran the conversion at ss_hot once more with gear and one settling period (`signoff sim signoff/joivane.toml conversion --corner ss_hot` on a scratch copy of ee57672 with METHOD = "gear"), which read 39.2428 dB, the figure of run CI-e4345a1, with 21538 timepoints against 13340. The fall at the slow corners therefore comes from the integration and not from the shorter settling. At ss_hot the two runs differ in one code of 65, sample 53 of the record, which the trapezoidal run reads as 112 and gear as 111, and that one code is the 0.26 dB. Both rows are still met (38 dB at every corner). A gear run at reltol = 1e-4 at ss_hot, the reference of the integration comparison, on the same scratch copy (53274 timepoints), read 39.2428 dB with every code equal to the gear run at reltol = 1e-3, and sample 53 as 111. So at ss_hot gear matches the reference and the trapezoidal rule does not, by one code, and the trapezoidal rule fails the plan's test there. The conversion and edge decks should go back to gear at least at the slow corners. That change came after the CI run of ee57672 and is not in the tree, so it stands in the pending list as conversion_integration.
