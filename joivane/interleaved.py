@@ -50,6 +50,32 @@ def pwl(values, vcm, sign):
     return " ".join(f"{time:.4e} {level:.6f}" for time, level in points)
 
 
+def sources(values, c):
+    """References, bias pins, clk2, rst_n and the held input, each through its source resistance."""
+    return f"""vsrc_vrefp src_vrefp 0 {{vrefp}}
+vsrc_vrefn src_vrefn 0 {{vrefn}}
+vsrc_vcm src_vcm 0 {{vcm}}
+rvrefp src_vrefp vrefp 10
+rvrefn src_vrefn vrefn 10
+rvcm src_vcm vcm 10
+iibiasa 0 ibiasa 10u
+ribiasa ibiasa 0 10meg
+iibiasb 0 ibiasb 10u
+ribiasb ibiasb 0 10meg
+
+* CLOCK AND RESET
+vclk src_clk2 0 pulse(0 {{vdd}} 0 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.4e} {PERIOD:.4e})
+rclk src_clk2 clk2 50
+vrst src_rst 0 pwl(0 0 1n 0 1.5n {{vdd}})
+rrst src_rst rst_n 50
+
+* HELD INPUT
+vsrc_inp src_inp 0 pwl({pwl(values, c['vcm'], 1)})
+vsrc_inn src_inn 0 pwl({pwl(values, c['vcm'], -1)})
+rinp src_inp vinp 100
+rinn src_inn vinn 100"""
+
+
 def deck(values, c, vvp, record):
     first = first_sample_time()
     stop = first + (len(values) + TAIL_PERIODS) * PERIOD
@@ -71,28 +97,7 @@ vvdda vdda 0 {{vdd}}
 vvddd vddd 0 {{vdd}}
 vvssa vssa 0 0
 vvssd vssd 0 0
-vsrc_vrefp src_vrefp 0 {{vrefp}}
-vsrc_vrefn src_vrefn 0 {{vrefn}}
-vsrc_vcm src_vcm 0 {{vcm}}
-rvrefp src_vrefp vrefp 10
-rvrefn src_vrefn vrefn 10
-rvcm src_vcm vcm 10
-iibiasa 0 ibiasa 10u
-ribiasa ibiasa 0 10meg
-iibiasb 0 ibiasb 10u
-ribiasb ibiasb 0 10meg
-
-* CLOCK AND RESET
-vclk src_clk2 0 pulse(0 {{vdd}} 0 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.4e} {PERIOD:.4e})
-rclk src_clk2 clk2 50
-vrst src_rst 0 pwl(0 0 1n 0 1.5n {{vdd}})
-rrst src_rst rst_n 50
-
-* HELD INPUT
-vsrc_inp src_inp 0 pwl({pwl(values, c['vcm'], 1)})
-vsrc_inn src_inn 0 pwl({pwl(values, c['vcm'], -1)})
-rinp src_inp vinp 100
-rinn src_inn vinn 100
+{sources(values, c)}
 
 xadc vinp vinn vrefp vrefn vcm ibiasa ibiasb clk2 rst_n code6 code5 code4 code3 code2 code1 code0
 + vdda vssa vddd vssd joivane2x
@@ -219,28 +224,7 @@ def core_deck(values, c, stop):
 
 * SUPPLIES AND REFERENCES
 vvdda vdda 0 {{vdd}}
-vsrc_vrefp src_vrefp 0 {{vrefp}}
-vsrc_vrefn src_vrefn 0 {{vrefn}}
-vsrc_vcm src_vcm 0 {{vcm}}
-rvrefp src_vrefp vrefp 10
-rvrefn src_vrefn vrefn 10
-rvcm src_vcm vcm 10
-iibiasa 0 ibiasa 10u
-ribiasa ibiasa 0 10meg
-iibiasb 0 ibiasb 10u
-ribiasb ibiasb 0 10meg
-
-* CLOCK AND RESET
-vclk src_clk2 0 pulse(0 {{vdd}} 0 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.4e} {PERIOD:.4e})
-rclk src_clk2 clk2 50
-vrst src_rst 0 pwl(0 0 1n 0 1.5n {{vdd}})
-rrst src_rst rst_n 50
-
-* HELD INPUT
-vsrc_inp src_inp 0 pwl({pwl(values, c['vcm'], 1)})
-vsrc_inn src_inn 0 pwl({pwl(values, c['vcm'], -1)})
-rinp src_inp vinp 100
-rinn src_inn vinn 100
+{sources(values, c)}
 
 xadc vinp vinn vrefp vrefn vcm ibiasa ibiasb clk2 rst_n clka clkb rsta_n rstb_n
 + {outputs}
