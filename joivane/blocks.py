@@ -1,12 +1,13 @@
 import json
 import math
 import os
+from types import SimpleNamespace
 
 import numpy as np
 
 from joivane import ngspice
 from joivane.measure import RecordError
-from joivane.model import Parameters, input_noise
+from joivane.model import Parameters, input_noise, settle
 from joivane.residue import crossings
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -15,8 +16,8 @@ BOLTZMANN = 1.380649e-23
 UNIT_SIZE = 4.85          # MDAC capacitor unit, um square
 FLASH_CAP_SIZE = 4.35     # flash sampling capacitor, um square
 CAP_UNITS = 64
-FLASH_DRAWS = 8           # slices in each flash mismatch run, half on tap 1 and half on tap 31
-FLASH_RUNS = 4            # flash mismatch runs, each with its own seed
+FLASH_SLICES = [1, 5, 9, 13, 19, 23, 27, 31]    # slices in each flash run, spread over the residue range
+FLASH_RUNS = 8            # flash mismatch runs, each with its own seed
 STAGE1_DRAWS = 12         # stage-1 comparators in their mismatch run, two per threshold
 SEARCH_STEPS = 9
 FLASH_WINDOW = 0.064      # trip-point search either side of the threshold, V at the residue
@@ -285,11 +286,16 @@ def caps(c, folder, units=CAP_UNITS, mismatch=True):
     return result
 
 
-# FLASH SLICE
+# CLOCKS
 
-# The clock starts in track and falls at 4 ns, so the judged decision comes in the first period
+# The stage-1 clock starts in track and falls at 4 ns, so the judged decision comes in the first period
+STAGE1_CLOCK = "vck clk_src 0 pulse({vdd} 0 4n 0.5n 0.5n 31.5n 64n)"
+
+# The flash clock rises at 2 ns into track, so the judged decision, late in the amplify phase from 34.5 ns, follows
+# one whole period as in the comparator row's bench
+FLASH_CLOCK = "vck clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n 31.5n 64n)"
+
 CLOCK_LINES = """
-vck clk_src 0 pulse({vdd} 0 4n 0.5n 0.5n 31.5n 64n)
 rck clk_src clk 50
 xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b cmp1 cmp2 vdd vss clockgen
 cw_cmp2 cmp2 vss 0.4p
@@ -330,11 +336,12 @@ def ladder_line(group):
     return f"xlad_{group} vrefp vrefn {taps} vss ladder"
 
 
-def search_lines(names, window, stop, outputs):
+def search_lines(names, window, stop, outputs, before=()):
     """Bisect every device's offset parameter at once, one transient per step, and print each trip offset.
 
     A trip at the edge of its window means the search failed there, so that device prints nothing."""
-    lines = [".control", "set num_threads=1", "save " + " ".join(f"v({node})" for pair in outputs for node in pair)]
+    lines = [".control", "set num_threads=1", "save " + " ".join(f"v({node})" for pair in outputs for node in pair),
+             *before]
     lines += [f"set lo_{name} = {-window}\nset hi_{name} = {window}" for name in names]
     lines += [f"repeat {SEARCH_STEPS}"]
     for name in names:
@@ -360,27 +367,62 @@ def threshold_lines(pairs):
     return lines
 
 
-def flash_deck(c, slices, mismatch, seed=None):
-    """Flash slices in pairs on taps 1 and 31, each with its own residue through the 2 kOhm and 0.5 pF of the
-    comparator row's bench."""
-    title, rest = head("Joivane flash slices on the edge taps, trip points at the residue", c, mismatch).split("\n", 1)
+# FLASH SLICE
+
+FLASH_STOP = 70e-9
+PHI2_AFTER = 30e-9        # the judged phi2 rise comes after this
+CMP2_AFTER = 50e-9        # and the judged cmp2 rise after this
+
+# Residue points after phi2 rises: fine while it slews and settles, coarse once it has settled
+RESIDUE_TIMES = [0.25e-9 * step for step in range(1, 61)] + [1e-9 * step for step in range(16, 41)]
+
+
+def settled(final, slew, tau, time):
+    """The MDAC residue after time in amplify, by the model's own settling law."""
+    return settle(final, SimpleNamespace(slew=slew, tau=tau, t_amplify=time))
+
+
+def residue_source(name, node, sign, level, slew, tau):
+    """A residue at vcm in track that rises from zero when phi2 rises, by the MDAC run's slew rate and time constant.
+
+    phi2_at is set in the deck from its own phi2, and the target is the slice's nominal level plus its searched offset."""
+    target = f"({level} + off_{name})"
+    points = ["0 {vcm}", "{phi2_at} {vcm}"]
+    points += [f"{{phi2_at + {time:.4e}}} {{vcm {sign} residue_at({target}, {time:.4e})/2}}" for time in RESIDUE_TIMES]
+    return f"v{node}_{name} src_{node}_{name} 0 pwl({' '.join(points)})"
+
+
+def flash_deck(c, mismatch, mdac_found, seed=None):
+    """The slices of FLASH_SLICES, each on its own taps and residue, which moves in amplify as the MDAC's does.
+
+    Slices i and 32 - i take the same two taps, so each such pair has a ladder of its own, as the converter loads
+    every tap with two slices. The judged decision is the second of the run, after a whole track phase, as in steady
+    operation."""
+    title, rest = head("Joivane flash slices, trip points at the residue", c, mismatch).split("\n", 1)
 
     # A seed of its own per run, so that the runs draw separate samples of the slices. ngspice keeps the first seed
     # it reads, so this one goes ahead of the header's.
     seeded = [f".option seed={seed}"] if seed is not None else []
-    lines = [title, *seeded, rest, ".option klu", SUPPLY_LINES, CLOCK_LINES]
+    slew, tau = mdac_found["slew"], mdac_found["tau"]
+    lines = [title, *seeded, rest, ".option klu", SUPPLY_LINES, FLASH_CLOCK, CLOCK_LINES,
+             "* MDAC SETTLING", f".param slew = {slew:.6e} tau = {tau:.6e} knee = {slew * tau:.6e}",
+             f".param phi2_at = {PHI2_AFTER + 5e-9:.4e}",
+             ".func slewing(final) {max(abs(final) - knee, 0) / slew}",
+             ".func residue_at(final, time) {sgn(final) * (time < slewing(final) ? slew * time : "
+             "abs(final) - min(knee, abs(final)) * exp(-(time - slewing(final)) / tau))}"]
     names, outputs, taps_of = [], [], {}
-    for index in range(slices):
-        name, group = f"f{index}", index // 2
-        low = index % 2 == 0
-        level = "-15/16*(vrefp - vrefn)" if low else "15/16*(vrefp - vrefn)"
-        taps = (f"tap1_{group}", f"tap31_{group}") if low else (f"tap31_{group}", f"tap1_{group}")
-        if low:
+    for index in FLASH_SLICES:
+        name, group = f"f{index}", min(index, 32 - index)
+        level = f"{index - 16}/16*(vrefp - vrefn)"
+        taps = (f"tap{index}_{group}", f"tap{32 - index}_{group}")
+        if index == group:
             lines.append(ladder_line(group))
+
+        # The source stands for the loaded MDAC output, whose settling it already holds, so it drives the line through
+        # 100 ohm rather than an impedance that would add its own lag
         lines += [f".param off_{name} = 0",
-                  f"vp_{name} src_p_{name} 0 pwl(0 {{vcm}} 7n {{vcm}} 8n {{vcm + ({level} + off_{name})/2}})",
-                  f"vn_{name} src_n_{name} 0 pwl(0 {{vcm}} 7n {{vcm}} 8n {{vcm - ({level} + off_{name})/2}})",
-                  f"rp_{name} src_p_{name} res_p_{name} 2k", f"rn_{name} src_n_{name} res_n_{name} 2k",
+                  residue_source(name, "p", "+", level, slew, tau), residue_source(name, "n", "-", level, slew, tau),
+                  f"rp_{name} src_p_{name} res_p_{name} 100", f"rn_{name} src_n_{name} res_n_{name} 100",
                   f"cwp_{name} res_p_{name} vss 0.5p", f"cwn_{name} res_n_{name} vss 0.5p",
                   f"xin_{name} res_p_{name} res_n_{name} {taps[0]} {taps[1]} pre_p_{name} pre_n_{name} phi1 phi1b phi1e phi1eb phi2 phi2b vcm ibias vdd vss flash_input",
                   f"xcmp_{name} pre_p_{name} pre_n_{name} pre_n_{name} pre_p_{name} cmp2 out_p_{name} out_n_{name} vdd vss comparator",
@@ -388,7 +430,15 @@ def flash_deck(c, slices, mismatch, seed=None):
         names.append(name)
         outputs.append((f"out_p_{name}", f"out_n_{name}"))
         taps_of[name] = taps
-    lines += search_lines(names, FLASH_WINDOW, "39n", outputs) + threshold_lines(taps_of)
+
+    # TIMING OF THE JUDGED PERIOD
+    half = c["vdd"] / 2
+    timing = ["save v(phi2) v(cmp2)", f"tran 0.1n {FLASH_STOP:.4e}",
+              f"meas tran phi2_at when v(phi2)={half:g} rise=1 from={PHI2_AFTER:.4e}",
+              f"meas tran cmp2_at when v(cmp2)={half:g} rise=1 from={CMP2_AFTER:.4e}",
+              'echo "phi2_at = $&phi2_at"', 'echo "cmp2_at = $&cmp2_at"', 'set phi2_found = "$&phi2_at"',
+              "alterparam phi2_at = $phi2_found", "destroy all"]
+    lines += search_lines(names, FLASH_WINDOW, f"{FLASH_STOP:.4e}", outputs, timing) + threshold_lines(taps_of)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -399,38 +449,41 @@ def trips(found, names, run):
     return np.array([found[f"trip_{name}"] for name in names]), np.array([found[f"threshold_{name}"] for name in names])
 
 
-def flash(c, folder, slices=FLASH_DRAWS, mismatch=True, runs=FLASH_RUNS):
-    """Flash gain and offset at the residue from the mean trip points at taps 1 and 31, and the spread about them.
+def flash_run(c, folder, mdac_found, mismatch, seed, name):
+    """The trip shift of each slice of FLASH_SLICES in one run, and the run's phi2 rise to cmp2 rise."""
+    names = [f"f{index}" for index in FLASH_SLICES]
+    found = ngspice.measures(ngspice.run(flash_deck(c, mismatch, mdac_found, seed), folder, name))
+    searched, threshold = trips(found, names, name)
+    need(found, ["phi2_at", "cmp2_at"], name)
+    window = found["cmp2_at"] - found["phi2_at"]
+    if not 20e-9 < window < 32e-9:
+        raise RecordError(f"the {name} run's cmp2 rises {window * 1e9:.2f} ns after phi2, not late in amplify")
+    level = (np.array(FLASH_SLICES) - 16) / 16 * (c["vrefp"] - c["vrefn"])
+    return settled(level + searched, mdac_found["slew"], mdac_found["tau"], window) - threshold, window
 
-    With mismatch the slices are drawn in several runs of their own seed, because one deck of many slices costs
-    far more than several small ones."""
-    if slices < 2 or slices % 2:
-        raise ValueError("the flash run takes slices in pairs, one on tap 1 and one on tap 31")
-    if not mismatch:
-        runs = 1
-    names = [f"f{index}" for index in range(slices)]
-    vref = c["vrefp"] - c["vrefn"]
-    level = np.array([-15 / 16 * vref if index % 2 == 0 else 15 / 16 * vref for index in range(slices)])
-    trips_found, thresholds = [], []
-    for run in range(runs):
-        seed = run + 1 if mismatch else None
-        name = "flash" if runs == 1 else f"flash{run + 1}"
-        found = ngspice.measures(ngspice.run(flash_deck(c, slices, mismatch, seed), folder, name))
-        searched, threshold = trips(found, names, name)
-        trips_found.append(level + searched)
-        thresholds.append(threshold)
-    trip, threshold = np.concatenate(trips_found), np.concatenate(thresholds)
-    low, high = trip[0::2], trip[1::2]
-    low_threshold, high_threshold = threshold[0::2].mean(), threshold[1::2].mean()
-    result = {"flash_gain": float((high.mean() - low.mean()) / (high_threshold - low_threshold)),
-              "flash_offset": float((high.mean() + low.mean()) / 2 - (high_threshold + low_threshold) / 2)}
+
+def flash(c, folder, mdac_found, mismatch=True, runs=FLASH_RUNS):
+    """The trip shift of each slice of FLASH_SLICES against its ladder threshold, and the spread about it.
+
+    Each trip point is the residue at the slice's own cmp2 rise, when the latch decides, and not the level that the
+    residue would settle to. The shifts come from a run without mismatch. With mismatch the slices are drawn in
+    several more runs of their own seed, because one deck of many slices costs far more than several small ones, and
+    the spread is taken about each slice's own mean."""
+    if mismatch and runs < 2:
+        raise ValueError("the flash mismatch run needs at least two draws of each slice")
+    shifts, window = flash_run(c, folder, mdac_found, False, None, "flash")
+    result = {"flash_measured": [float(value) for value in shifts], "flash_window": float(window)}
     if mismatch:
-        if slices < 4:
-            raise RecordError("the flash mismatch run needs at least two slices on each edge tap")
-        spread = np.concatenate([low - threshold[0::2] - (low - threshold[0::2]).mean(),
-                                 high - threshold[1::2] - (high - threshold[1::2]).mean()])
-        result["flash_sigma"] = float(math.sqrt((spread ** 2).sum() / (spread.size - 2)))
+        drawn = np.array([flash_run(c, folder, mdac_found, True, run + 1, f"flash{run + 1}")[0] for run in range(runs)])
+        spread = drawn - drawn.mean(axis=0)
+        result["flash_sigma"] = float(math.sqrt((spread ** 2).sum() / (spread.size - len(FLASH_SLICES))))
+        result["flash_draw_mean"] = [float(value) for value in drawn.mean(axis=0)]
     return result
+
+
+def flash_shifts(measured):
+    """The trip shift of every slice 1 to 31, interpolated between the measured slices by their thresholds."""
+    return [float(value) for value in np.interp(np.arange(1, 32), FLASH_SLICES, measured)]
 
 
 # STAGE-1 COMPARATORS
@@ -441,7 +494,7 @@ STAGE1_TAPS = [(6 + 4 * level, 26 - 4 * level) for level in range(6)]
 def stage1_deck(c, count, mismatch):
     """Bare stage-1 comparators on the held input through 100 ohm and on the taps of their thresholds, six to a ladder."""
     lines = [head("Joivane stage-1 comparators, trip points at the input", c, mismatch),
-             ".option klu", SUPPLY_LINES, CLOCK_LINES]
+             ".option klu", SUPPLY_LINES, STAGE1_CLOCK, CLOCK_LINES]
     names, outputs, taps_of = [], [], {}
     for index in range(count):
         name, group = f"s{index}", index // 6
@@ -543,14 +596,14 @@ def extract(c, folder, mismatch=True):
 
     Without mismatch the runs take one device of each kind and the random terms are zero, for a comparison with
     the transistor conversion, which has no mismatch either."""
-    found = {"ota": ota(c, folder), "mdac": mdac(c, folder), "caps": caps(c, folder, mismatch=mismatch),
-             "flash": flash(c, folder, FLASH_DRAWS if mismatch else 2, mismatch),
-             "stage1": stage1(c, folder, STAGE1_DRAWS if mismatch else 6, mismatch)}
+    found = {"ota": ota(c, folder), "mdac": mdac(c, folder), "caps": caps(c, folder, mismatch=mismatch)}
+    found["flash"] = flash(c, folder, found["mdac"], mismatch)
+    found["stage1"] = stage1(c, folder, STAGE1_DRAWS if mismatch else 6, mismatch)
     found["flash_noise"] = flash_noise(c, folder, found["caps"]["flash_cap"])
     mdac_found = found["mdac"]
     values = {name: mdac_found[name] for name in ("vref", "beta", "r_in", "r_dac", "offset", "tau", "slew", "t_amplify")}
-    values |= {"a0": found["ota"]["a0"], "flash_gain": found["flash"]["flash_gain"],
-               "flash_offset": found["flash"]["flash_offset"], "stage1_offsets": found["stage1"]["stage1_offsets"],
+    values |= {"a0": found["ota"]["a0"], "flash_shifts": flash_shifts(found["flash"]["flash_measured"]),
+               "stage1_offsets": found["stage1"]["stage1_offsets"],
                "cap_sigma": found["caps"].get("cap_sigma", 0.0), "stage1_sigma": found["stage1"].get("stage1_sigma", 0.0),
                "flash_sigma": found["flash"].get("flash_sigma", 0.0), "flash_noise": found["flash_noise"]["flash_noise"],
                "stage1_noise": found["flash_noise"]["flash_noise"]}

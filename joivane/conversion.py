@@ -41,7 +41,6 @@ LOGIC_INPUTS = ["clk", "rst_n"] + [f"stage1_{bit}" for bit in range(6)] + [f"fla
 LOGIC_NODES = ["v(clk)", "v(rst_n)"] + [f"v(xadc.t{bit})" for bit in range(6)] + [f"v(xadc.d{bit + 1})" for bit in range(31)]
 LOGIC_PERIODS = 16
 TOTAL_POWER_CORNER = "tt"
-AGREEMENT_CORNER = "tt"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -310,16 +309,14 @@ def tone(c, samples, tone_bin):
     print(f"vref_mv = {found['vref_chip'] * 1e3:.3f}")
     print(f"input_noise_mv = {noise_v * 1e3:.4f}")
 
-    # The model is compared with the transistors at one corner only, to save its block runs elsewhere
-    if c["name"] == AGREEMENT_CORNER:
-        transistors = sndr_db(record, tone_bin)
-        modelled = model_sndr_db(values[SETTLING_PERIODS:SETTLING_PERIODS + samples], tone_bin, c["folder"] / "model")
-        print(f"model_sndr_db = {modelled:.4f}")
-        print(f"agreement_db = {abs(modelled - transistors):.4f}")
-        print("note: the model converts the same held values, noise draw included, with mismatch-free parameters from "
-              "its own block runs at this corner and no noise of its own, as the transistor run has none")
-    else:
-        print(f"note: the model agreement is taken at {AGREEMENT_CORNER} only")
+    # MODEL AGAINST THE TRANSISTORS
+    transistors = sndr_db(record, tone_bin)
+    modelled = model_sndr_db(values[SETTLING_PERIODS:SETTLING_PERIODS + samples], tone_bin, c["folder"] / "model")
+    print(f"model_sndr_db = {modelled:.4f}")
+    print(f"agreement_db = {abs(modelled - transistors):.4f}")
+    print(f"model_minus_transistors_db = {modelled - transistors:.4f}")
+    print("note: the model converts the same held values, noise draw included, with mismatch-free parameters from "
+          "its own block runs at this corner and no noise of its own, as the transistor run has none")
     print(f"note: {samples} samples at bin {tone_bin}, {len(values) + TAIL_PERIODS} periods, {found['timepoints']} timepoints")
     print("note: transistor noise is not simulated in transient; the input carries a seeded draw sized from .noise")
 

@@ -7,6 +7,7 @@ STAGE1_CODES = 7    # stage-1 ones count N1, 0 to 6
 FLASH_CODES = 32    # flash ones count N2, 0 to 31
 FULL_SCALE = 0.5    # differential peak, V
 UNITS = 4           # capacitor units per side: three DAC units and the feedback unit
+LISTS = {"stage1_offsets": 6, "flash_shifts": 31}    # parameters with one value per comparator
 
 
 class ParameterError(ValueError):
@@ -38,8 +39,7 @@ class Parameters:
     cap_sigma: float       # relative sigma of one capacitor unit
     stage1_offsets: tuple  # systematic offset of each stage-1 threshold, V at the input
     stage1_sigma: float    # random offset of a stage-1 comparator, V at the input
-    flash_gain: float      # flash trip points over their ladder thresholds
-    flash_offset: float    # shift common to every flash trip point, V at the residue
+    flash_shifts: tuple    # systematic shift of the trip points of slices 1 to 31, V at the residue
     flash_sigma: float     # random offset of a flash slice, V at the residue
     input_noise: float     # sampled kT/C and the OTA in amplify, V rms at the input
     flash_noise: float     # flash slice noise, V rms at the residue
@@ -54,8 +54,7 @@ class Parameters:
         for field in fields(cls):
             value = values[field.name]
             try:
-                taken[field.name] = (tuple(float(item) for item in value) if field.name == "stage1_offsets"
-                                     else float(value))
+                taken[field.name] = (tuple(float(item) for item in value) if field.name in LISTS else float(value))
             except (TypeError, ValueError):
                 raise ParameterError(f"model parameter {field.name} is not a number: {value!r}") from None
         parameters = cls(**taken)
@@ -67,9 +66,10 @@ class Parameters:
             value = getattr(self, field.name)
             if not np.all(np.isfinite(value)):
                 raise ParameterError(f"model parameter {field.name} is not finite: {value}")
-        if len(self.stage1_offsets) != 6:
-            raise ParameterError(f"stage1_offsets needs 6 values, got {len(self.stage1_offsets)}")
-        positive = ["vref", "a0", "beta", "r_in", "r_dac", "tau", "slew", "t_amplify", "flash_gain"]
+        for name, count in LISTS.items():
+            if len(getattr(self, name)) != count:
+                raise ParameterError(f"{name} needs {count} values, got {len(getattr(self, name))}")
+        positive = ["vref", "a0", "beta", "r_in", "r_dac", "tau", "slew", "t_amplify"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"model parameter {name} must be positive, got {getattr(self, name)}")
@@ -78,7 +78,7 @@ class Parameters:
                 raise ParameterError(f"model parameter {name} must not be negative, got {getattr(self, name)}")
 
     def as_dict(self):
-        return {field.name: (list(getattr(self, field.name)) if field.name == "stage1_offsets" else getattr(self, field.name))
+        return {field.name: (list(getattr(self, field.name)) if field.name in LISTS else getattr(self, field.name))
                 for field in fields(self)}
 
 
@@ -150,9 +150,9 @@ def settle(final, parameters, time=None):
 # FLASH
 
 def flash_trips(parameters):
-    """Trip points of slices 1 to 31 at the residue: (i - 16) Vref / 16 scaled by the flash gain, plus its offset."""
+    """Trip points of slices 1 to 31 at the residue: (i - 16) Vref / 16 plus each slice's systematic shift."""
     ideal = (np.arange(1, 32) - 16) * parameters.vref / 16
-    return parameters.flash_gain * ideal + parameters.flash_offset
+    return ideal + np.asarray(parameters.flash_shifts)
 
 
 # CONVERTER

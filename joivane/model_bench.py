@@ -89,8 +89,12 @@ def main(argv=None):
     print(f"note: model residue against the MDAC run at its {len(found['mdac']['checks'])} decisions: worst {worst:.3f} mV")
     print(f"note: {DRAWS} draws of {SAMPLES} samples at bin {TONE_BIN}, -1 dBFS; sndr_db is reached by {YIELD_SHARE} % of them")
     print(f"note: mismatch from one process per block, with the kit's fixed seed: {blocks.CAP_UNITS} capacitor units and "
-          f"{blocks.STAGE1_DRAWS} stage-1 comparators; the flash slices from {blocks.FLASH_RUNS} processes of "
-          f"{blocks.FLASH_DRAWS} (half on tap 1, half on tap 31), seeds 1 to {blocks.FLASH_RUNS}")
+          f"{blocks.STAGE1_DRAWS} stage-1 comparators; the flash slices from {blocks.FLASH_RUNS} processes of the "
+          f"slices {', '.join(map(str, blocks.FLASH_SLICES))}, seeds 1 to {blocks.FLASH_RUNS}, give the flash sigma; their "
+          "trip shifts come from one more run without mismatch, and the other slices' shifts are interpolated by threshold")
+    print("note: each flash slice decides in the second period of its run, on a residue that rises from zero when phi2 "
+          "rises with the slew rate and time constant of this corner's MDAC run, and its trip point is the residue "
+          "at its own cmp2 rise")
     print(f"note: each draw is paired with a second instance of its own draw (seed {PAIR_SEED}), which converts the odd "
           f"samples of {2 * SAMPLES} at bin {TONE_BIN} at 31.25 MS/s; the spurs at fs/2 (bin {SAMPLES}) and fs/2 - fin "
           f"(bin {SAMPLES - TONE_BIN}) are the levels that {YIELD_SHARE} % of the pairs stay under, and the model "

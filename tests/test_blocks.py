@@ -68,10 +68,98 @@ def test_missing_figure_is_named():
         blocks.need({"trip_f0": 0.001}, ["trip_f0", "trip_f1"], "flash")
 
 
+CORNER = {"name": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 1.8, "vcm": 0.9, "vrefp": 1.15,
+          "vrefn": 0.65}
+SETTLING = {"slew": 1e12, "tau": 4e-9}
+
+
 def test_flash_seed_goes_ahead_of_the_header():
     # ngspice keeps the first seed it reads, and the header carries signoff's own
-    corner = {"header": "header.spice", "netlist": "cells.spice", "vrefp": 1.15, "vrefn": 0.65}
-    lines = blocks.flash_deck(corner, 2, True, seed=3).split("\n")
+    lines = blocks.flash_deck(CORNER, True, SETTLING, seed=3).split("\n")
     assert lines[1] == ".option seed=3"
     assert lines.index(".option seed=3") < lines.index(".include header.spice")
-    assert ".option seed" not in blocks.flash_deck(corner, 2, True)
+    assert ".option seed" not in blocks.flash_deck(CORNER, True, SETTLING)
+
+
+def test_flash_residue_starts_at_the_deck_own_phi2():
+    lines = blocks.flash_deck(CORNER, False, SETTLING).split("\n")
+    source = next(line for line in lines if line.startswith("vp_f31 "))
+    assert source.split("pwl(")[1].startswith("0 {vcm} {phi2_at} {vcm} {phi2_at + 2.5000e-10}")
+    assert "residue_at((15/16*(vrefp - vrefn) + off_f31), 2.5000e-10)" in source
+    assert "residue_at((-7/16*(vrefp - vrefn) + off_f9)" in next(line for line in lines if line.startswith("vn_f9 "))
+
+    # phi2_at is measured and set before the search starts
+    assert lines.index("alterparam phi2_at = $phi2_found") < next(index for index, line in enumerate(lines)
+                                                                   if line.startswith("repeat"))
+
+
+def test_flash_slices_pair_on_their_taps():
+    lines = blocks.flash_deck(CORNER, False, SETTLING).split("\n")
+    assert sum(line.startswith("xlad_") for line in lines) == len(blocks.FLASH_SLICES) // 2
+    assert " res_p_f5 res_n_f5 tap5_5 tap27_5 " in next(line for line in lines if line.startswith("xin_f5 "))
+    assert " res_p_f27 res_n_f27 tap27_5 tap5_5 " in next(line for line in lines if line.startswith("xin_f27 "))
+
+
+def test_settled_residue_follows_the_model():
+    # Slews at 0.1 V/ns until 0.4 V remain, then settles with 4 ns
+    assert blocks.settled(0.6, 1e8, 4e-9, 1e-9) == pytest.approx(0.1)
+    assert blocks.settled(0.6, 1e8, 4e-9, 10e-9) == pytest.approx(0.6 - 0.4 * np.exp(-2))
+    assert blocks.settled(-0.2, 1e8, 4e-9, 4e-9) == pytest.approx(-0.2 * (1 - np.exp(-1)))
+
+
+LEVELS = (np.array(blocks.FLASH_SLICES) - 16) / 16 * 0.5
+
+
+def flash_printout(searched, thresholds=LEVELS, phi2=37e-9, cmp2=61e-9):
+    lines = [f"trip_f{index} = {value}" for index, value in zip(blocks.FLASH_SLICES, searched)]
+    lines += [f"threshold_f{index} = {value}" for index, value in zip(blocks.FLASH_SLICES, thresholds)]
+    return "\n".join(lines + [f"phi2_at = {phi2}", f"cmp2_at = {cmp2}"])
+
+
+def test_flash_trips_are_the_residue_at_the_decision(monkeypatch, tmp_path):
+    # cmp2 rises two time constants after phi2, so a residue aimed at level + 10 mV stands at 0.8647 of it
+    monkeypatch.setattr(blocks.ngspice, "run", lambda *arguments: flash_printout(np.full(8, 0.010)))
+    found = blocks.flash(CORNER, tmp_path, SETTLING | {"tau": 12e-9}, mismatch=False)
+    expected = (LEVELS + 0.010) * (1 - np.exp(-2)) - LEVELS
+    assert found["flash_measured"] == pytest.approx(list(expected), abs=1e-9)
+    assert found["flash_window"] == pytest.approx(24e-9)
+
+
+def test_flash_shifts_are_taken_against_each_threshold(monkeypatch, tmp_path):
+    # Outward by 1 mV per 100 mV of threshold, with each ladder tap 2 mV inside its nominal level
+    searched = LEVELS * 0.01
+    thresholds = LEVELS - np.sign(LEVELS) * 0.002
+    monkeypatch.setattr(blocks.ngspice, "run", lambda *arguments: flash_printout(searched, thresholds, cmp2=66e-9))
+    measured = blocks.flash(CORNER, tmp_path, SETTLING, mismatch=False)["flash_measured"]
+    settled_share = 1 - np.exp(-29 / 4)
+    assert measured == pytest.approx(list(LEVELS * 1.01 * settled_share - thresholds), abs=1e-9)
+    assert measured[-1] > measured[-2] > 0 > measured[1] > measured[0]
+
+
+def test_flash_spread_is_about_each_slice_own_mean(monkeypatch, tmp_path):
+    # A run without mismatch first, then two draws of each slice 3 mV either side of a mean of their own
+    runs = iter([flash_printout(LEVELS * 0.01), flash_printout(LEVELS * 0.02 + 0.003), flash_printout(LEVELS * 0.02 - 0.003)])
+    decks = []
+    monkeypatch.setattr(blocks.ngspice, "run", lambda text, *arguments: decks.append(text) or next(runs))
+    found = blocks.flash(CORNER, tmp_path, SETTLING | {"slew": 1e15, "tau": 1e-12}, mismatch=True, runs=2)
+    assert found["flash_sigma"] == pytest.approx(0.003 * np.sqrt(2), rel=1e-6)
+    assert found["flash_measured"] == pytest.approx(list(LEVELS * 0.01), abs=1e-9)
+    assert found["flash_draw_mean"] == pytest.approx(list(LEVELS * 0.02), abs=1e-9)
+    assert "MC_MM_SWITCH=1" not in decks[0] and all("MC_MM_SWITCH=1" in deck for deck in decks[1:])
+
+
+def test_flash_shifts_interpolate_between_slices():
+    measured = [-0.004, -0.003, -0.002, -0.001, 0.001, 0.002, 0.003, 0.004]
+    shifts = blocks.flash_shifts(measured)
+    assert len(shifts) == 31
+    assert shifts[0] == -0.004 and shifts[30] == 0.004 and shifts[4] == -0.003
+    assert shifts[2] == pytest.approx(-0.0035) and shifts[15] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("printout", [flash_printout(np.zeros(8), cmp2=45e-9), flash_printout(np.zeros(8), cmp2=72e-9),
+                                      flash_printout(np.zeros(8)).replace("cmp2_at", "cmp2_late"),
+                                      flash_printout(np.zeros(8)).replace("trip_f23", "trip_missing")])
+def test_flash_decision_outside_amplify_or_unread_fails(monkeypatch, tmp_path, printout):
+    monkeypatch.setattr(blocks.ngspice, "run", lambda *arguments: printout)
+    with pytest.raises(RecordError):
+        blocks.flash(CORNER, tmp_path, SETTLING, mismatch=False)

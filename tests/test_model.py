@@ -8,7 +8,7 @@ from joivane.model import (Parameters, ParameterError, closed_loop_gain, convert
                            interleave, no_mismatch, ramp, settle, settled_residue, tone)
 
 IDEAL = dict(vref=0.5, a0=1e12, beta=0.2, r_in=4.0, r_dac=1.0, offset=0.0, tau=1e-12, slew=1e15, t_amplify=30e-9,
-             cap_sigma=0.0, stage1_offsets=[0.0] * 6, stage1_sigma=0.0, flash_gain=1.0, flash_offset=0.0,
+             cap_sigma=0.0, stage1_offsets=[0.0] * 6, stage1_sigma=0.0, flash_shifts=[0.0] * 31,
              flash_sigma=0.0, input_noise=0.0, flash_noise=0.0, stage1_noise=0.0)
 TRANSITION_CODES = [16 * k + code for k in range(6) for code in (23, 24)]
 
@@ -140,6 +140,7 @@ def test_missing_parameter_is_named():
 
 @pytest.mark.parametrize("name, value", [("tau", "fast"), ("a0", float("nan")), ("slew", -1.0), ("vref", 0.0),
                                          ("flash_sigma", -0.001), ("stage1_offsets", [0.0] * 5),
+                                         ("flash_shifts", [0.0] * 30), ("flash_shifts", [0.0] * 30 + ["high"]),
                                          ("stage1_offsets", "none"), ("beta", None)])
 def test_garbled_parameter_fails(name, value):
     with pytest.raises(ParameterError, match=name):
@@ -147,8 +148,19 @@ def test_garbled_parameter_fails(name, value):
 
 
 def test_parameters_survive_a_round_trip():
-    values = parameters(stage1_offsets=[0.01, -0.02, 0.0, 0.0, 0.03, -0.01])
+    values = parameters(stage1_offsets=[0.01, -0.02, 0.0, 0.0, 0.03, -0.01], flash_shifts=list(np.linspace(-0.01, 0.01, 31)))
     assert Parameters.from_dict(values.as_dict()) == values
+
+def test_flash_shift_moves_its_own_slice():
+    # Slice 20 trips at a residue of 125 mV, 31.25 mV at the input with N1 = 3, between codes 67 and 68. Moving it up
+    # by 10 mV at the residue moves that edge up by 2.5 mV at the input, a third of an LSB.
+    shifts = [0.0] * 31
+    shifts[19] = 0.010
+    plain, moved = ramp_codes(parameters()), ramp_codes(parameters(flash_shifts=shifts))
+    lsb = np.count_nonzero(plain == 67)
+    assert np.count_nonzero(moved == 67) == pytest.approx(lsb * (1 + 2.5 / 7.8125), rel=0.02)
+    assert np.count_nonzero(moved == 68) == pytest.approx(lsb * (1 - 2.5 / 7.8125), rel=0.02)
+    assert np.count_nonzero(moved == 66) == np.count_nonzero(plain == 66)
 
 # BENCH FIGURES
 
