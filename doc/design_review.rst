@@ -253,3 +253,8 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
        only after a side-by-side comparison with its figures unchanged.
      - clean-clone run CI-ee57672, 365 CPU-minutes with the interleaved mode; ``doc/notes/cpu-time.md`` (the comparisons behind each saving).
 
+   * - 28
+     - Flash preamplifiers of 6 to 10 ns lag the settling residue at cmp2 rise, moving outer trip points outward.
+     - high
+     - 1.25 um tail, split res_high_po load, 1.5 to 2.1 ns.
+     - ``model`` bench's moving-residue flash deck; ``conversion`` at every corner.

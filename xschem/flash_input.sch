@@ -102,80 +102,56 @@ C {devices/lab_pin.sym} 170 210 0 1 {name=l57 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 130 240 0 0 {name=l58 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 170 270 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 170 240 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {tail 0.75/0.5 um against the OTA's 10 uA ibias diode (2/0.5 um): 2.8 to 3.5 uA per slice, a quarter of the 3 um tail, so that 31 slices stay within 0.25 mW at tt with their clamp bias} 0 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MTAIL L=0.5 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail 1.25/0.5 um against the OTA's 10 uA ibias diode (2/0.5 um), 4.9 to 5.4 uA per slice. The outputs must have followed the residue, which settles with about 4.5 ns in amplify, when cmp2 rises. With a 0.75 um tail and 260 kOhm loads (8 to 10 ns) they still lagged it and moved the outer trip points outward by up to 14 mV at ss_hot} 0 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MTAIL L=0.5 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l61 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {loads of four 0.35 x 75 um res_high_po segments in series, about 260 kOhm: four times the load for a quarter of the current keeps the drop, the gain of about 8 and the output common mode near 1.15 V at ss_cold and 1.32 V at tt. Segments rather than one 300 um body, so the model spreads the body capacitance along the line as the drawn serpentine does, instead of lumping half of it on the output} 0 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=RLP1 W=0.35
-L=75
+T {loads: a 0.35 x 45 um res_high_po from the supply to a common node, then two 0.35 x 55 um segments to each output, all res_high_po. The common segment carries the whole tail current and sets most of the output common mode (1.27 V at tt, 1.05 V at ss_hot), while the differential load is the 110 um per side alone, for a gain of about 5 and an output time constant of 1.8 ns at tt and 2.1 ns at ss_hot} 0 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=RLC W=0.35
+L=45
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 530 0 1 {name=l400 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 590 0 1 {name=l401 sig_type=std_logic lab=loadp1}
+C {devices/lab_pin.sym} 0 590 0 1 {name=l401 sig_type=std_logic lab=loadcm}
 C {devices/lab_pin.sym} -20 560 0 0 {name=l402 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 560 0 0 {name=RLP2 W=0.35
-L=75
+C {sky130_fd_pr/res_high_po.sym} 150 560 0 0 {name=RLP1 W=0.35
+L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 150 530 0 1 {name=l403 sig_type=std_logic lab=loadp1}
-C {devices/lab_pin.sym} 150 590 0 1 {name=l404 sig_type=std_logic lab=loadp2}
+C {devices/lab_pin.sym} 150 530 0 1 {name=l403 sig_type=std_logic lab=loadcm}
+C {devices/lab_pin.sym} 150 590 0 1 {name=l404 sig_type=std_logic lab=loadp1}
 C {devices/lab_pin.sym} 130 560 0 0 {name=l405 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 560 0 0 {name=RLP3 W=0.35
-L=75
+C {sky130_fd_pr/res_high_po.sym} 300 560 0 0 {name=RLP2 W=0.35
+L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 530 0 1 {name=l406 sig_type=std_logic lab=loadp2}
-C {devices/lab_pin.sym} 300 590 0 1 {name=l407 sig_type=std_logic lab=loadp3}
+C {devices/lab_pin.sym} 300 530 0 1 {name=l406 sig_type=std_logic lab=loadp1}
+C {devices/lab_pin.sym} 300 590 0 1 {name=l407 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 280 560 0 0 {name=l408 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 450 560 0 0 {name=RLP4 W=0.35
-L=75
+C {sky130_fd_pr/res_high_po.sym} 450 560 0 0 {name=RLN1 W=0.35
+L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 450 530 0 1 {name=l409 sig_type=std_logic lab=loadp3}
-C {devices/lab_pin.sym} 450 590 0 1 {name=l410 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 450 530 0 1 {name=l409 sig_type=std_logic lab=loadcm}
+C {devices/lab_pin.sym} 450 590 0 1 {name=l410 sig_type=std_logic lab=loadn1}
 C {devices/lab_pin.sym} 430 560 0 0 {name=l411 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 560 0 0 {name=RLN1 W=0.35
-L=75
+C {sky130_fd_pr/res_high_po.sym} 600 560 0 0 {name=RLN2 W=0.35
+L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 530 0 1 {name=l412 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 590 0 1 {name=l413 sig_type=std_logic lab=loadn1}
+C {devices/lab_pin.sym} 600 530 0 1 {name=l412 sig_type=std_logic lab=loadn1}
+C {devices/lab_pin.sym} 600 590 0 1 {name=l413 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 580 560 0 0 {name=l414 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 750 560 0 0 {name=RLN2 W=0.35
-L=75
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 750 530 0 1 {name=l415 sig_type=std_logic lab=loadn1}
-C {devices/lab_pin.sym} 750 590 0 1 {name=l416 sig_type=std_logic lab=loadn2}
-C {devices/lab_pin.sym} 730 560 0 0 {name=l417 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 560 0 0 {name=RLN3 W=0.35
-L=75
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 900 530 0 1 {name=l418 sig_type=std_logic lab=loadn2}
-C {devices/lab_pin.sym} 900 590 0 1 {name=l419 sig_type=std_logic lab=loadn3}
-C {devices/lab_pin.sym} 880 560 0 0 {name=l420 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1050 560 0 0 {name=RLN4 W=0.35
-L=75
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1050 530 0 1 {name=l421 sig_type=std_logic lab=loadn3}
-C {devices/lab_pin.sym} 1050 590 0 1 {name=l422 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1030 560 0 0 {name=l423 sig_type=std_logic lab=vss}
-T {clamp bias: 0.31 to 0.41 uA from ibias (0.42/6 um against the 2/0.5 um diode) into a 0.42/0.15 um replica of the clamp. The clamp's 1 uA onset, about what a saturated output pushes through its load, then sits 0.19 to 0.32 V below the supply, and the clamp draws at most 58 nA at the balanced output. The 0.42/1 um sink gave 1.5 to 2 uA, 95 uW for 31 slices, and an onset so low that the clamp drew up to 190 nA at balance and cut the gain to 4.7 at ff_cold} 300 640 0 0 0.2 0.2 {}
+T {clamp bias: 0.52 to 0.69 uA from ibias (0.42/3.6 um against the 2/0.5 um diode) into a 0.42/0.15 um replica of the clamp. The replica current scales with the tail, because a saturated output pushes its load current through the clamp and must still sit below the supply by more than the reset lift} 300 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MCSINK
-L=6
+L=3.6
 W=0.42
 nf=1
 mult=1
@@ -211,10 +187,10 @@ C {devices/lab_pin.sym} 20 850 0 1 {name=l309 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l310 sig_type=std_logic lab=vclamp}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l311 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l312 sig_type=std_logic lab=vss}
-T {output clamps 16/0.15 um, drain on vss: sink the latch's reset charge, about 50 fC in 0.5 ns at ff_cold, so neither the reset nor the decision edge lifts an output beyond the supply. Always on, because cmp2 falls before phi1 rises at ss. A saturated output sits at the onset in amplify and draws its load current, 0.65 to 1.2 uA. 8 um left 32 mV of reset headroom at ss_cold against 94 mV. Body on the source, as the replica's} 300 960 0 0 0.2 0.2 {}
+T {output clamps 10/0.15 um, drain on vss: sink the latch's reset charge so that neither the reset nor the decision edge lifts an output beyond the supply. Always on, because cmp2 falls before phi1 rises at ss. A saturated output sits at the onset in amplify and draws its load current. Body on vdd, which keeps the gate-to-body capacitance off the output} 300 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MCLP
 L=0.15
-W=16
+W=10
 nf=1
 mult=1
 model=pfet_01v8
@@ -223,10 +199,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l313 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l314 sig_type=std_logic lab=vclamp}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l315 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1040 0 1 {name=l316 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l316 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 150 1040 0 0 {name=MCLN
 L=0.15
-W=16
+W=10
 nf=1
 mult=1
 model=pfet_01v8
@@ -235,4 +211,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} 170 1010 0 1 {name=l317 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 130 1040 0 0 {name=l318 sig_type=std_logic lab=vclamp}
 C {devices/lab_pin.sym} 170 1070 0 1 {name=l319 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 170 1040 0 1 {name=l320 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 170 1040 0 1 {name=l320 sig_type=std_logic lab=vdd}
