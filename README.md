@@ -29,35 +29,36 @@ The datasheet, with pins, timing, the characteristics at every corner and the po
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit ee57672, run CI-ee57672, with an empty HOME, ending SIGNOFF OPEN for joivane on the one row flash_device_held, 83 of its 84 rows met, and SIGNOFF PASS for mdac_core, in 5313 s of wall time and 365 CPU-minutes on 8 cores, with two single-corner design runs sharing the machine for part of the hour), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). The ladder_taps deck loads the taps with the same input stages, which are all that the taps meet. The conversion, edge, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of this tree (commit 0162beb, run CI-0162beb, with an empty HOME, ending SIGNOFF OPEN for joivane on the three rows listed as not met, 82 of its 85 rows met, and SIGNOFF PASS for mdac_core, in 4442 s of wall time and 251 CPU-minutes on 8 cores, with other design runs sharing the machine for most of the hour), which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` at tt, ss_hot, ss_cold and ff_cold in ngspice 45. The MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout in every bench that holds stage1: memory, settling, loop, startup, timing, ladder_taps, edge, conversion and model. The other blocks are their schematics (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads). The column View says which. The memory, settling, start-up and setup decks read only the stage-1 residue, so they load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch, which takes about 40 % off their CPU (`doc/notes/cpu-time.md`). The ladder_taps deck loads the taps with the same input stages, which are all that the taps meet. The conversion, edge, loop and flash_load decks hold the whole flash. The logic, reset and flow rows have no corners and stand in the tt column. Rows not met are listed in `signoff/pending`.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0173 | 0.0289 | 0.0263 | 0.0076 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.99 | 5.15 | 3.01 | 2.91 | yes |
-| Differential-loop phase margin (deg) | 60 min | extracted core | 84.69 | 83.86 | 82.18 | 85.23 | yes |
-| Common-mode-loop phase margin (deg) | 45 min | extracted core | 91.83 | 93.12 | 94.17 | 91.75 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0096 | 0.0083 | 0.0194 | 0.0043 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.48 | 3.96 | 2.43 | 2.52 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.68 | 83.86 | 82.17 | 85.22 | yes |
+| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.00 | 93.28 | 94.33 | 91.94 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 250 ns supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 1 | 0 | yes |
-| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 5.58 | | | | yes |
-| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 41.42 | 38.98 | 40.01 | 42.57 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.173 | | | | yes |
+| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 6.93 | | | | yes |
+| Comparator offset sigma as stage 1 wires it, 30 samples (mV) | 8 max | schematic | | | | | no, no bench in this run |
+| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.57 | 42.57 | 42.79 | 42.50 | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.299 | | | | yes, target no |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 2.31 | 3.28 | 2.20 | 2.48 | yes |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 1.98 | 2.64 | 1.85 | 2.21 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls, flash input stages without latches (mV) | 0.5 max | extracted core | 0.137 | 0.319 | 0.356 | 0.150 | yes |
-| Flash load on each residue line in amplify (fF) | 620 max | schematic | 590.5 | 605.8 | 586.8 | 572.1 | yes |
-| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 0.85 max | schematic | 0.515 | 0.703 | 0.760 | 0.404 | yes |
-| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 133.9 | 125.2 | 82.4 | 187.1 | yes |
-| Largest voltage across two terminals of a flash slice device (V) | 2.18 max | schematic | 1.966 | 1.781 | 1.770 | 2.141 | yes |
-| Largest voltage held for 1 ns across two terminals of a flash slice device (V) | 1.98 max | schematic | 1.800 | 1.664 | 1.668 | 1.9803 | no |
+| Ladder taps against their DC values just before phi1e falls, flash input stages without latches (mV) | 0.5 max | extracted core | 0.131 | 0.371 | 0.407 | 0.146 | yes |
+| Flash load on each residue line in amplify (fF) | 620 max | schematic | 597.1 | 613.9 | 596.1 | 576.6 | yes |
+| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 0.85 max | schematic | 0.515 | 0.725 | 0.760 | 0.404 | yes |
+| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 91.6 | 91.8 | 66.4 | 124.3 | yes |
+| Largest voltage across two terminals of a flash slice device (V) | 2.18 max | schematic | 1.953 | 1.772 | 1.760 | 2.142 | yes |
+| Largest voltage held for 1 ns across two terminals of a flash slice device (V) | 1.98 max | schematic | 1.801 | 1.654 | 1.659 | 1.9807 | no |
 | Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.773 | 1.794 | 1.807 | 1.9545 | yes |
 | Largest voltage across two terminals of a clock generator device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.905, 1.800 | 1.706, 1.622 | 1.714, 1.622 | 2.104, 1.980 | yes |
 | Largest voltage across two terminals of a DAC driver device, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.981, 1.800 | 1.701, 1.620 | 1.730, 1.620 | 2.143, 1.980 | yes |
 | Flash latch clock fall before phi1e falls (ns) | 3 min | schematic | 29.48 | 28.30 | 28.28 | 30.13 | yes |
-| Model SNDR reached by 90 % of 200 draws, 4096 samples at 2.4986 MHz, -1 dBFS (dB) | 40 min, 42 stretch | model | 41.57 | 41.69 | 41.76 | 41.52 | yes, stretch no |
+| Model SNDR reached by 90 % of 200 draws, 4096 samples at 2.4986 MHz, -1 dBFS (dB) | 40 min, 42 stretch | model | 40.91 | 40.96 | 41.20 | 40.87 | yes, stretch no |
 | Model draws with no missing code, of 200 (%) | 90 min, stretch | model | 100 | 100 | 100 | 100 | yes |
-| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | model, extracted core | 1.20 | | | | yes |
+| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | model, extracted core | 0.05 | 0.00 | 0.18 | 0.14 | yes |
 | Code pairs whose code differs from the model's correction (logic bench) | 0 max | RTL in Verilator | 0 | | | | yes |
 | Code pairs checked, 7 x 32 (logic bench) | 224 min | RTL in Verilator | 224 | | | | yes |
 | Unknown code bits in and after reset (reset test) | 0 max | RTL in Icarus | 0 | | | | yes |
@@ -66,10 +67,10 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Worst hold slack, slow and fast Liberty, 5 % derate (ns, flow) | 0 min | routed logic | 0.206 | | | | yes |
 | Routing and antenna violations (flow) | 0 max | routed logic | 0 | | | | yes |
 | Clock period that the flow times (ns, flow) | 64 max | routed logic | 64 | | | | yes |
-| Interleaved stream SNDR, 64 codes, 32 from each instance, 2.44 MHz, -1 dBFS (dB) | 40 min at tt | extracted cores | 41.44 | | | | yes |
-| B's mid-scale residue after A's +FS against after A's -FS (mV) | 4 max | extracted cores | 0.0016 | 0.0049 | 0.0031 | 0.0038 | yes |
+| Interleaved stream SNDR, 64 codes, 32 from each instance, 2.44 MHz, -1 dBFS (dB) | 40 min at tt | extracted cores | 42.91 | | | | yes |
+| B's mid-scale residue after A's +FS against after A's -FS (mV) | 4 max | extracted cores | 0.0018 | 0.0031 | 0.0032 | 0.0041 | yes |
 | B's stage-1 decisions other than the ideal one, 20 mV either side of each threshold, A's bottom plates returning | 0 max | extracted cores | 0 | | | | yes |
-| Model spur of the stream at fs/2, at fs/2 - fin, under which 90 % of 200 pairs stay (dBFS) | -55 max | model | -60.88, -63.82 | -61.41, -64.52 | -61.50, -64.65 | -60.65, -63.74 | yes |
+| Model spur of the stream at fs/2, at fs/2 - fin, under which 90 % of 200 pairs stay (dBFS) | -55 max | model | -58.47, -61.86 | -59.19, -62.53 | -59.45, -63.00 | -58.32, -62.06 | yes |
 | Clock divider rows (first edge, delay, duty, skew, pulses, reset windows, device voltages; datasheet, Clock divider) | | schematic | met | met | met | met | yes |
 | Stream codes other than the model's interleaving, of 256 (stream bench) | 0 max | RTL in Verilator | 0 | | | | yes |
 | Stream bits unknown, releases out of order or latency, of 48 releases (reset test) | 0 max | RTL in Icarus | 0, 0 | | | | yes |

@@ -66,3 +66,7 @@ The two variants give the same codes at both corners. The kept cell's block rows
 - held_v at ff_cold rose from 1.9803 to 1.9807 V. The faster output ramps faster at phi2 rise and couples through the latch inputs' gate-drain capacitance into fn while the reset device holds it. Every faster variant did the same, the cell before the quarter-current change too.
 - The flash slice now sets the decision time at ss_hot, 0.725 ns against 0.85 ns, because its gain fell from 7.4 to 4.8.
 - The flash load in amplify at ss_hot rose from 605.8 to 613.9 fF against 620 fF, with the input pair's larger current.
+
+## Clean-clone CI run
+
+Run CI-0162beb (the whole `bash .ci/run` on a clean clone of commit 0162beb) read the transistor SNDR at 42.57, 42.57, 42.79 and 42.50 dB at tt, ss_hot, ss_cold and ff_cold, the model bench at 40.91, 40.96, 41.20 and 40.87 dB with a flash sigma of 5.33, 5.02, 4.87 and 5.61 mV, and the model without mismatch within 0.00 to 0.18 dB of the transistors at every corner. The 30-sample flash comparator row read 6.93 mV at tt against 5.58 mV with the quarter-current stage, and the power at tt 1.299 mW.

@@ -48,3 +48,7 @@ The flash run is now 4 processes of 8 slices, each with its own seed (1 to 4), a
 | clamped flash input stage and comparator, clock generator with the cmp2 pulse | 6.72 |
 
 The clamped cells are better by about 0.7 to 1 mV, and the earlier 4.9 mV at tt (CI run of 3a6be1d) was a low draw of 8. With the 32 slices the model bench read sndr_db = 40.29 dB at ff_cold on this tree (`signoff sim signoff/joivane.toml model --corner ff_cold`, 7.0 CPU-minutes against about 4.5 with one run of 8), against 40 dB. The 30-sample comparator row at tt read 5.22 mV on the same cells.
+
+## Flash deck on a moving residue
+
+The flash deck above stepped the residue early in amplify and judged the first decision from the operating point, so it did not see the preamplifiers lag the settling residue. It now drives eight slices spread over the thresholds with a residue that rises as the MDAC's does, judges the second decision of each run, takes the shifts from a run without mismatch and the sigma from eight seeded runs (flash-preamp-lag.md).
