@@ -1,6 +1,7 @@
 import json
 import math
 import os
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -18,10 +19,10 @@ FLASH_CAP_SIZE = 4.35     # flash sampling capacitor, um square
 CAP_UNITS = 64
 FLASH_SLICES = [1, 5, 9, 13, 19, 23, 27, 31]    # slices in each flash run, spread over the residue range
 FLASH_RUNS = 8            # flash mismatch runs, each with its own seed
-STAGE1_DRAWS = 12         # stage-1 comparators in their mismatch run, two per threshold
+STAGE1_BENCH = "benches/comparator_stage1.sp"
+STAGE1_RUNS = 5           # seeded runs of the six stage-1 comparators
 SEARCH_STEPS = 9
 FLASH_WINDOW = 0.064      # trip-point search either side of the threshold, V at the residue
-STAGE1_WINDOW = 0.1       # trip-point search either side of the threshold, V at the input
 
 # MDAC record: held differential input of each period, the largest residue second
 MDAC_INPUTS = [0.03, 0.49, -0.17]
@@ -288,9 +289,6 @@ def caps(c, folder, units=CAP_UNITS, mismatch=True):
 
 # CLOCKS
 
-# The stage-1 clock starts in track and falls at 4 ns, so the judged decision comes in the first period
-STAGE1_CLOCK = "vck clk_src 0 pulse({vdd} 0 4n 0.5n 0.5n 31.5n 64n)"
-
 # The flash clock rises at 2 ns into track, so the judged decision, late in the amplify phase from 34.5 ns, follows
 # one whole period as in the comparator row's bench
 FLASH_CLOCK = "vck clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n 31.5n 64n)"
@@ -488,49 +486,36 @@ def flash_shifts(measured):
 
 # STAGE-1 COMPARATORS
 
-STAGE1_TAPS = [(6 + 4 * level, 26 - 4 * level) for level in range(6)]
+STAGE1_FIGURES = ["offset_mv"] + [f"offset_t{index}_mv" for index in range(1, 6)]    # t0 to t5, as the bench prints
 
 
-def stage1_deck(c, count, mismatch):
-    """Bare stage-1 comparators on the held input through 100 ohm and on the taps of their thresholds, six to a ladder."""
-    lines = [head("Joivane stage-1 comparators, trip points at the input", c, mismatch),
-             ".option klu", SUPPLY_LINES, STAGE1_CLOCK, CLOCK_LINES]
-    names, outputs, taps_of = [], [], {}
-    for index in range(count):
-        name, group = f"s{index}", index // 6
-        refp, refn = STAGE1_TAPS[index % 6]
-        if index % 6 == 0:
-            lines.append(ladder_line(group))
-        level = f"({refp - refn}/32*(vrefp - vrefn))"
-        lines += [f".param off_{name} = 0",
-                  f"vp_{name} src_p_{name} 0 {{vcm + ({level} + off_{name})/2}}",
-                  f"vn_{name} src_n_{name} 0 {{vcm - ({level} + off_{name})/2}}",
-                  f"rp_{name} src_p_{name} in_p_{name} 100", f"rn_{name} src_n_{name} in_n_{name} 100",
-                  f"xcmp_{name} in_p_{name} in_n_{name} tap{refp}_{group} tap{refn}_{group} cmp1 out_p_{name} out_n_{name} vdd vss comparator",
-                  f"xlp_{name} out_p_{name} vdd vss logic_load", f"xln_{name} out_n_{name} vdd vss logic_load"]
-        names.append(name)
-        outputs.append((f"out_p_{name}", f"out_n_{name}"))
-        taps_of[name] = (f"tap{refp}_{group}", f"tap{refn}_{group}")
-    lines += search_lines(names, STAGE1_WINDOW, "8n", outputs) + threshold_lines(taps_of) + [".endc", ".end", ""]
-    return "\n".join(lines)
+def stage1_deck(c, mismatch, seed=None):
+    """The comparator_stage1 bench's own deck under this corner's models and cells.
+
+    A seed of its own per run goes ahead of the header's, because ngspice keeps the first seed it reads."""
+    title, body = (Path(ROOT) / STAGE1_BENCH).read_text().split("\n", 1)
+    models = head(title, c, mismatch).split("\n", 1)[1]
+    seeded = f".option seed={seed}\n" if seed is not None else ""
+    return f"{title}\n{seeded}{models}{body}"
 
 
-def stage1(c, folder, count=STAGE1_DRAWS, mismatch=True):
-    """Offsets of the stage-1 comparators against their ladder thresholds: the mean of each threshold, and the spread."""
-    if count < 6 or count % 6:
-        raise ValueError("the stage-1 run takes comparators in sets of six, one per threshold")
-    found = ngspice.measures(ngspice.run(stage1_deck(c, count, mismatch), folder, "stage1"))
-    names = [f"s{index}" for index in range(count)]
-    searched, threshold = trips(found, names, "stage-1 comparator")
-    vref = c["vrefp"] - c["vrefn"]
-    level = np.array([(refp - refn) / 32 * vref for refp, refn in STAGE1_TAPS] * (count // 6))
-    offset = (level + searched - threshold).reshape(-1, 6)
-    result = {"stage1_offsets": [float(value) for value in offset.mean(axis=0)]}
+def stage1_run(c, folder, mismatch, seed, name):
+    """The offsets of the six comparators of one run against their tap differences, V at the input."""
+    found = need(ngspice.measures(ngspice.run(stage1_deck(c, mismatch, seed), folder, name)), STAGE1_FIGURES, name)
+    return np.array([found[figure] for figure in STAGE1_FIGURES]) / 1e3
+
+
+def stage1(c, folder, mismatch=True, runs=STAGE1_RUNS):
+    """Offsets of the stage-1 comparators from the comparator_stage1 bench: each threshold's from a run without
+    mismatch, and the spread of several seeded runs about each threshold's own mean."""
+    if mismatch and runs < 2:
+        raise ValueError("the stage-1 mismatch run needs at least two draws of each comparator")
+    result = {"stage1_offsets": [float(value) for value in stage1_run(c, folder, False, None, "stage1")]}
     if mismatch:
-        if offset.shape[0] < 2:
-            raise RecordError("the stage-1 mismatch run needs at least two comparators on each threshold")
-        spread = offset - offset.mean(axis=0)
+        drawn = np.array([stage1_run(c, folder, True, run + 1, f"stage1_{run + 1}") for run in range(runs)])
+        spread = drawn - drawn.mean(axis=0)
         result["stage1_sigma"] = float(math.sqrt((spread ** 2).sum() / (spread.size - 6)))
+        result["stage1_draw_mean"] = [float(value) for value in drawn.mean(axis=0)]
     return result
 
 
@@ -598,7 +583,7 @@ def extract(c, folder, mismatch=True):
     the transistor conversion, which has no mismatch either."""
     found = {"ota": ota(c, folder), "mdac": mdac(c, folder), "caps": caps(c, folder, mismatch=mismatch)}
     found["flash"] = flash(c, folder, found["mdac"], mismatch)
-    found["stage1"] = stage1(c, folder, STAGE1_DRAWS if mismatch else 6, mismatch)
+    found["stage1"] = stage1(c, folder, mismatch)
     found["flash_noise"] = flash_noise(c, folder, found["caps"]["flash_cap"])
     mdac_found = found["mdac"]
     values = {name: mdac_found[name] for name in ("vref", "beta", "r_in", "r_dac", "offset", "tau", "slew", "t_amplify")}

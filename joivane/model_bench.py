@@ -88,8 +88,10 @@ def main(argv=None):
     worst = max(model_checks(parameters, found["mdac"]))
     print(f"note: model residue against the MDAC run at its {len(found['mdac']['checks'])} decisions: worst {worst:.3f} mV")
     print(f"note: {DRAWS} draws of {SAMPLES} samples at bin {TONE_BIN}, -1 dBFS; sndr_db is reached by {YIELD_SHARE} % of them")
-    print(f"note: mismatch from one process per block, with the kit's fixed seed: {blocks.CAP_UNITS} capacitor units and "
-          f"{blocks.STAGE1_DRAWS} stage-1 comparators; the flash slices from {blocks.FLASH_RUNS} processes of the "
+    print(f"note: mismatch from one process per block, with the kit's fixed seed: {blocks.CAP_UNITS} capacitor units; "
+          f"the stage-1 comparators from {blocks.STAGE1_RUNS} runs of the comparator_stage1 bench's deck, seeds 1 to "
+          f"{blocks.STAGE1_RUNS}, and their systematic offsets from one more run without mismatch; the flash slices from "
+          f"{blocks.FLASH_RUNS} processes of the "
           f"slices {', '.join(map(str, blocks.FLASH_SLICES))}, seeds 1 to {blocks.FLASH_RUNS}, give the flash sigma; their "
           "trip shifts come from one more run without mismatch, and the other slices' shifts are interpolated by threshold")
     print("note: each flash slice decides in the second period of its run, on a residue that rises from zero when phi2 "
