@@ -1,8 +1,7 @@
 stage-1 comparator offset at the differential input, six comparators as stage 1 wires them
 
-.param thr0 = {-5/8*(vrefp - vrefn)} thr1 = {-3/8*(vrefp - vrefn)} thr2 = {-1/8*(vrefp - vrefn)}
-.param thr3 = {1/8*(vrefp - vrefn)} thr4 = {3/8*(vrefp - vrefn)} thr5 = {5/8*(vrefp - vrefn)}
-.param off0 = 0 off1 = 0 off2 = 0 off3 = 0 off4 = 0 off5 = 0
+.param thr0 = {-5/8*(vrefp - vrefn)} thr2 = {-1/8*(vrefp - vrefn)} thr4 = {3/8*(vrefp - vrefn)}
+.param off0 = 0 off2 = 0 off4 = 0
 .option klu
 
 * SUPPLY, REFERENCES AND BIAS
@@ -36,19 +35,21 @@ cw_phi1e phi1e vss 0.2p
 cw_phi1eb phi1eb vss 0.1p
 
 * HELD INPUTS
-* Each comparator has its own input, held at its threshold plus its searched offset, through 100 ohm per side.
+* t0, t2 and t4 are searched, each on its own input at its threshold plus its offset, through 100 ohm per side.
+* Each shares its two taps with one of t5, t3 and t1, whose kick on those taps depends on how it decides, so
+* these hold the input that the searched one would share with them in stage 1: t5 and t3 decide low, t1 high.
 vp0 in0p_src 0 {vcm + (thr0 + off0)/2}
 vn0 in0n_src 0 {vcm - (thr0 + off0)/2}
-vp1 in1p_src 0 {vcm + (thr1 + off1)/2}
-vn1 in1n_src 0 {vcm - (thr1 + off1)/2}
 vp2 in2p_src 0 {vcm + (thr2 + off2)/2}
 vn2 in2n_src 0 {vcm - (thr2 + off2)/2}
-vp3 in3p_src 0 {vcm + (thr3 + off3)/2}
-vn3 in3n_src 0 {vcm - (thr3 + off3)/2}
 vp4 in4p_src 0 {vcm + (thr4 + off4)/2}
 vn4 in4n_src 0 {vcm - (thr4 + off4)/2}
-vp5 in5p_src 0 {vcm + (thr5 + off5)/2}
-vn5 in5n_src 0 {vcm - (thr5 + off5)/2}
+vp1 in1p_src 0 {vcm + thr4/2}
+vn1 in1n_src 0 {vcm - thr4/2}
+vp3 in3p_src 0 {vcm + thr2/2}
+vn3 in3n_src 0 {vcm - thr2/2}
+vp5 in5p_src 0 {vcm + thr0/2}
+vn5 in5n_src 0 {vcm - thr0/2}
 rp0 in0p_src in0p 100
 rn0 in0n_src in0n 100
 rp1 in1p_src in1p 100
@@ -90,41 +91,26 @@ cw_mid1 mid1 vss 5f
 cw_mid2 mid2 vss 5f
 
 .control
-save v(t0) v(tb0) v(t1) v(tb1) v(t2) v(tb2) v(t3) v(tb3) v(t4) v(tb4) v(t5) v(tb5) v(vrefp_src) v(vrefn_src)
+save v(t0) v(tb0) v(t2) v(tb2) v(t4) v(tb4) v(vrefp_src) v(vrefn_src)
 + v(tap6) v(tap10) v(tap14) v(tap18) v(tap22) v(tap26)
 
-* Bisect every input within 64 mV of its threshold, to 0.125 mV, all six at once
+* Bisect the three searched inputs within 64 mV of their thresholds, to 0.125 mV, all at once
 set lo0 = -0.064
 set hi0 = 0.064
-set lo1 = -0.064
-set hi1 = 0.064
 set lo2 = -0.064
 set hi2 = 0.064
-set lo3 = -0.064
-set hi3 = 0.064
 set lo4 = -0.064
 set hi4 = 0.064
-set lo5 = -0.064
-set hi5 = 0.064
 repeat 10
   let middle = ($lo0 + $hi0) / 2
   set mid0 = "$&middle"
   alterparam off0 = $mid0
-  let middle = ($lo1 + $hi1) / 2
-  set mid1 = "$&middle"
-  alterparam off1 = $mid1
   let middle = ($lo2 + $hi2) / 2
   set mid2 = "$&middle"
   alterparam off2 = $mid2
-  let middle = ($lo3 + $hi3) / 2
-  set mid3 = "$&middle"
-  alterparam off3 = $mid3
   let middle = ($lo4 + $hi4) / 2
   set mid4 = "$&middle"
   alterparam off4 = $mid4
-  let middle = ($lo5 + $hi5) / 2
-  set mid5 = "$&middle"
-  alterparam off5 = $mid5
   reset
   tran 0.1n 72n
   let decision = v(t0)[length(v(t0)) - 1] - v(tb0)[length(v(tb0)) - 1]
@@ -133,35 +119,17 @@ repeat 10
   else
     set lo0 = $mid0
   end
-  let decision = v(t1)[length(v(t1)) - 1] - v(tb1)[length(v(tb1)) - 1]
-  if decision gt 0
-    set hi1 = $mid1
-  else
-    set lo1 = $mid1
-  end
   let decision = v(t2)[length(v(t2)) - 1] - v(tb2)[length(v(tb2)) - 1]
   if decision gt 0
     set hi2 = $mid2
   else
     set lo2 = $mid2
   end
-  let decision = v(t3)[length(v(t3)) - 1] - v(tb3)[length(v(tb3)) - 1]
-  if decision gt 0
-    set hi3 = $mid3
-  else
-    set lo3 = $mid3
-  end
   let decision = v(t4)[length(v(t4)) - 1] - v(tb4)[length(v(tb4)) - 1]
   if decision gt 0
     set hi4 = $mid4
   else
     set lo4 = $mid4
-  end
-  let decision = v(t5)[length(v(t5)) - 1] - v(tb5)[length(v(tb5)) - 1]
-  if decision gt 0
-    set hi5 = $mid5
-  else
-    set lo5 = $mid5
   end
 end
 
@@ -170,30 +138,18 @@ end
 let vref = v(vrefp_src)[0] - v(vrefn_src)[0]
 
 * A trip point at the edge of its window means the search failed, so that comparator prints nothing.
-* offset_mv is comparator t0's, on the outer threshold; the other five print under their own names.
+* offset_mv is comparator t0's, on the outer threshold; t2 and t4 print under their own names.
 let offset = 1000 * (-5/8 * vref + ($lo0 + $hi0) / 2 - v(tap6)[0] + v(tap26)[0])
 if ($lo0 gt -0.0635) * ($hi0 lt 0.0635)
   echo "offset_mv = $&offset"
-end
-let offset = 1000 * (-3/8 * vref + ($lo1 + $hi1) / 2 - v(tap10)[0] + v(tap22)[0])
-if ($lo1 gt -0.0635) * ($hi1 lt 0.0635)
-  echo "offset_t1_mv = $&offset"
 end
 let offset = 1000 * (-1/8 * vref + ($lo2 + $hi2) / 2 - v(tap14)[0] + v(tap18)[0])
 if ($lo2 gt -0.0635) * ($hi2 lt 0.0635)
   echo "offset_t2_mv = $&offset"
 end
-let offset = 1000 * (1/8 * vref + ($lo3 + $hi3) / 2 - v(tap18)[0] + v(tap14)[0])
-if ($lo3 gt -0.0635) * ($hi3 lt 0.0635)
-  echo "offset_t3_mv = $&offset"
-end
 let offset = 1000 * (3/8 * vref + ($lo4 + $hi4) / 2 - v(tap22)[0] + v(tap10)[0])
 if ($lo4 gt -0.0635) * ($hi4 lt 0.0635)
   echo "offset_t4_mv = $&offset"
-end
-let offset = 1000 * (5/8 * vref + ($lo5 + $hi5) / 2 - v(tap26)[0] + v(tap6)[0])
-if ($lo5 gt -0.0635) * ($hi5 lt 0.0635)
-  echo "offset_t5_mv = $&offset"
 end
 .endc
 

@@ -20,7 +20,7 @@ CAP_UNITS = 64
 FLASH_SLICES = [1, 5, 9, 13, 19, 23, 27, 31]    # slices in each flash run, spread over the residue range
 FLASH_RUNS = 8            # flash mismatch runs, each with its own seed
 STAGE1_BENCH = "benches/comparator_stage1.sp"
-STAGE1_RUNS = 5           # seeded runs of the six stage-1 comparators
+STAGE1_RUNS = 8           # seeded runs of the stage-1 comparator bench, three comparators searched in each
 SEARCH_STEPS = 9
 FLASH_WINDOW = 0.064      # trip-point search either side of the threshold, V at the residue
 
@@ -143,7 +143,7 @@ def held_pwl(values, vcm, sign):
 
 
 def mdac_deck(c):
-    stop = len(MDAC_INPUTS) * PERIOD + 1e-9
+    stop = len(MDAC_INPUTS) * PERIOD + 4e-9    # past the last cmp2 rise, 0.6 to 0.9 ns after the last period ends
     nodes = ("v(xadc.phi2) v(xadc.phi1e) v(xadc.cmp2) v(xadc.outp) v(xadc.outn) v(xadc.xstage1.sump) "
              "v(xadc.xstage1.sumn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vinp) v(vinn) v(vrefp) v(vrefn)")
     return head("Joivane MDAC residue in amplify, whole analog core", c, False) + f"""
@@ -486,7 +486,7 @@ def flash_shifts(measured):
 
 # STAGE-1 COMPARATORS
 
-STAGE1_FIGURES = ["offset_mv"] + [f"offset_t{index}_mv" for index in range(1, 6)]    # t0 to t5, as the bench prints
+STAGE1_FIGURES = ["offset_mv", "offset_t2_mv", "offset_t4_mv"]    # t0, t2 and t4, as the bench prints
 
 
 def stage1_deck(c, mismatch, seed=None):
@@ -500,21 +500,25 @@ def stage1_deck(c, mismatch, seed=None):
 
 
 def stage1_run(c, folder, mismatch, seed, name):
-    """The offsets of the six comparators of one run against their tap differences, V at the input."""
+    """The offsets of t0, t2 and t4 in one run against their tap differences, V at the input."""
     found = need(ngspice.measures(ngspice.run(stage1_deck(c, mismatch, seed), folder, name)), STAGE1_FIGURES, name)
     return np.array([found[figure] for figure in STAGE1_FIGURES]) / 1e3
 
 
 def stage1(c, folder, mismatch=True, runs=STAGE1_RUNS):
     """Offsets of the stage-1 comparators from the comparator_stage1 bench: each threshold's from a run without
-    mismatch, and the spread of several seeded runs about each threshold's own mean."""
+    mismatch, and the spread of several seeded runs about each comparator's own mean.
+
+    The bench searches t0, t2 and t4, and t5, t3 and t1 are their mirror images, with the input and the taps swapped,
+    so their systematic offsets are the same with the sign turned."""
     if mismatch and runs < 2:
         raise ValueError("the stage-1 mismatch run needs at least two draws of each comparator")
-    result = {"stage1_offsets": [float(value) for value in stage1_run(c, folder, False, None, "stage1")]}
+    t0, t2, t4 = stage1_run(c, folder, False, None, "stage1")
+    result = {"stage1_offsets": [float(value) for value in (t0, -t4, t2, -t2, t4, -t0)]}
     if mismatch:
         drawn = np.array([stage1_run(c, folder, True, run + 1, f"stage1_{run + 1}") for run in range(runs)])
         spread = drawn - drawn.mean(axis=0)
-        result["stage1_sigma"] = float(math.sqrt((spread ** 2).sum() / (spread.size - 6)))
+        result["stage1_sigma"] = float(math.sqrt((spread ** 2).sum() / (spread.size - len(STAGE1_FIGURES))))
         result["stage1_draw_mean"] = [float(value) for value in drawn.mean(axis=0)]
     return result
 

@@ -90,7 +90,8 @@ def main(argv=None):
     print(f"note: {DRAWS} draws of {SAMPLES} samples at bin {TONE_BIN}, -1 dBFS; sndr_db is reached by {YIELD_SHARE} % of them")
     print(f"note: mismatch from one process per block, with the kit's fixed seed: {blocks.CAP_UNITS} capacitor units; "
           f"the stage-1 comparators from {blocks.STAGE1_RUNS} runs of the comparator_stage1 bench's deck, seeds 1 to "
-          f"{blocks.STAGE1_RUNS}, and their systematic offsets from one more run without mismatch; the flash slices from "
+          f"{blocks.STAGE1_RUNS}, each searching t0, t2 and t4, and their systematic offsets from one more run without "
+          "mismatch, with t5, t3 and t1 taking those of t0, t2 and t4 with the sign turned; the flash slices from "
           f"{blocks.FLASH_RUNS} processes of the "
           f"slices {', '.join(map(str, blocks.FLASH_SLICES))}, seeds 1 to {blocks.FLASH_RUNS}, give the flash sigma; their "
           "trip shifts come from one more run without mismatch, and the other slices' shifts are interpolated by threshold")

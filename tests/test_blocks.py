@@ -168,13 +168,13 @@ def test_flash_decision_outside_amplify_or_unread_fails(monkeypatch, tmp_path, p
 
 
 def stage1_printout(offsets_mv):
-    names = ["offset_mv"] + [f"offset_t{index}_mv" for index in range(1, 6)]
+    names = ["offset_mv", "offset_t2_mv", "offset_t4_mv"]
     return "\n".join(f"{name} = {value}" for name, value in zip(names, offsets_mv))
 
 
 def test_stage1_runs_the_bench_deck_under_the_corner_header(monkeypatch, tmp_path):
     decks = []
-    monkeypatch.setattr(blocks.ngspice, "run", lambda text, *arguments: decks.append(text) or stage1_printout([1] * 6))
+    monkeypatch.setattr(blocks.ngspice, "run", lambda text, *arguments: decks.append(text) or stage1_printout([1] * 3))
     blocks.stage1(CORNER, tmp_path, mismatch=True, runs=2)
     bench = (Path(blocks.ROOT) / blocks.STAGE1_BENCH).read_text().split("\n", 1)[1]
     assert len(decks) == 3 and all(deck.endswith(bench) for deck in decks)
@@ -182,18 +182,19 @@ def test_stage1_runs_the_bench_deck_under_the_corner_header(monkeypatch, tmp_pat
     assert decks[2].split("\n")[1] == ".option seed=2" and "MC_MM_SWITCH=1" in decks[2]
 
 
-def test_stage1_offsets_from_the_nominal_run_and_spread_about_each_mean(monkeypatch, tmp_path):
-    # Nominal offsets of -3 to +2 mV, then two draws 4 mV either side of each threshold's own mean
-    runs = iter([stage1_printout([-3, -2, -1, 0, 1, 2]), stage1_printout([10, 4, 0, -6, 8, 2]),
-                 stage1_printout([2, -4, -8, -14, 0, -6])])
+def test_stage1_offsets_mirror_the_searched_comparators(monkeypatch, tmp_path):
+    # Nominal t0, t2 and t4 at -3, -1 and +2 mV; t5, t3 and t1 are their mirror images
+    runs = iter([stage1_printout([-3, -1, 2]), stage1_printout([10, 4, 0]), stage1_printout([2, -4, -8])])
     monkeypatch.setattr(blocks.ngspice, "run", lambda *arguments: next(runs))
     found = blocks.stage1(CORNER, tmp_path, mismatch=True, runs=2)
-    assert found["stage1_offsets"] == pytest.approx([-0.003, -0.002, -0.001, 0.0, 0.001, 0.002])
+    assert found["stage1_offsets"] == pytest.approx([-0.003, -0.002, -0.001, 0.001, 0.002, 0.003])
+
+    # Two draws 4 mV either side of each comparator's own mean
     assert found["stage1_sigma"] == pytest.approx(0.004 * np.sqrt(2), rel=1e-9)
-    assert found["stage1_draw_mean"] == pytest.approx([0.006, 0.0, -0.004, -0.010, 0.004, -0.002])
+    assert found["stage1_draw_mean"] == pytest.approx([0.006, 0.0, -0.004])
 
 
 def test_stage1_comparator_that_printed_nothing_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(blocks.ngspice, "run", lambda *arguments: stage1_printout([1, 2, 3, 4, 5]))
-    with pytest.raises(RecordError, match="offset_t5_mv"):
+    monkeypatch.setattr(blocks.ngspice, "run", lambda *arguments: stage1_printout([1, 2]))
+    with pytest.raises(RecordError, match="offset_t4_mv"):
         blocks.stage1(CORNER, tmp_path, mismatch=False)
