@@ -258,3 +258,9 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - high
      - 1.25 um tail, split res_high_po load, 1.5 to 2.1 ns.
      - ``model`` bench's moving-residue flash deck; ``conversion`` at every corner.
+
+   * - 29
+     - Stage-1 comparators, 2.4/0.5 um inputs on the held input and two taps, read 10.2 mV offset sigma against 8 mV.
+     - high
+     - 7.2/0.5 um inputs, 1.5 um tails, 1.8 um kick dummies on a slow clock inside the cell.
+     - ``comparator_stage1`` bench at every corner.

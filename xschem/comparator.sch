@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 170 -900 0 1 {name=l17 sig_type=std_logic lab=vdd}
 T {reset 1.26 um: still on while the tails switch on, so it takes back the charge that the forming input channels push onto fn/fp (0.42 um let fn reach 2.25 V at ff_cold)} 350 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -750 0 0 {name=MINP
 L=0.5
-W=2.4
+W=7.2
 nf=1
 mult=1
 model=nfet_01v8
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 20 -720 0 1 {name=l20 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 20 -750 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -750 0 0 {name=MREFN
 L=0.5
-W=2.4
+W=7.2
 nf=1
 mult=1
 model=nfet_01v8
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 170 -720 0 1 {name=l24 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 170 -750 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -750 0 0 {name=MINN
 L=0.5
-W=2.4
+W=7.2
 nf=1
 mult=1
 model=nfet_01v8
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 320 -720 0 1 {name=l28 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 320 -750 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -750 0 0 {name=MREFP
 L=0.5
-W=2.4
+W=7.2
 nf=1
 mult=1
 model=nfet_01v8
@@ -86,10 +86,10 @@ C {devices/lab_pin.sym} 470 -780 0 1 {name=l30 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 430 -750 0 0 {name=l31 sig_type=std_logic lab=refp}
 C {devices/lab_pin.sym} 470 -720 0 1 {name=l32 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 470 -750 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {input pairs 2.4/0.5 um: the drain share of the channel they form at the clock edge lifts fn/fp, and with 0.95 um it took fn to 2.27 V at ff_cold once fn/fp carried no capacitor. 1.2 um2 gives about 3.5 mV Vth sigma, which the preamplifier divides in the flash. Separate instances for separate mismatch draws} 650 -770 0 0 0.2 0.2 {}
+T {input pairs 7.2/0.5 um: 3.6 um2 each, for a stage-1 offset sigma of about 5.5 mV in the comparator_stage1 bench against the 8 mV row, where 2.4/0.5 um read 10.2 mV. Width rather than length, because the drain share of the channel they form at the clock edge lifts fn/fp (0.95 um took fn to 2.27 V at ff_cold). Separate instances for separate mismatch draws} 650 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MTAILA
 L=0.5
-W=1.2
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 20 -570 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -600 0 0 {name=MTAILB
 L=0.5
-W=1.2
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 170 -630 0 1 {name=l38 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 130 -600 0 0 {name=l39 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 170 -570 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 -600 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {split tails, 1.2/0.5 um: current-limited so the tail stays near 0.3 V, which cuts kickback and raises first-stage gain. Each pair gets its own tail so the low-common-mode pair is not starved} 350 -620 0 0 0.2 0.2 {}
+T {split tails, 1.5/0.5 um: current-limited so the tail stays near 0.3 V, which cuts kickback and raises first-stage gain, and 1.5 rather than 1.2 um for the larger input pairs on fn/fp. Each pair gets its own tail so the low-common-mode pair is not starved} 350 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=MTOP
 L=0.15
 W=8
@@ -371,3 +371,77 @@ C {devices/lab_pin.sym} 430 450 0 0 {name=l246 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 470 480 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 450 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {keeper 0.42/0.15 um: holds the decision through the reset against the set drivers' edge, which kicked the output 46 mV past the supply at ff_cold and held it there behind a 0.42/0.5 um keeper, weak enough that the set and reset devices overturn it at once} 650 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MDINP
+L=0.5
+W=1.8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l600 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l601 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l602 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l603 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 600 0 0 {name=MDREFN
+L=0.5
+W=1.8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 570 0 1 {name=l604 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 130 600 0 0 {name=l605 sig_type=std_logic lab=refn}
+C {devices/lab_pin.sym} 170 630 0 1 {name=l606 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 170 600 0 1 {name=l607 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MDINN
+L=0.5
+W=1.8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l608 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l609 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l610 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 320 600 0 1 {name=l611 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 450 600 0 0 {name=MDREFP
+L=0.5
+W=1.8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 470 570 0 1 {name=l612 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 430 600 0 0 {name=l613 sig_type=std_logic lab=refp}
+C {devices/lab_pin.sym} 470 630 0 1 {name=l614 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 470 600 0 1 {name=l615 sig_type=std_logic lab=vss}
+T {kick dummies 1.8/0.5 um, a quarter of an input device, source and drain on clkd: as the tails turn on, each input device draws channel charge from its gate. Without dummies (4.8/0.5 um inputs) the preamplifier outputs in the flash fell 0.26 V at the edge and the flash slice took 0.89 ns to decide at ss_hot against 0.85 ns. Each dummy's channel leaves as clkd rises and gives part of that charge back to the same gate. Larger dummies decide sooner, but while clkd is low they load the preamplifier outputs, which then follow the residue later: the model read 39.76 dB at ss_hot with 3.6 um, 40.14 dB with 2.4 um and 40.42 dB with 1.8 um} 650 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MCKDP
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l616 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l617 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l618 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l619 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 150 750 0 0 {name=MCKDN
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 720 0 1 {name=l620 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 130 750 0 0 {name=l621 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 170 780 0 1 {name=l622 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 170 750 0 1 {name=l623 sig_type=std_logic lab=vss}
+T {clkd inverter 0.42/0.15 um each, from clkb: slow on purpose, so that the dummies give their charge back after a first stage with a large input has resolved. From a 2/1 um inverter the charge came while fp still floated at the supply and lifted it to 2.23 V at ff_cold (0.84/0.42 um: 2.17 V, 0.42/0.42 um: 2.15 V). The clock lines carry only its two gates} 350 730 0 0 0.2 0.2 {}
