@@ -4,12 +4,12 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 
 - 7 bits at 15.625 MS/s, 1 Vpp differential full scale, one period of latency
 - Inter-sample memory 0.010 mV at tt and 0.019 mV at worst (limit 4 mV), on the extracted MDAC core
-- Transistor SNDR 42.57 dB at tt and at least 42.50 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS (run CI-0162beb)
+- Transistor SNDR 42.57 dB at tt and at least 41.06 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS (run CI-6132b0a)
 - 1.30 mW at tt from every supply, reference and bias pin, the correction logic included
-- In the block decks at every corner (run CI-0162beb), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 0.7 mV past the supply at ff_cold; the whole-converter scan at ff_cold (run on the circuits of b227b9b) finds sub-millivolt held excursions at nodes that a device holds at a rail
+- In the block decks at every corner (run CI-6132b0a), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 1.0 mV past the supply at ff_cold; the whole-converter scan at ff_cold (run on the circuits of b227b9b) finds sub-millivolt held excursions at nodes that a device holds at a rail
 - Bootstrapped bottom-plate sampling, flip-around MDAC on a folded-cascode OTA with switched-capacitor CMFB, one double-tail comparator cell in both flashes, each flash comparator behind its own input stage
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
-- Interleaved mode: two instances at 31.25 MS/s on one input, 42.91 dB at tt on the stream (run CI-0162beb)
+- Interleaved mode: two instances at 31.25 MS/s on one input, 42.48 dB at tt on the stream (run CI-6132b0a)
 
 Every figure names the run that made it, in a line under its table, with the runs listed under Runs at the end. The column or line View says whether a figure comes from the model, the schematic or the extracted layout.
 
@@ -72,7 +72,7 @@ The clock generator makes every phase from clk. The phases follow each other in 
 | cmp1 falls two gates after phi2 rises, the stage-1 comparators reset while their SR latches hold the bits | cmp1 high for at least 1.0 ns | met |
 | the settling and memory rows judge the residue 28 ns after phi2 rises | phi2 at least 28.5 ns wide | 31.78 ns |
 
-Clock figures: run CI-0162beb, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
+Clock figures: run CI-6132b0a, schematic (clockgen deck). "Met" marks a row that passed at every corner of that run whose figure is not restated here.
 
 ## Operating conditions
 
@@ -89,32 +89,32 @@ The references are 1.15, 0.65 and 0.9 V at every corner, and the bench clock com
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.57 | 42.57 | 42.79 | 42.50 | yes |
-| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.299 | | | | yes, target no |
+| SNDR, 64-sample conversion, 2.686 MHz, -1 dBFS (dB) | 40 min at tt, 38 min | extracted core | 42.57 | 41.06 | 42.13 | 41.25 | yes |
+| Total power from every supply, reference and bias pin (mW) | 4 max at tt, 1.2 max project target | extracted core | 1.434 | | | | yes, target no |
 | Held inputs at the centres of codes 0 to 7 and 120 to 127 read wrongly | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0096 | 0.0083 | 0.0194 | 0.0043 | yes |
-| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.48 | 3.96 | 2.43 | 2.52 | yes |
-| Differential-loop phase margin (deg) | 60 min | extracted core | 84.68 | 83.86 | 82.17 | 85.22 | yes |
-| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.00 | 93.28 | 94.33 | 91.94 | yes |
+| Inter-sample memory, mid-scale residue shift (mV) | 4 max | extracted core | 0.0081 | 0.0055 | 0.0151 | 0.0040 | yes |
+| Residue error 28 ns into amplify, flash-loaded (mV) | 8 max | extracted core | 2.48 | 3.97 | 2.44 | 2.51 | yes |
+| Differential-loop phase margin (deg) | 60 min | extracted core | 84.68 | 83.85 | 82.17 | 85.22 | yes |
+| Common-mode-loop phase margin (deg) | 45 min | extracted core | 92.00 | 93.27 | 94.33 | 91.94 | yes |
 | Differential phase margin of the core alone, flash input load as 0.45 pF (deg) | 60 min | extracted core | 83.48 | 81.39 | 78.87 | 84.39 | yes |
 | Start-up after a 250 ns supply ramp (cycles) | 16 max | extracted core | 0 | 0 | 1 | 0 | yes |
-| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 1.98 | 2.64 | 1.85 | 2.21 | yes |
+| Residue error with 20 ns setup and 3 ns hold (mV) | 8 max | extracted core | 1.98 | 2.65 | 1.86 | 2.21 | yes |
 | Stage-1 decisions past the 3 ns hold | 0 max | extracted core | 0 | 0 | 0 | 0 | yes |
-| Ladder taps against their DC values just before phi1e falls, input stages without latches (mV) | 0.5 max | extracted core | 0.131 | 0.371 | 0.407 | 0.146 | yes |
-| Flash comparator offset sigma at the residue, 30 samples (mV) | 8 max | schematic | 6.93 | | | | yes |
-| Comparator offset sigma as stage 1 wires it, 30 samples (mV) | 8 max | schematic | | | | | no, no bench in this run |
-| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 0.85 max | schematic | 0.515 | 0.725 | 0.760 | 0.404 | yes |
-| Flash load on each residue line in amplify (fF) | 620 max | schematic | 597.1 | 613.9 | 596.1 | 576.6 | yes |
+| Ladder taps against their DC values just before phi1e falls, input stages without latches (mV) | 0.5 max | extracted core | 0.140 | 0.309 | 0.355 | 0.157 | yes |
+| Comparator offset sigma in the flash: one flash slice on taps 1 and 31, referred to the residue, 30 samples (mV) | 8 max | schematic | 6.62 | | | | yes |
+| Comparator offset sigma in stage 1: input pair on the held input, reference pair on two ladder taps, referred to its input, 30 samples (mV) | 8 max | schematic | 5.34 | 5.76 | 5.66 | 5.30 | yes |
+| Comparator decision time for 1 mV, slower of flash slice and stage-1 wiring (ns) | 0.85 max | schematic | 0.543 | 0.754 | 0.782 | 0.418 | yes |
+| Flash load on each residue line in amplify (fF) | 620 max | schematic | 596.4 | 612.8 | 595.1 | 576.2 | yes |
 | Largest voltage across two terminals of a bootstrap device (V) | 1.98 max | schematic | 1.773 | 1.794 | 1.807 | 1.9545 | yes |
-| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 91.6 | 91.8 | 66.4 | 124.3 | yes |
-| Largest voltage across two terminals of a flash slice device, at any instant (V) | 2.18 max | schematic | 1.953 | 1.772 | 1.760 | 2.142 | yes |
-| The same, held for 1 ns (V) | 1.98 max | schematic | 1.801 | 1.654 | 1.659 | 1.9807 | no |
+| Preamplifier outputs below the supply through the flash latch reset (mV) | 0 min | schematic | 174.1 | 183.0 | 149.2 | 201.2 | yes |
+| Largest voltage across two terminals of a flash slice device, at any instant (V) | 2.18 max | schematic | 1.959 | 1.772 | 1.758 | 2.144 | yes |
+| The same, held for 1 ns (V) | 1.98 max | schematic | 1.801 | 1.646 | 1.644 | 1.9810 | no |
 | Clock generator devices, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.905, 1.800 | 1.706, 1.622 | 1.714, 1.622 | 2.104, 1.980 | yes |
 | DAC driver devices, at any instant and held for 1 ns (V) | 2.18 max, 1.98 max | schematic | 1.981, 1.800 | 1.701, 1.620 | 1.730, 1.620 | 2.143, 1.980 | yes |
 | On-chip Vref during the conversion (mV) | | extracted core | 498.2 to 498.6 at every corner | | | | |
 | Input noise drawn for the conversion (mV rms) | | estimate | 0.24 to 0.27 over the corners | | | | |
 
-Figures: run CI-0162beb. The conversion there integrates with the trapezoidal rule, and a gear run of the same tree at ss_hot read 0.03 dB more (Notes on the results). "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The offset rows take their 30 samples at tt. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The flash comparator offset row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue. The row on the comparator as stage 1 wires it has no bench in this run (Not met in this revision). The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the circuit before the device voltage work) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
+Figures: run CI-6132b0a. The conversion there integrates with the trapezoidal rule (Notes on the results). "Extracted core" means that the MDAC core (mdac_array and ota with the wires that join them) is its capacitance-only extraction from the drawn layout, and every other block is its schematic with estimated wire loads. An empty cell is a corner at which the row is not specified. The flash offset row takes its 30 samples at tt, and the stage-1 offset row 30 at each corner. The total power is specified at tt only, and the conversion bench of this revision simulates the logic power there alone, so its other corners stay empty. The comparator offset row binds the one comparator cell in both of its uses. In the flash it is measured on one flash input stage with its comparator on taps 1 and 31, referred to the residue. In stage 1 the comparator_stage1 bench holds six comparators as stage 1 wires them, on the ladder and clock generator with the DAC driver on their outputs, and refers t0's trip point to its differential input against its two taps. The memory, settling, start-up and setup rows come from decks that load the MDAC with each flash slice's input stage and 8 fF for its latch's inputs, without the latch. With the whole flash (run CI-bd8fb13, the circuit before the device voltage work) they read memory 0.0140, 0.0147, 0.0162 and 0.0047 mV, settling 2.79, 6.04, 3.52 and 2.86 mV, the setup residue 2.11, 3.32, 2.24 and 2.48 mV, and start-up 0 cycles, at tt, ss_hot, ss_cold and ff_cold.
 
 | Block figure | Limit | Range over the four corners | View |
 |---|---|---|---|
@@ -122,9 +122,9 @@ Figures: run CI-0162beb. The conversion there integrates with the trapezoidal ru
 | OTA unity-gain bandwidth into 0.55 pF (MHz) | 200 min | 289 to 355 | schematic |
 | Bootstrapped switch on-resistance, vin 0.65 to 1.15 V (ohm) | 150 max | 68.6 to 134.8 | schematic |
 | DAC decode conditions in error | 0 max | 0 | schematic |
-| Change of the flash load when the latches fire (fF) | 20 max | 0.19 to 0.47 | schematic |
+| Change of the flash load when the latches fire (fF) | 20 max | 0.91 to 1.07 | schematic |
 
-Block figures: run CI-0162beb.
+Block figures: run CI-6132b0a.
 
 ## Device voltages
 
@@ -135,7 +135,7 @@ No device may see more than 2.18 V across two terminals at any instant, nor more
 - the MDAC's select inverters at 2/4 um against their wiring coupling (`doc/notes/mdac-select-inverters.md`)
 - the bootstrap on an inner rail below vdd with clipped clocks (`doc/notes/bootstrap-attempt-4.md`)
 
-In `make stress` on commit b227b9b every peak is under 2.18 V at ff_cold and ss_cold. At ff_cold, where the supply is 1.98 V, nodes of five blocks sit 0.2 to 0.9 mV past it for about a nanosecond, and the bootstrap reads 1.9839 V in the converter against its own 1.98 V. The scan was not rerun on the cells of e4345a1. The flash slice's held row (1.9807 V at ff_cold in run CI-0162beb) and these excursions stay in the pending list.
+In `make stress` on commit b227b9b every peak is under 2.18 V at ff_cold and ss_cold. At ff_cold, where the supply is 1.98 V, nodes of five blocks sit 0.2 to 0.9 mV past it for about a nanosecond, and the bootstrap reads 1.9839 V in the converter against its own 1.98 V. The scan was not rerun on the cells of e4345a1. The flash slice's held row (1.9810 V at ff_cold in run CI-6132b0a) and these excursions stay in the pending list.
 
 Transistor noise is not simulated in transient. The conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 
@@ -145,24 +145,24 @@ The first cut missed its SNDR (26.5 dB at tt) and read 14 of the 16 edge codes w
 
 | Block | Pins | Power at tt (mW) |
 |---|---|---|
-| Flash input stages (31 preamplifiers, their switches and output clamps) | vdda, vcm | 0.332 |
 | MDAC core (OTA, array switches and CMFB) | vdda, vrefp, vrefn, vcm | 0.526 |
-| Flash comparators (31) | vdda | 0.140 |
-| Clock generator | vdda | 0.138 |
-| Stage-1 comparators (6) | vdda | 0.033 |
+| Flash input stages (31 preamplifiers, their switches and output clamps) | vdda, vcm | 0.330 |
+| Flash comparators (31) | vdda | 0.250 |
+| Clock generator | vdda | 0.142 |
+| Stage-1 comparators (6) | vdda | 0.051 |
 | Bootstrapped switches (2) | vdda | 0.044 |
 | DAC driver | vdda | 0.014 |
 | Ladder | vrefp, vrefn | 0.040 |
 | Bias current into the OTA's diode | ibias | 0.008 |
-| Analog core, sum of the pins | | 1.273 |
+| Analog core, sum of the pins | | 1.403 |
 
-Block figures: run power-0162beb (`make block_power`, 229 s of CPU), extracted core. It runs the analog core alone for 2 settling periods and 16 periods of a -1 dBFS tone at bin 3 of 16, with a 0 V source in series with every supply and reference pin of every block, and averages over the 16 periods. The sources sit in copies of the SPICE levels that the run writes into its own folder, so the product netlists stay as they are. Nothing was left unassigned.
+Block figures: run power-6132b0a (`make block_power`, 268 s of wall time on one thread beside a CI run), extracted core. It runs the analog core alone for 2 settling periods and 16 periods of a -1 dBFS tone at bin 3 of 16, with a 0 V source in series with every supply and reference pin of every block, and averages over the 16 periods. The sources sit in copies of the SPICE levels that the run writes into its own folder, so the product netlists stay as they are. Nothing was left unassigned.
 
-The flash input stages draw 0.118 mW more than in run power-e4345a1 (0.214 mW), because their preamplifiers must follow the residue within amplify (doc/notes/flash-preamp-lag.md). Their output clamps are always on, so a preamplifier that a full-scale residue saturates carries its load current through the clamp in amplify, and each slice's clamp bias draws about 0.6 uA. Every other block reads as in that run to within 0.007 mW.
+The comparators draw 0.128 mW more than in run power-0162beb (0.140 and 0.033 mW): each now has 7.2/0.5 um input pairs on 1.5 um tails, and a clkd inverter that switches its four kick dummies every period (the note Stage-1 comparator offset). The flash input stages' output clamps are always on, so a preamplifier that a full-scale residue saturates carries its load current through the clamp in amplify, and each slice's clamp bias draws about 0.6 uA. Every other block reads as in run power-0162beb to within 0.004 mW.
 
-The Walden figure, P / (2^ENOB fs), is 757 fJ per conversion step at tt: 1.299 mW at 15.625 MS/s with the 42.57 dB of the 64-sample conversion, an ENOB of 6.78 bits (run CI-0162beb).
+The Walden figure, P / (2^ENOB fs), is 835 fJ per conversion step at tt: 1.434 mW at 15.625 MS/s with the 42.57 dB of the 64-sample conversion, an ENOB of 6.78 bits (run CI-6132b0a).
 
-The correction logic draws 0.022 mW at tt on its Yosys netlist of sky130_fd_sc_hd cells, replaying 16 periods of the bits of the tt conversion (run CI-0162beb). The same conversion gives 1.299 mW in all, that is 1.278 mW for the analog pins, against 1.273 mW in the block run.
+The correction logic draws 0.022 mW at tt on its Yosys netlist of sky130_fd_sc_hd cells, replaying 16 periods of the bits of the tt conversion (run CI-6132b0a). The same conversion gives 1.434 mW in all, that is 1.412 mW for the analog pins, against 1.403 mW in the block run.
 
 ## Gain error from the reference
 
@@ -221,38 +221,38 @@ The model bench (`python3 -m joivane.model_bench`, `joivane/blocks.py`) runs eac
 
 The flash deck drives each of slices 1, 5, 9, 13, 19, 23, 27 and 31 with a residue that sits at vcm in track and rises from zero at the deck's own phi2 rise, by the slew rate and time constant of the corner's MDAC run, so a preamplifier that lags the residue shows in its trip point. The judged decision is the second of the run, after a whole track phase, and each trip point is the residue at the slice's own cmp2 rise. Parameters at tt, from the model run of the results table:
 
-| Parameter | Source run | Value at tt, run CI-0162beb |
+| Parameter | Source run | Value at tt, run CI-6132b0a |
 |---|---|---|
-| vref | MDAC run (whole analog core, 3 periods), on-chip vrefp - vrefn | 498.5 mV |
+| vref | MDAC run (whole analog core, 3 periods), on-chip vrefp - vrefn | 498.4 mV |
 | a0 | OTA open loop into 0.55 pF, .ac | 2688 (68.6 dB) |
-| beta, r_in, r_dac, offset | MDAC run, fit of the residue against the summing node from 4 ns after phi2 rises | 0.153, 3.985, 0.996, 0.51 mV |
-| tau | MDAC run, decay of the slope of the largest residue | 4.45 ns |
-| slew | MDAC run, largest change of the residue over 1 ns | 79.1 V/us |
-| t_amplify | MDAC run, phi2 rise to cmp2 rise | 29.61 ns |
+| beta, r_in, r_dac, offset | MDAC run, fit of the residue against the summing node from 4 ns after phi2 rises | 0.153, 3.986, 0.996, 0.51 mV |
+| tau | MDAC run, decay of the slope of the largest residue | 4.48 ns |
+| slew | MDAC run, largest change of the residue over 1 ns | 80.5 V/us |
+| t_amplify | MDAC run, phi2 rise to cmp2 rise | 29.63 ns |
 | cap_sigma | 64 units of 4.85 um, mismatch on, .ac | 0.10 % |
-| stage1_offsets, stage1_sigma | 12 stage-1 comparators, two per threshold, six on each ladder, trip points searched | -3.0, +3.5, +0.2, -2.4, -10.2, +6.5 mV; 10.39 mV |
-| flash_shifts, flash_sigma | the 8 slices of the flash deck, trip points searched: the shifts from a run without mismatch, interpolated by threshold for the other 23 slices, and the sigma from eight runs with seeds 1 to 8 (64 slices) about each slice's own mean | -2.39 to +2.39 mV, 5.33 mV |
+| stage1_offsets, stage1_sigma | the comparator_stage1 bench's deck, t0, t2 and t4 searched and t5, t3 and t1 taken as their mirror images: the offsets from a run without mismatch, and the sigma from eight runs with seeds 1 to 8 (24 comparators) about each comparator's own mean | +7.8, +5.2, +1.9, -1.9, -5.2, -7.8 mV; 5.14 mV |
+| flash_shifts, flash_sigma | the 8 slices of the flash deck, trip points searched: the shifts from a run without mismatch, interpolated by threshold for the other 23 slices, and the sigma from eight runs with seeds 1 to 8 (64 slices) about each slice's own mean | -4.21 to +4.71 mV, 5.61 mV |
 | input_noise | kT/C of the 4 units per side, OTA input density of 11.6 nV/rtHz from .noise over 1 / (4 tau) | 0.25 mV rms |
-| flash_noise | one flash slice in amplify, preamplifier .noise and top-plate kT/C | 0.97 mV rms at the residue |
-| stage1_noise | not simulated, taken as flash_noise | 0.97 mV rms |
+| flash_noise | one flash slice in amplify, preamplifier .noise and top-plate kT/C | 0.75 mV rms at the residue |
+| stage1_noise | not simulated, taken as flash_noise | 0.75 mV rms |
 
-The stage-1 comparators in this bench trip up to 33 mV inside the outer thresholds, which the 62.5 mV redundancy covers. The bench holds neither the flash inputs on the taps nor the sampling capacitors on the input, so we take the figure as pessimistic (`doc/notes/model-bench.md`). `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.094 and 0.123 LSB in the CI run of b227b9b, no missing code), drawn by `python3 -m joivane.plot dnl_inl` from that run's model folder (`make plots` draws it from the last model run). The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure at tt to 31.03 dB in run CI-0162beb.
+The outer stage-1 comparators trip 7.8 mV inside their thresholds at tt without mismatch, which the 62.5 mV redundancy covers. The deck holds neither the flash inputs on the taps nor the sampling capacitors on the input. `doc/model_dnl_inl.png` shows the model's DNL and INL at tt with the random terms at zero (0.094 and 0.123 LSB in the CI run of b227b9b, no missing code), drawn by `python3 -m joivane.plot dnl_inl` from that run's model folder (`make plots` draws it from the last model run). The planted fault feedback_unit_size (feedback units drawn at 4.35 um in the schematic and the layout script) took the model figure at tt to 31.02 dB in run CI-6132b0a.
 
-The model bench took 1215, 1174, 1184 and 1393 s at tt, ss_hot, ss_cold and ff_cold in run CI-0162beb (first to last file of each run, one thread each, on a machine that also ran other design runs), against 485 to 584 s with one flash run of 32 slices on the edge taps in the CI run of b227b9b. A run of the four corners at once on this tree, with the machine otherwise shared, took 2216 CPU-seconds, about 9.2 CPU-minutes a corner, most of it in the nine flash runs. CI runs it at every corner and once more at tt under its planted fault, whose row (sndr_model_typical) holds the specification's 40 dB at tt alone. The agreement adds about 2 CPU-minutes of block runs to the conversion at each corner.
+The model bench took 724, 682, 705 and 838 s at tt, ss_hot, ss_cold and ff_cold in run CI-6132b0a (first to last file of each run, one thread each, beside the rest of the run), most of it in the nine flash runs and the nine runs of the comparator_stage1 deck. CI runs it at every corner and once more at tt under its planted fault, whose row (sndr_model_typical) holds the specification's 40 dB at tt alone. The agreement adds about 2 CPU-minutes of block runs to the conversion at each corner.
 
 ## Model figures
 
-The Python error-and-noise model (`joivane/model.py`) takes its parameters from the same corner's block runs: OTA gain, the closed-loop time constant and slew rate and the capacitor ratios from a 3-period run of the analog core, capacitor mismatch from 64 units, the flash trip shifts from 8 slices on a residue that settles as the MDAC's does and their spread from 64 drawn slices, the stage-1 offsets from 12 comparators, and noise from `.noise`. It converts 4096 samples at bin 655 (2.4986 MHz, -1 dBFS) for 200 mismatch draws, and a slow ramp for the same draws.
+The Python error-and-noise model (`joivane/model.py`) takes its parameters from the same corner's block runs: OTA gain, the closed-loop time constant and slew rate and the capacitor ratios from a 3-period run of the analog core, capacitor mismatch from 64 units, the flash trip shifts from 8 slices on a residue that settles as the MDAC's does and their spread from 64 drawn slices, the stage-1 offsets from nine runs of the comparator_stage1 deck, and noise from `.noise`. It converts 4096 samples at bin 655 (2.4986 MHz, -1 dBFS) for 200 mismatch draws, and a slow ramp for the same draws.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Model SNDR reached by 90 % of 200 draws (dB) | 40 min, 42 stretch | 40.91 | 40.96 | 41.20 | 40.87 |
-| Median and worst draw (dB) | | 41.35, 40.33 | 41.41, 40.62 | 41.64, 40.81 | 41.35, 40.38 |
-| Draws with no missing code, of 200 (%) | 90 min, stretch | 100 | 100 | 100 | 100 |
-| Flash sigma at the residue, 64 slices (mV) | | 5.33 | 5.02 | 4.87 | 5.61 |
-| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | 0.05 | 0.00 | 0.18 | 0.14 |
+| Model SNDR reached by 90 % of 200 draws (dB) | 40 min, 42 stretch | 40.56 | 40.42 | 40.74 | 40.54 |
+| Median and worst draw (dB) | | 41.13, 39.98 | 40.96, 39.92 | 41.27, 40.18 | 41.13, 39.91 |
+| Draws with no missing code, of 200 (%) | 90 min, stretch | 100 | 100 | 100 | 99.5 |
+| Flash sigma at the residue, 64 slices (mV) | | 5.61 | 5.34 | 5.49 | 6.14 |
+| Model SNDR against transistor SNDR on the same 64-sample stimulus (dB) | 2 max at tt | 0.00 | 1.20 | 0.54 | 1.40 |
 
-Figures: run CI-0162beb, model (the agreement also from the transistors with the extracted core). The 42 dB stretch goal is missed by 0.80 to 1.13 dB at every corner. The flash input stage's gain of about 5 leaves more of the latch's offset and noise at the residue than the gain of 7.5 before the lag repair (doc/notes/flash-preamp-lag.md). Without mismatch the model reads 42.52 to 42.65 dB on the conversion's held values, and the transistors 42.50 to 42.79 dB. The model's noise is an estimate from `.noise` and kT/C, and the stage-1 comparators are given the flash slice's noise, which is not simulated for them.
+Figures: run CI-6132b0a, model (the agreement also from the transistors with the extracted core). The 42 dB stretch goal is missed by 1.26 to 1.58 dB at every corner. Against run CI-0162beb the model lost 0.33 to 0.54 dB at every corner: the comparator's larger input pairs and kick dummies load the flash preamplifier outputs, which follow the residue later in amplify, and the outer flash trip shifts at tt grew from 2.4 to 4.7 mV (the note Stage-1 comparator offset). Without mismatch the model reads 42.27 to 42.67 dB on the conversion's held values, and the transistors 41.06 to 42.57 dB (Notes on the results). The model's noise is an estimate from `.noise` and kT/C, and the stage-1 comparators are given the flash slice's noise, which is not simulated for them.
 
 ![Model DNL and INL at tt](model_dnl_inl.png)
 
@@ -327,13 +327,13 @@ Two instances, A and B, convert one held input at 31.25 MS/s in the SPICE top le
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| SNDR of 64 codes of the stream, 32 from each instance, 2.44 MHz, -1 dBFS (dB) | 40 min at tt | 42.91 | | | |
-| Spur at fs/2, at fs/2 - fin, in the same record (dBc) | | -65.3, -50.4 | | | |
-| Power of the analog pins of both instances and clkdiv (mW) | | 2.56 | | | |
-| B's mid-scale residue after A's +FS against after A's -FS (mV) | 4 max | 0.0018 | 0.0031 | 0.0032 | 0.0041 |
+| SNDR of 64 codes of the stream, 32 from each instance, 2.44 MHz, -1 dBFS (dB) | 40 min at tt | 42.48 | | | |
+| Spur at fs/2, at fs/2 - fin, in the same record (dBc) | | -65.3, -48.8 | | | |
+| Power of the analog pins of both instances and clkdiv (mW) | | 2.82 | | | |
+| B's mid-scale residue after A's +FS against after A's -FS (mV) | 4 max | 0.0026 | 0.0098 | 0.0116 | 0.0030 |
 | B's stage-1 decisions that differ from the ideal one, 20 mV either side of each threshold | 0 max | 0 | | | |
 
-Figures: run CI-0162beb, schematic except the extracted MDAC core, with the clock divider on transistors and the logic as RTL through d_cosim. The input steps 3 ns after each clk2 rise, so each instance's hold includes clkdiv's delay. In a record of 64 codes each spur bin also holds its share of the quantization error and of the codes that differ by one from an ideal converter, so the two spurs do not isolate a difference between the instances, which the model's spur rows judge over 200 pairs. The power figure holds no logic.
+Figures: run CI-6132b0a, schematic except the extracted MDAC core, with the clock divider on transistors and the logic as RTL through d_cosim. The input steps 3 ns after each clk2 rise, so each instance's hold includes clkdiv's delay. In a record of 64 codes each spur bin also holds its share of the quantization error and of the codes that differ by one from an ideal converter, so the two spurs do not isolate a difference between the instances, which the model's spur rows judge over 200 pairs. The power figure holds no logic.
 
 ### Benches
 
@@ -345,7 +345,7 @@ The benches of the mode step the source 3 ns after each clk2 rise, through 100 o
 | crosstalk | `python3 -m joivane.interleaved crosstalk`, at every corner: one train in which A converts +FS and -FS in turn and B mid-scale after each, four pairs after four settling samples | largest difference between B's residues after A's +FS and after A's -FS |
 | hold2x | `python3 -m joivane.interleaved hold`, at tt: A converting +FS and -FS in turn, B 20 mV either side of each of the six stage-1 thresholds | B's stage-1 decisions that differ from the ideal one while A's bottom plates return to the input |
 
-In run CI-0162beb the stream read 42.91 dB at tt, with A's 32 codes alone at 43.12 dB and B's at 44.52 dB, the spur at fs/2 at -65.3 dBc and the one at fs/2 - fin at -50.4 dBc. With 64 codes each spur bin also holds its share of the quantization error and of the codes that differ by one from an ideal converter, so these two figures do not isolate a difference between the instances, which the model's spur rows judge over 200 pairs. The analog pins of the pair and the clock divider drew 2.56 mW, without the logic. A's first sampling edge came 0.64 ns after the clk2 rise. B's residues moved by 0.0018 to 0.0041 mV between A's +FS and -FS over the four corners, and none of B's 12 stage-1 decisions near its thresholds differed from the ideal one. The benches took 2688 s (interleaved), 275 to 377 s a corner (crosstalk) and 595 s (hold2x) of CPU in that run (doc/notes/cpu-time.md).
+In run CI-6132b0a the stream read 42.48 dB at tt, with A's 32 codes alone at 43.11 dB and B's at 44.26 dB, the spur at fs/2 at -65.3 dBc and the one at fs/2 - fin at -48.8 dBc. With 64 codes each spur bin also holds its share of the quantization error and of the codes that differ by one from an ideal converter, so these two figures do not isolate a difference between the instances, which the model's spur rows judge over 200 pairs. The analog pins of the pair and the clock divider drew 2.82 mW, without the logic. A's first sampling edge came 0.64 ns after the clk2 rise. B's residues moved by 0.0026 to 0.0116 mV between A's +FS and -FS over the four corners, and none of B's 12 stage-1 decisions near its thresholds differed from the ideal one. The interleaved bench took 1419 s of CPU in that run as it prints it, and the crosstalk and hold2x benches 150 to 184 s a corner and 333 s from first to last file of their folders.
 
 ### Interleaved stream
 
@@ -371,9 +371,9 @@ The code of a sample appears on code[6:0] just after the third clk2 rise after t
 | Routing and antenna violations | 0 max | 0 |
 | clk2 period timed by the flow (ns) | 32 max | 32 |
 | Model spur at fs/2, under which 90 % of 200 pairs stay (dBFS, tt) | -55 max | -58.47 |
-| Model spur at fs/2 - fin, under which 90 % of 200 pairs stay (dBFS, tt) | -55 max | -61.86 |
+| Model spur at fs/2 - fin, under which 90 % of 200 pairs stay (dBFS, tt) | -55 max | -62.72 |
 
-Figures: run CI-0162beb (run sim-logic2x gave the same logic and flow figures), RTL (stream and reset), the routed block (flow) and the model at tt. Both spurs lie outside the probe's 1.4 to 3.8 MHz band, but the SNDR of the stream counts them. The model holds no timing skew between the instances.
+Figures: run CI-6132b0a (run sim-logic2x gave the same logic and flow figures), RTL (stream and reset), the routed block (flow) and the model at tt. Both spurs lie outside the probe's 1.4 to 3.8 MHz band, but the SNDR of the stream counts them. The model holds no timing skew between the instances.
 
 #### Interleaving logic design
 
@@ -417,11 +417,11 @@ The model bench pairs each of its 200 draws with a second instance of its own mi
 | Figure at tt | Bar | Value |
 |---|---|---|
 | Spur at fs/2, under which 90 % of the pairs stay (dBFS) | -55 max | -58.47 |
-| Spur at fs/2 - fin, under which 90 % of the pairs stay (dBFS) | -55 max | -61.86 |
-| Pair SNDR reached by 90 % of the pairs (dB) | | 40.92 |
-| SNDR that 90 % of the pairs lose at most against A alone (dB) | | 0.49 |
+| Spur at fs/2 - fin, under which 90 % of the pairs stay (dBFS) | -55 max | -62.72 |
+| Pair SNDR reached by 90 % of the pairs (dB) | | 40.64 |
+| SNDR that 90 % of the pairs lose at most against A alone (dB) | | 0.50 |
 
-The figures come from the model bench at tt in run CI-0162beb (40.91 dB for one instance). The pairs add about 2 s of CPU. At the other corners the spurs read -59.19 and -62.53 dBFS at ss_hot, -59.45 and -63.00 at ss_cold, and -58.32 and -62.06 at ff_cold.
+The figures come from the model bench at tt in run CI-6132b0a (40.56 dB for one instance). The pairs add about 2 s of CPU. At the other corners the spurs read -59.45 and -64.26 dBFS at ss_hot, -58.69 and -62.54 at ss_cold, and -57.70 and -61.64 at ff_cold.
 
 ### Clock divider
 
@@ -436,7 +436,7 @@ clkdiv (`xschem/clkdiv.sch`) clocks the two instances of the interleaved mode fr
 | rstb_n | out | reset of B's correction logic and of the interleaving logic, never released before rsta_n |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it again 38.25 ns before each release. It checks for runt pulses only after releases, and its assertions fall 2 to 30 ns after a clk2 rise, so an assertion within a few tens of picoseconds of a clk2 rise, where en falls while the divider samples it, was not simulated. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit 1312f00 (schematic) gave the figures below, and runs CI-ee57672 and CI-0162beb gave the same rows to the digits shown:
+An asserted rst_n clears the flip-flops at once and sets clka high at the next clk2 rise. The deck (`benches/clkdiv.sp`) releases rst_n eight times, 4 ns later against clk2 each time, so that one release falls on each clk2 edge, and asserts it again 38.25 ns before each release. It checks for runt pulses only after releases, and its assertions fall 2 to 30 ns after a clk2 rise, so an assertion within a few tens of picoseconds of a clk2 rise, where en falls while the divider samples it, was not simulated. It loads each clock with 4 fF for a clock generator's input inverter and 50 fF of wiring, and each reset with 3.6 fF per reset pin of the logic it clears (13 for rsta_n, 26 for rstb_n) and 50 fF of wiring. `signoff sim signoff/joivane.toml clkdiv --corner CORNER` on commit 1312f00 (schematic) gave the figures below, and runs CI-ee57672, CI-0162beb and CI-6132b0a gave the same rows to the digits shown:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -466,32 +466,32 @@ In the CI run of commit b227b9b, `signoff run signoff/mdac_core.toml` found no D
 
 ## Notes on the results
 
-Figures: run CI-0162beb unless a sentence names another.
+Figures: run CI-6132b0a unless a sentence names another.
 
-The model's median and worst of its 200 draws are 41.35 and 40.33 dB at tt, 41.41 and 40.62 at ss_hot, 41.64 and 40.81 at ss_cold, and 41.35 and 40.38 at ff_cold. Its flash shifts and spread come from the flash deck of the model bench (Error-and-noise model). In the tt conversion the transistors gave 42.57 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.52 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
+The model's median and worst of its 200 draws are 41.13 and 39.98 dB at tt, 40.96 and 39.92 at ss_hot, 41.27 and 40.18 at ss_cold, and 41.13 and 39.91 at ff_cold. Its flash shifts and spread come from the flash deck of the model bench (Error-and-noise model). In the tt conversion the transistors gave 42.57 dB and the model, on the same 64 held values with mismatch-free parameters from its own block runs, 42.57 dB. The flow's slack is 7.760 and 0.206 ns (setup and hold) at its slow corner and 7.860 and 0.598 ns at its fast one, with extracted wiring, in a routed block of 147 logic cells.
 
-The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.299 mW, includes the logic on kit cells (0.022 mW). `make block_power` on the same commit gives 1.273 mW for the analog pins (run power-0162beb, Power by block), against 1.278 mW for the analog pins in the conversion.
+The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.434 mW, includes the logic on kit cells (0.022 mW). `make block_power` on the same commit gives 1.403 mW for the analog pins (run power-6132b0a, Power by block), against 1.412 mW for the analog pins in the conversion.
 
-The transistor SNDR rose from 38.98 to 42.57 dB at ss_hot and from 41.42 to 42.57 dB at tt against run CI-ee57672. With the quarter-current flash input stage the preamplifier outputs still lagged the settling residue when the latches fired, and the flash decided 17 of the 64 samples of the ss_hot record otherwise than the residue at cmp2 rise asked for. The stage now has a 1.25 um tail and a split load, and a gear run of the same record at ss_hot finds no such decision (doc/notes/flash-preamp-lag.md). In this run the conversion and edge decks integrate with the trapezoidal rule and hold one settling period (doc/notes/cpu-time.md, Integration, deck lengths and the fault's corner). A gear run of this tree at ss_hot read one of the 65 codes otherwise (sample 42, 95 against 96) and 42.61 dB, so the trapezoidal rule still reads one code off gear at the slow corner, and the decks must return to gear (signoff/pending, conversion_integration). The flash comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
+The transistor SNDR reads 42.57, 41.06, 42.13 and 41.25 dB at tt, ss_hot, ss_cold and ff_cold, against 42.57, 42.57, 42.79 and 42.50 dB in run CI-0162beb, so the comparator of this revision costs up to 1.5 dB at ss_hot and ff_cold, and every conversion row is still met. Against an ideal 7-bit quantization of the same held values and on-chip Vref, the transistor codes differ by one in 5, 10 and 13 of the 64 samples at tt, ss_hot and ff_cold, and by no more than one anywhere. The model without mismatch reads 0.00, 1.20, 0.54 and 1.40 dB above the transistors; its agreement row is specified at tt alone. The cause of the gap at ss_hot and ff_cold was not traced in this revision. In this run the conversion and edge decks integrate with the trapezoidal rule and hold one settling period (doc/notes/cpu-time.md, Integration, deck lengths and the fault's corner), and a gear run of commit 0162beb at ss_hot read one of the 65 codes otherwise (sample 42, 95 against 96), so the decks must return to gear (signoff/pending, conversion_integration). The flash comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
 
-Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 134.8 ohm, the clock generator gaps of at least 0.64 ns, a phi2 of at least 31.78 ns and a flash window of at least 1.88 ns, and the DAC decode no error. The flash load on each residue line changes by 0.19 to 0.47 fF when the latches fire, read on the top-plate bias sampled in track (doc/notes/flash-load-bias.md).
+Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 134.8 ohm, the clock generator gaps of at least 0.64 ns, a phi2 of at least 31.78 ns and a flash window of at least 1.88 ns, and the DAC decode no error. The flash load on each residue line changes by 0.91 to 1.07 fF when the latches fire, read on the top-plate bias sampled in track (doc/notes/flash-load-bias.md).
 
 ## Not met in this revision
 
 | Row | Limit | Figure at the worst corner | Corner | View |
 |---|---|---|---|---|
-| Comparator offset sigma as stage 1 wires it, 30 samples | 8 mV max | no bench in this run | tt | schematic |
-| Flash slice device voltage held for 1 ns | 1.98 V max | 1.9807 V | ff_cold | schematic |
-| Total power, the project's own target | 1.2 mW max | 1.299 mW | tt | extracted core |
+| Flash slice device voltage held for 1 ns | 1.98 V max | 1.9810 V | ff_cold | schematic |
+| Total power, the project's own target | 1.2 mW max | 1.434 mW | tt | extracted core |
 
-Figures: run CI-0162beb. The stage-1 comparator row came with the locked limits of this revision, and its bench is not part of this run. The held figure misses after five recorded attempts (doc/notes/flash-latch-reset.md): a latch node a fraction of a millivolt past the 1.98 V supply of ff_cold for about a nanosecond, which the faster flash preamplifier took from 1.9803 to 1.9807 V. The flash input stages draw about 0.12 mW more at tt since the lag repair, and no variant within the project's 1.2 mW target kept the preamplifier outputs on the residue (doc/notes/flash-preamp-lag.md). The specification's 4 mW holds. The spectrum plot is that of run CI-b227b9b. With the four-strip ladder the ladder draws 77.5 uA at tt, which is a gain error of 0.31 % from the 10 ohm sources (0.27 to 0.37 % over the corners, doc/notes/ladder-tap-recovery.md).
+Figures: run CI-6132b0a. The held figure misses after five recorded attempts (doc/notes/flash-latch-reset.md): a latch node a fraction of a millivolt past the 1.98 V supply of ff_cold for about a nanosecond, which the faster flash preamplifier took from 1.9803 to 1.9807 V and the comparator of this revision to 1.9810 V. The flash input stages draw about 0.12 mW more at tt since the lag repair, and no variant within the project's 1.2 mW target kept the preamplifier outputs on the residue (doc/notes/flash-preamp-lag.md); the comparators draw 0.128 mW more since their input pairs grew for the stage-1 offset row (Power by block). The specification's 4 mW holds. The spectrum plot is that of run CI-b227b9b. With the four-strip ladder the ladder draws 77.5 uA at tt, which is a gain error of 0.31 % from the 10 ohm sources (0.27 to 0.37 % over the corners, doc/notes/ladder-tap-recovery.md).
 
-The model's SNDR misses its 42 dB stretch goal at every corner (40.87 dB at ff_cold in run CI-0162beb), which gates nothing. Not built in this revision: the four blocks whose locked rows judge them drawn alone. The whole CI run took 251 CPU-minutes and 4442 s with the interleaved mode (run CI-0162beb, on 8 cores, with other design runs beside it for most of the hour), against the 240 that a 2-core machine can give in CI's two hours.
+The model's SNDR misses its 42 dB stretch goal at every corner (40.42 dB at ss_hot in run CI-6132b0a), which gates nothing. Not built in this revision: the four blocks whose locked rows judge them drawn alone. The whole CI run took 276 CPU-minutes and 3882 s with the interleaved mode (run CI-6132b0a, on 8 cores, with `make block_power` beside it for its first minutes), against the 240 that a 2-core machine can give in CI's two hours.
 
 ## Runs
 
 | Run | What was run | Commit | Corners |
 |---|---|---|---|
+| CI-6132b0a | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 6132b0a | tt, ss_hot, ss_cold, ff_cold |
 | CI-0162beb | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 0162beb | tt, ss_hot, ss_cold, ff_cold |
 | CI-ee57672 | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | ee57672 | tt, ss_hot, ss_cold, ff_cold |
 | CI-e4345a1 | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | e4345a1 | tt, ss_hot, ss_cold, ff_cold |
@@ -499,6 +499,7 @@ The model's SNDR misses its 42 dB stretch goal at every corner (40.87 dB at ff_c
 | CI-3a6be1d | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 3a6be1d | tt, ss_hot, ss_cold, ff_cold |
 | CI-bd8fb13 | the same, with the whole flash in the memory, settling, start-up and setup decks | bd8fb13 | tt, ss_hot, ss_cold, ff_cold |
 | transfer-125804e | `make residue_transfer`, that is `signoff sim sweeps/typical.toml residue_transfer --corner tt` | 125804e | tt |
+| power-6132b0a | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 6132b0a | tt |
 | power-0162beb | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 0162beb | tt |
 | power-e4345a1 | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | e4345a1 | tt |
 | power-b227b9b | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | b227b9b | tt |

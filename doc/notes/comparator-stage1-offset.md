@@ -26,7 +26,7 @@ Each candidate ran in a scratch worktree with `signoff sim signoff/joivane.toml 
 | the same cell, flash input stage with a 2.5/0.5 um tail, 16 um and 2 x 30 um loads, about 11 uA a slice, gain 4.7 | 5.57, 5.64, 5.64, 5.31 | flash slice decision 1.06 ns at ss_hot, flash load 639 fF at ss_hot, preamplifier headroom -4.6 mV at ss_cold |
 | 4.8/0.5 um inputs, 1.2/0.5 um tails, no dummies, shipped flash input stage | 7.15 at tt (12 samples) | flash slice decision 0.895 ns at ss_hot; with the second stage's drivers at 3/0.3 or 4/0.3 um as well, 1.01 and 1.11 ns |
 | 7.2/0.5 um inputs, 1.5/0.5 um tails, 3.6/0.5 um dummies on clkd from a 2/1 um inverter of clkb, shipped flash input stage | 5.65, 5.71, 5.79, 5.34 | flash device peak 2.226 V at ff_cold; model 39.89 dB at ss_hot |
-| kept: the same with 1.8/0.5 um dummies and a 0.42/0.42 um clkd inverter | in the CI run below | |
+| kept: the same with 1.8/0.5 um dummies and a 0.42/0.42 um clkd inverter | 5.34, 5.76, 5.66, 5.30 (run CI-6132b0a) | |
 
 What the runs showed:
 
@@ -36,4 +36,11 @@ What the runs showed:
 - While clkd is low the dummies add their gate capacitance to the preamplifier outputs, so these follow the residue later in amplify and the outer flash trip points move outward (the note Flash preamplifier lag behind the residue). With 3.6 um dummies the model's flash shifts reached 12 mV at the outer slices at ss_hot, and the model read 39.89 dB there with the 2/1 um inverter and 39.76 dB with the 0.42/0.42 um one; 2.4 um read 40.14 dB and 1.8 um 40.42 dB, both with the slow inverter. A preamplifier tail of 1.6 um with loads scaled to keep the gain read 40.22 dB with 3.6 um dummies, but its flash load reached 620.44 fF at ss_hot against 620.
 - The flash device held row stays open as before (the note Flash latch reset lifts the preamplifier outputs): it reads 1.9809 to 1.9810 V at ff_cold on the kept cell, against 1.9807 V on the shipped one.
 
-Screening figures of the kept cell: flash slice decision 0.750 ns at ss_hot and 0.717 ns at ss_cold, stage-1 decision 0.782 ns at ss_cold, device peak 2.144 V at ff_cold, preamplifier headroom at least 149 mV at ss_hot, ss_cold and ff_cold, model 40.42 dB at ss_hot. The figures of record are those of the CI run in the README.
+## Kept cell in CI
+
+The clean-clone CI run of 6132b0a (`bash .ci/run`, empty HOME, 3882 s and 276 CPU-minutes on 8 cores) met every row that the shipped cell met, and both comparator offset rows: 6.62 mV in the flash at tt and 5.34, 5.76, 5.66 and 5.30 mV in stage 1 at tt, ss_hot, ss_cold and ff_cold. t2 and t4 read 4.27 to 5.98 mV over the same samples. The decision time is 0.782 ns at ss_cold (0.760 ns before), the flash load 612.8 fF at ss_hot, the preamplifier headroom at least 149 mV (66 mV before), and the flash device peak 2.144 V at ff_cold. The held row stays open at 1.9810 V, and the power at tt rose from 1.299 to 1.434 mW, of which 0.128 mW is the comparators' (run power-6132b0a).
+
+What the kept cell costs:
+
+- The model lost 0.33 to 0.54 dB at every corner (40.56, 40.42, 40.74 and 40.54 dB), because the preamplifier outputs lag the residue more.
+- The transistor SNDR reads 42.57, 41.06, 42.13 and 41.25 dB, against 42.57, 42.57, 42.79 and 42.50 dB in run CI-0162beb. The codes differ by one from an ideal quantization of the same held values in 5, 10 and 13 of 64 samples at tt, ss_hot and ff_cold, and the mismatch-free model reads 1.20 and 1.40 dB above the transistors at ss_hot and ff_cold. Every conversion row is met (38 dB at every corner, 40 dB at tt), but the gap was not traced.

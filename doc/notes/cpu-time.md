@@ -78,6 +78,7 @@ Each bench was timed with `/usr/bin/time` around `signoff sim signoff/joivane.to
 | comparator, 30 samples, tt only | 7.2 | | | |
 | Sum | 54.6 | 45.9 | 47.4 | 47.2 |
 | clkdiv (2.34 us, eight releases, 25500 timepoints and 59000 iterations a corner), commit 1312f00, not in the sum | 0.78 | 0.78 | 0.77 | 0.75 |
+| comparator_stage1 (30 samples, first to last file of each sample in the CI run of 6132b0a, see Stage-1 comparator bench), not in the sum | 15.0 | 13.0 | 14.3 | 16.1 |
 
 Figures are CPU minutes. Those in parentheses were not measured and take the tt figure, since the measured ss_hot and ff_cold runs lie within 6 % of it. The whole run comes to about 195 CPU minutes, against about 290 before. Before the split a conversion run took close to an hour, and the 75-minute allowance of the bench now holds with a margin of more than three times.
 
@@ -389,3 +390,7 @@ The two runs did not share an hour (gear from 13:07 with the CPU-cut runs beside
 The whole `bash .ci/run` on a clean clone of ee57672 with an empty HOME took 5313 s of wall time and 365 CPU-minutes (360.9 user and 3.9 system) on 8 cores. Two single-corner design runs shared the machine for part of the hour: the interleaved bench on trapezoidal integration and the gear conversion at ss_hot below. The run holds the interleaved mode, whose benches took 2688 s (interleaved), 275 to 377 s a corner (crosstalk) and 595 s (hold2x) of CPU. Without them the run comes to about 280 CPU-minutes, against the 240 that a 2-core machine gives in CI's two hours, so cpu_budget stays in the pending list. signoff started the interleaved bench, the longest of the run, only after about 40 minutes, and the last 35 minutes of the wall time are that bench alone.
 
 The conversion on trapezoidal integration reads at ss_hot and ss_cold 38.98 and 40.01 dB, against 39.24 and 40.25 dB in run CI-e4345a1 on gear. The side-by-side comparison that admitted the trapezoidal rule ran at tt only. We ran the conversion at ss_hot once more with gear and one settling period (`signoff sim signoff/joivane.toml conversion --corner ss_hot` on a scratch copy of ee57672 with METHOD = "gear"), which read 39.2428 dB, the figure of run CI-e4345a1, with 21538 timepoints against 13340. The fall at the slow corners therefore comes from the integration and not from the shorter settling. At ss_hot the two runs differ in one code of 65, sample 53 of the record, which the trapezoidal run reads as 112 and gear as 111, and that one code is the 0.26 dB. Both rows are still met (38 dB at every corner). A gear run at reltol = 1e-4 at ss_hot, the reference of the integration comparison, on the same scratch copy (53274 timepoints), read 39.2428 dB with every code equal to the gear run at reltol = 1e-3, and sample 53 as 111. So at ss_hot gear matches the reference and the trapezoidal rule does not, by one code, and the trapezoidal rule fails the plan's test there. The conversion and edge decks should go back to gear at least at the slow corners. That change came after the CI run of ee57672 and is not in the tree, so it stands in the pending list as conversion_integration.
+
+## Stage-1 comparator bench
+
+The comparator_stage1 bench runs 30 seeded samples at each of the four corners. Each sample is one ngspice process of ten 72 ns transients, six comparators on the ladder, the clock generator and the DAC driver. In the clean-clone CI run of 6132b0a a sample took 25.9 to 32.2 s (first to last file of its folder, one thread, with the rest of the run on the other cores): 901, 778, 857 and 965 s at tt, ss_hot, ss_cold and ff_cold, 58 CPU-minutes in all. The model bench runs the same deck nine times a corner (one run without mismatch and seeds 1 to 8), and took 724, 682, 705 and 838 s a corner in the same run, first to last file of each folder.
