@@ -472,7 +472,7 @@ The model's median and worst of its 200 draws are 41.13 and 39.98 dB at tt, 40.9
 
 The conversion runs on the RTL of the correction logic through d_cosim, and its total power at tt, 1.434 mW, includes the logic on kit cells (0.022 mW). `make block_power` on the same commit gives 1.403 mW for the analog pins (run power-6132b0a, Power by block), against 1.412 mW for the analog pins in the conversion.
 
-The transistor SNDR reads 42.57, 41.06, 42.13 and 41.25 dB at tt, ss_hot, ss_cold and ff_cold, against 42.57, 42.57, 42.79 and 42.50 dB in run CI-0162beb, so the comparator of this revision costs up to 1.5 dB at ss_hot and ff_cold, and every conversion row is still met. Against an ideal 7-bit quantization of the same held values and on-chip Vref, the transistor codes differ by one in 5, 10 and 13 of the 64 samples at tt, ss_hot and ff_cold, and by no more than one anywhere. The model without mismatch reads 0.00, 1.20, 0.54 and 1.40 dB above the transistors; its agreement row is specified at tt alone. The cause of the gap at ss_hot and ff_cold was not traced in this revision. In this run the conversion and edge decks integrate with the trapezoidal rule and hold one settling period (doc/notes/cpu-time.md, Integration, deck lengths and the fault's corner), and a gear run of commit 0162beb at ss_hot read one of the 65 codes otherwise (sample 42, 95 against 96), so the decks must return to gear (signoff/pending, conversion_integration). The flash comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
+The transistor SNDR reads 42.57, 41.06, 42.13 and 41.25 dB at tt, ss_hot, ss_cold and ff_cold, against 42.57, 42.57, 42.79 and 42.50 dB in run CI-0162beb, so the comparator of this revision costs up to 1.5 dB at ss_hot and ff_cold, and every conversion row is still met. Against an ideal 7-bit quantization of the same held values and on-chip Vref, the transistor codes differ by one in 5, 10 and 13 of the 64 samples at tt, ss_hot and ff_cold, and by no more than one anywhere. The model without mismatch reads 0.00, 1.20, 0.54 and 1.40 dB above the transistors; its agreement row is specified at tt alone. Gear runs of the same commit at ss_hot and ff_cold (`signoff sim signoff/joivane.toml conversion --corner ss_hot,ff_cold` on a clone with METHOD = "gear", run gear-6132b0a) read 41.67 and 42.52 dB, with the model 0.60 and 0.12 dB above them, so most of the loss at ff_cold and 0.6 dB of it at ss_hot is the trapezoidal rule, and the rest at ss_hot, 0.9 dB against the gear run of commit 0162beb (42.61 dB), was not traced. In this run the conversion and edge decks integrate with the trapezoidal rule and hold one settling period (doc/notes/cpu-time.md, Integration, deck lengths and the fault's corner), and a gear run of commit 0162beb at ss_hot read one of the 65 codes otherwise (sample 42, 95 against 96), so the decks must return to gear (signoff/pending, conversion_integration). The flash comparator row measures one flash input stage with its comparator on taps 1 and 31, referred to the residue, and its mismatch draws follow the device order of the deck.
 
 Block figures of the same run, each at every corner: the OTA has 65.7 to 70.1 dB of open-loop gain and 289 to 355 MHz of unity-gain bandwidth into 0.55 pF, the bootstrapped switch 68.6 to 134.8 ohm, the clock generator gaps of at least 0.64 ns, a phi2 of at least 31.78 ns and a flash window of at least 1.88 ns, and the DAC decode no error. The flash load on each residue line changes by 0.91 to 1.07 fF when the latches fire, read on the top-plate bias sampled in track (doc/notes/flash-load-bias.md).
 
@@ -499,6 +499,7 @@ The model's SNDR misses its 42 dB stretch goal at every corner (40.42 dB at ss_h
 | CI-3a6be1d | the whole `bash .ci/run` on a clean clone with an empty HOME, ngspice 45, which runs `signoff run signoff/mdac_core.toml` and `signoff run signoff/joivane.toml` | 3a6be1d | tt, ss_hot, ss_cold, ff_cold |
 | CI-bd8fb13 | the same, with the whole flash in the memory, settling, start-up and setup decks | bd8fb13 | tt, ss_hot, ss_cold, ff_cold |
 | transfer-125804e | `make residue_transfer`, that is `signoff sim sweeps/typical.toml residue_transfer --corner tt` | 125804e | tt |
+| gear-6132b0a | `signoff sim signoff/joivane.toml conversion --corner ss_hot,ff_cold` on a clone whose joivane/conversion.py sets METHOD = "gear" | 6132b0a | ss_hot, ff_cold |
 | power-6132b0a | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 6132b0a | tt |
 | power-0162beb | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 0162beb | tt |
 | power-e4345a1 | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | e4345a1 | tt |
