@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 170 -630 0 1 {name=l38 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 130 -600 0 0 {name=l39 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 170 -570 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 -600 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {split tails, 1.5/0.5 um: current-limited so the tail stays near 0.3 V, which cuts kickback and raises first-stage gain, and 1.5 rather than 1.2 um for the larger input pairs on fn/fp. Each pair gets its own tail so the low-common-mode pair is not starved} 350 -620 0 0 0.2 0.2 {}
+T {split tails, 1.5/0.5 um: current-limited so the tail stays near 0.3 V, which cuts kickback and raises first-stage gain, and 1.5 rather than 1.2 um for the 7.2 um input pairs on fn/fp: with 1.2 um the stage-1 decision took 0.812 ns at ss_cold against 0.779 ns, and the flash device peak rose from 2.226 to 2.244 V at ff_cold (both with 3.6 um dummies on the fast clkd inverter). Each pair gets its own tail so the low-common-mode pair is not starved} 350 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=MTOP
 L=0.15
 W=8
@@ -444,4 +444,4 @@ C {devices/lab_pin.sym} 170 720 0 1 {name=l620 sig_type=std_logic lab=clkd}
 C {devices/lab_pin.sym} 130 750 0 0 {name=l621 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 170 780 0 1 {name=l622 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 750 0 1 {name=l623 sig_type=std_logic lab=vss}
-T {clkd inverter 0.42/0.15 um each, from clkb: slow on purpose, so that the dummies give their charge back after a first stage with a large input has resolved. From a 2/1 um inverter the charge came while fp still floated at the supply and lifted it to 2.23 V at ff_cold (0.84/0.42 um: 2.17 V, 0.42/0.42 um: 2.15 V). The clock lines carry only its two gates} 350 730 0 0 0.2 0.2 {}
+T {clkd inverter 0.42/0.15 um each, from clkb: slow on purpose, so that the dummies give their charge back after a first stage with a large input has resolved. From a 2/1 um inverter the charge came while fp still floated at the supply and lifted it to 2.23 V at ff_cold (0.84/0.42 um: 2.17 V, 0.42/0.42 um: 2.15 V, all with 3.6 um dummies; 2.14 V with the kept 1.8 um ones). The clock lines carry only its two gates} 350 730 0 0 0.2 0.2 {}
