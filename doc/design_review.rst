@@ -264,3 +264,9 @@ now. "Pending" names a part that is not built yet and stands in ``signoff/pendin
      - high
      - 7.2/0.5 um inputs, 1.5 um tails, 1.8 um kick dummies on a slow clock inside the cell.
      - ``comparator_stage1`` bench at every corner.
+
+   * - 30
+     - Stage-1 comparators' fn and fp reach 2.1987 V at ff_cold as cmp1 rises, past the 2.18 V device rule; no CI deck scans them.
+     - high
+     - None yet; pending.
+     - ``make stress`` at ff_cold, run stress-f6996bd.

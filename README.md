@@ -76,7 +76,7 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone of this 
 | Stream bits unknown, releases out of order or latency, of 48 releases (reset test) | 0 max | RTL in Icarus | 0, 0 | | | | yes |
 | Worst setup and hold slack of the routed interleaving logic at a 32 ns clk2 (ns, flow2x) | 0 min | routed logic | 11.844, 0.278 | | | | yes |
 
-The comparator cell meets the offset row in both of its uses in this run: 6.62 mV sigma in a flash slice at tt, and 5.30 to 5.76 mV as stage 1 wires it at every corner. Two rows fail: a flash slice device holds 1.9810 V for 1 ns at ff_cold against 1.98 V, and the converter draws 1.434 mW at tt against the project's own 1.2 mW target (the specification's 4 mW holds). Both stand in `signoff/pending`.
+The comparator cell meets the offset row in both of its uses in this run: 6.62 mV sigma in a flash slice at tt, and 5.30 to 5.76 mV as stage 1 wires it at every corner. Two rows fail: a flash slice device holds 1.9810 V for 1 ns at ff_cold against 1.98 V, and the converter draws 1.434 mW at tt against the project's own 1.2 mW target (the specification's 4 mW holds). Both stand in `signoff/pending`. Outside CI, `make stress` finds the whole converter past the 2.18 V device voltage rule at ff_cold, at the stage-1 comparators (run stress-f6996bd; datasheet, Device voltages), and that stands in `signoff/pending` too.
 
 The datasheet (Notes on the results) carries the model's medians, the power by block and the block figures of the same run.
 

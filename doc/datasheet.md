@@ -6,7 +6,7 @@ Joivane is a 7-bit, 15.625 MS/s two-stage pipelined ADC on SKY130 for an in-prob
 - Inter-sample memory 0.010 mV at tt and 0.019 mV at worst (limit 4 mV), on the extracted MDAC core
 - Transistor SNDR 42.57 dB at tt and at least 41.06 dB at every corner, 64-sample conversion at 2.686 MHz and -1 dBFS (run CI-6132b0a)
 - 1.30 mW at tt from every supply, reference and bias pin, the correction logic included
-- In the block decks at every corner (run CI-6132b0a), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 1.0 mV past the supply at ff_cold; the whole-converter scan at ff_cold (run on the circuits of b227b9b) finds sub-millivolt held excursions at nodes that a device holds at a rail
+- In the block decks at every corner (run CI-6132b0a), every device within 2.18 V at any instant, and within 1.98 V held for 1 ns except a flash latch node 1.0 mV past the supply at ff_cold. The whole converter fails the 2.18 V rule at ff_cold: fn and fp of the stage-1 comparators reach 2.1987 V as cmp1 rises (run stress-f6996bd, Device voltages)
 - Bootstrapped bottom-plate sampling, flip-around MDAC on a folded-cascode OTA with switched-capacitor CMFB, one double-tail comparator cell in both flashes, each flash comparator behind its own input stage
 - Redundancy correction (code = 16 N1 + N2) in synthesisable SystemVerilog
 - Interleaved mode: two instances at 31.25 MS/s on one input, 42.48 dB at tt on the stream (run CI-6132b0a)
@@ -135,7 +135,7 @@ No device may see more than 2.18 V across two terminals at any instant, nor more
 - the MDAC's select inverters at 2/4 um against their wiring coupling (`doc/notes/mdac-select-inverters.md`)
 - the bootstrap on an inner rail below vdd with clipped clocks (`doc/notes/bootstrap-attempt-4.md`)
 
-In `make stress` on commit b227b9b every peak is under 2.18 V at ff_cold and ss_cold. At ff_cold, where the supply is 1.98 V, nodes of five blocks sit 0.2 to 0.9 mV past it for about a nanosecond, and the bootstrap reads 1.9839 V in the converter against its own 1.98 V. The scan was not rerun on the cells of e4345a1. The flash slice's held row (1.9810 V at ff_cold in run CI-6132b0a) and these excursions stay in the pending list.
+The whole converter fails the 2.18 V rule at ff_cold, at the stage-1 comparators. In `make stress` on commit f6996bd, whose circuits are those of 6132b0a (run stress-f6996bd), fn and fp of the stage-1 comparators pass 2.18 V at every rise of cmp1 in the scanned periods, 3 to 12 of their 12 nodes at each rise, for up to 40 ps at a time. The worst is 2.1987 V, from drain to bulk of an input device of xcmp2 and of xcmp3, 0.1 ns after cmp1 crosses mid-supply. fn and fp rise as the cell's clkb falls and the latch's top node comes up, while cmp1 is still turning the reset devices off, and fall as the input pairs discharge them; the coupling path was not traced further. The same cell reads 2.144 V in the flash slice deck (run CI-6132b0a), and 2.125 V in the flash slices of the converter. Held for 1 ns, the converter reads 1.9816 V at ff_cold, at the stage-1 comparators' fn and fp, and nodes of the flash slices, the MDAC core, the DAC driver and the clock generator sit 0.2 to 1.1 mV past the 1.98 V supply. The bootstrap reads 1.9842 V in the converter against its own 1.98 V. At ss_cold every device is within the rule, with 1.8124 V at any instant and 1.6409 V held. These figures and the flash slice's held row (1.9810 V at ff_cold in run CI-6132b0a) stay in the pending list.
 
 Transistor noise is not simulated in transient. The conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 
@@ -500,6 +500,7 @@ The model's SNDR misses its 42 dB stretch goal at every corner (40.42 dB at ss_h
 | CI-bd8fb13 | the same, with the whole flash in the memory, settling, start-up and setup decks | bd8fb13 | tt, ss_hot, ss_cold, ff_cold |
 | transfer-125804e | `make residue_transfer`, that is `signoff sim sweeps/typical.toml residue_transfer --corner tt` | 125804e | tt |
 | gear-6132b0a | `signoff sim signoff/joivane.toml conversion --corner ss_hot,ff_cold` on a clone whose joivane/conversion.py sets METHOD = "gear" | 6132b0a | ss_hot, ff_cold |
+| stress-f6996bd | `make stress`, that is `signoff sim sweeps/stress.toml scan` at each corner; f6996bd changes only comments of the comparator schematic against 6132b0a | f6996bd | ff_cold, ss_cold |
 | power-6132b0a | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 6132b0a | tt |
 | power-0162beb | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 0162beb | tt |
 | power-e4345a1 | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | e4345a1 | tt |
@@ -516,7 +517,7 @@ The transfer and power runs simulate the circuit of commit 125804e, before the M
 - `make crossed` runs the block benches at three crossed corners outside CI (`doc/notes/crossed-corners.md`).
 - `make trtol` repeats the trtol comparison of the conversion deck at tt (`doc/notes/cpu-time.md`).
 - `make integration` converts the held values of the tone at tt with gear at reltol 1e-4, gear and the trapezoidal rule side by side, and compares their codes (`doc/notes/cpu-time.md`).
-- `make stress` scans every device of the converter for the voltage rule at ff_cold and ss_cold outside CI, about 12 CPU-minutes a corner (`doc/notes/device-voltage-scan.md`).
+- `make stress` scans every device of the converter for the voltage rule at ff_cold and ss_cold outside CI, about 6 CPU-minutes a corner in run stress-f6996bd (`doc/notes/device-voltage-scan.md`).
 
 ## Source tree
 

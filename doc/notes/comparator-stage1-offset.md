@@ -44,3 +44,4 @@ What the kept cell costs:
 
 - The model lost 0.33 to 0.54 dB at every corner (40.56, 40.42, 40.74 and 40.54 dB), because the preamplifier outputs lag the residue more.
 - The transistor SNDR reads 42.57, 41.06, 42.13 and 41.25 dB, against 42.57, 42.57, 42.79 and 42.50 dB in run CI-0162beb. The codes differ by one from an ideal quantization of the same held values in 5, 10 and 13 of 64 samples at tt, ss_hot and ff_cold, and the mismatch-free model reads 1.20 and 1.40 dB above the transistors at ss_hot and ff_cold. Every conversion row is met (38 dB at every corner, 40 dB at tt). Gear runs of the same commit at ss_hot and ff_cold (a clone with METHOD = "gear" in joivane/conversion.py) read 41.67 and 42.52 dB, so at ff_cold the loss is the trapezoidal rule of the CI decks, which reads one code off more often on this cell; at ss_hot 0.9 dB remains against the gear run of commit 0162beb (42.61 dB), which was not traced.
+- In the whole converter at ff_cold, fn and fp of the stage-1 comparators pass the 2.18 V device voltage rule at each rise of cmp1, up to 2.1987 V (run stress-f6996bd, the note Device voltages of the whole converter). No bench of this work scanned the comparator's device voltages as stage 1 wires it.

@@ -23,7 +23,7 @@ Each block's cause and fix has its own note:
 - MDAC core: the select inverters were too weak for their wiring coupling (MDAC select inverter note)
 - bootstrap: devices rested across both rails at ff_cold, where vdd is the limit itself (bootstrap attempt 4 note)
 
-## Scan of this tree
+## Scan of commit b227b9b
 
 `make stress` on commit b227b9b, the tree of run CI-b227b9b, worst device of each block:
 
@@ -39,7 +39,7 @@ Each block's cause and fix has its own note:
 
 The times run from the start of the deck, whose scanned periods begin at 128 ns. Over all 2397 devices the scan reads peak_v = 2.1516 V and held_v = 1.9809 V at ff_cold, and 1.8175 V and 1.6736 V at ss_cold.
 
-Every peak is now under 2.18 V. At ss_cold every figure meets the rule with 0.36 V or more to spare.
+Every peak was under 2.18 V. At ss_cold every figure met the rule with 0.36 V or more to spare.
 
 At ff_cold the held figures of five blocks sit 0.2 to 0.9 mV above 1.98 V, which is the supply itself at that corner. One of them was traced, in the flash slice's own deck: fn of the flash latch is held at the rail by its reset device while the preamplifier outputs ramp at the start of amplify, and it goes past the rail by the coupled current times that device's resistance, so a stronger reset device makes it smaller but not zero (flash latch reset note). The excursions in the stage-1 comparators, the clock generator, the DAC driver and the MDAC core were not traced in this scan. The flash slice's row (flash_device_held, 1.9807 V in its own deck) stays in the pending list for this reason, and the scan's held excursions and the bootstrap's figure below stand there under device_voltage_scan. The block decks of the clock generator and the DAC driver read exactly 1.98 V at ff_cold (CI run of b227b9b).
 
@@ -67,4 +67,24 @@ The table counts the 197 nodes that hold more than 0.01 mV past a rail. The boot
 
 Every one of them is a node that a conducting device holds at a rail. Between 324 and 325.3 ns, for example, down0b sits 1.85 mV above the supply while the bootstrap turns on and the bottom plates slew to the input, and returns to the rail as the plates settle. The slewing plates couple a current through the select switches' gate overlap into down0b, and the inverter's PMOS holds the node at the rail plus that current times its own on-resistance. fn and fp of the comparators, the DAC lines and the clock lines behave in the same way on their own neighbours' edges.
 
-A stronger holding device lowers such an excursion in proportion to its resistance but never removes it, and the flash latch's reset device shows this (1.9807 V at 1.26 um, 1.9803 V at 2.52 um, flash latch reset note). At ff_cold the supply is 1.98 V, which is also the held limit, so every node that a device holds at a rail while a neighbour moves ends a fraction of a millivolt past it. We did not find a way to close this by sizing. device_voltage_scan stays in the pending list with these figures.
+A stronger holding device lowers such an excursion in proportion to its resistance but never removes it, and the flash latch's reset device shows this (1.9807 V at 1.26 um, 1.9803 V at 2.52 um, flash latch reset note). At ff_cold the supply is 1.98 V, which is also the held limit, so every node that a device holds at a rail while a neighbour moves ends a fraction of a millivolt past it. We did not find a way to close this by sizing.
+
+## Scan of the current cells
+
+`make stress` on commit f6996bd (run stress-f6996bd), whose circuits are those of 6132b0a: the comparator with 7.2/0.5 um input pairs, 1.5/0.5 um tails and kick dummies on clkd (the note Stage-1 comparator offset), and the flash input stage with its 1.25 um tail. The drawn core is extracted. 2638 devices, worst device of each block:
+
+| Block | ff_cold peak (V) | ff_cold held (V) | ss_cold peak (V) | ss_cold held (V) |
+|---|---|---|---|---|
+| stage-1 comparators | **2.1987**, input device xcmp2.xminn drain to bulk at 224.97 ns | **1.9816**, reset device xcmp3.xmrstp at 324.09 ns | 1.7940 | 1.6223 |
+| flash slices | 2.1253, input device xs6.xc.xminn at 256.80 ns | **1.9811**, clkd inverter xs5.xc.xmckdp at 324.44 ns | 1.7472 | 1.6409 |
+| clock generator | 2.1122, clk_buf driver at 514.41 ns | **1.9802**, phi2b driver at 163.69 ns | 1.7132 | 1.6216 |
+| MDAC core | 2.0709 at 578.72 ns | **1.9810** at 324.08 ns | 1.7513 | 1.6213 |
+| DAC driver | 2.0610, mid0 stack at 546.53 ns | **1.9803**, mid2 stack at 228.41 ns | 1.7083 | 1.6215 |
+| bootstrap (its own limit 1.98 V at any instant) | **1.9842**, Mtop at 258.88 ns | 1.9467 | 1.8124 | 1.5927 |
+| ladder | 1.1495 | 1.1491 | 1.1495 | 1.1493 |
+
+The whole converter fails the 2.18 V rule at ff_cold, at the stage-1 comparators. fn and fp pass 2.18 V at each of the ten rises of cmp1 after the settling periods, on 3 to 12 of the 12 nodes at each rise, for up to 40 ps at a time, and stay above 2.08 V for up to 0.29 ns. At the worst rise, in xcmp2, cmp1 crosses mid-supply at 224.87 ns, the cell's clkb falls through 1 V at 224.91 ns, and the latch's top node comes up from 0.35 to 1.63 V by 224.95 ns; fp peaks at 224.97 ns, while cmp1 (1.59 V) is still turning the reset devices off, and the input pairs take fn and fp down from 225.0 ns. The coupling path into fn and fp was not traced further. The same cell keeps 2.144 V in the flash slice deck at ff_cold (run CI-6132b0a), where clk is cmp2 and the inputs are the preamplifier outputs; no CI deck scans the comparator as stage 1 wires it.
+
+At ss_cold every device meets the rule. At ff_cold the held figures reach 1.6 mV past the supply, at the stage-1 comparators; this scan's held excursions were not traced node by node as those of 07eb395 were. The bootstrap reads 1.9842 V against its own 1.98 V (1.9839 V on b227b9b). device_voltage_scan stays in the pending list with these figures.
+
+The scan took 5.96 CPU-minutes at ff_cold and 6.05 at ss_cold (user and system time of `signoff sim sweeps/stress.toml scan`), one thread each, run side by side on 8 cores.
