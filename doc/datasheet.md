@@ -135,7 +135,7 @@ No device may see more than 2.18 V across two terminals at any instant, nor more
 - the MDAC's select inverters at 2/4 um against their wiring coupling (`doc/notes/mdac-select-inverters.md`)
 - the bootstrap on an inner rail below vdd with clipped clocks (`doc/notes/bootstrap-attempt-4.md`)
 
-The whole converter fails the 2.18 V rule at ff_cold, at the stage-1 comparators. In `make stress` on commit f6996bd, whose circuits are those of 6132b0a (run stress-f6996bd), fn and fp of the stage-1 comparators pass 2.18 V at every rise of cmp1 in the scanned periods, 3 to 12 of their 12 nodes at each rise, for up to 40 ps at a time. The worst is 2.1987 V, from drain to bulk of an input device of xcmp2 and of xcmp3, 0.1 ns after cmp1 crosses mid-supply. fn and fp rise as the cell's clkb falls and the latch's top node comes up, while cmp1 is still turning the reset devices off, and fall as the input pairs discharge them; the coupling path was not traced further. The same cell reads 2.144 V in the flash slice deck (run CI-6132b0a), and 2.125 V in the flash slices of the converter. Held for 1 ns, the converter reads 1.9816 V at ff_cold, at the stage-1 comparators' fn and fp, and nodes of the flash slices, the MDAC core, the DAC driver and the clock generator sit 0.2 to 1.1 mV past the 1.98 V supply. The bootstrap reads 1.9842 V in the converter against its own 1.98 V. At ss_cold every device is within the rule, with 1.8124 V at any instant and 1.6409 V held. These figures and the flash slice's held row (1.9810 V at ff_cold in run CI-6132b0a) stay in the pending list.
+The whole converter fails the 2.18 V rule at ff_cold, at the stage-1 comparators. In `make stress` on commit f6996bd, whose circuits are those of 6132b0a (run stress-f6996bd: schematics, with the MDAC core extracted from its layout), fn and fp of the stage-1 comparators pass 2.18 V at every rise of cmp1 for up to 40 ps, and reach 2.1987 V from drain to bulk of an input device; the note Device voltages of the whole converter gives the timing. The same cell reads 2.144 V in the flash slice deck (run CI-6132b0a, schematic) and 2.125 V in the flash slices of the converter. Held for 1 ns, the converter reads 1.9816 V at ff_cold, at the stage-1 comparators, and nodes of the flash slices, the MDAC core, the DAC driver and the clock generator sit 0.2 to 1.1 mV past the 1.98 V supply. The bootstrap reads 1.9842 V in the converter against its own 1.98 V. At ss_cold every device is within the rule, with 1.8124 V at any instant and 1.6409 V held. These figures and the flash slice's held row (1.9810 V at ff_cold in run CI-6132b0a) stay in the pending list.
 
 Transistor noise is not simulated in transient. The conversion bench adds a seeded draw of input noise sized from a .noise run of the OTA and from the kT/C of the sampling capacitors, and it says so. The spectrum of the tt conversion of the same run is in `doc/spectrum_tt.png`, plotted by `python3 -m joivane.plot spectrum` from its codes.
 
@@ -500,7 +500,7 @@ The model's SNDR misses its 42 dB stretch goal at every corner (40.42 dB at ss_h
 | CI-bd8fb13 | the same, with the whole flash in the memory, settling, start-up and setup decks | bd8fb13 | tt, ss_hot, ss_cold, ff_cold |
 | transfer-125804e | `make residue_transfer`, that is `signoff sim sweeps/typical.toml residue_transfer --corner tt` | 125804e | tt |
 | gear-6132b0a | `signoff sim signoff/joivane.toml conversion --corner ss_hot,ff_cold` on a clone whose joivane/conversion.py sets METHOD = "gear" | 6132b0a | ss_hot, ff_cold |
-| stress-f6996bd | `make stress`, that is `signoff sim sweeps/stress.toml scan` at each corner; f6996bd changes only comments of the comparator schematic against 6132b0a | f6996bd | ff_cold, ss_cold |
+| stress-f6996bd | `signoff sim sweeps/stress.toml scan --corner ff_cold` and `--corner ss_cold` with `--out` into a folder of each, the runs of `make stress`; f6996bd changes only comments of the comparator schematic against 6132b0a | f6996bd | ff_cold, ss_cold |
 | power-6132b0a | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 6132b0a | tt |
 | power-0162beb | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | 0162beb | tt |
 | power-e4345a1 | `make block_power`, that is `signoff sim sweeps/typical.toml block_power --corner tt` | e4345a1 | tt |
